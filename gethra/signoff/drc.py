@@ -1,0 +1,94 @@
+"""DRC runners: Magic drc(full) and the kit's KLayout deck (Gethra specification, section 7.1)."""
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gethra.paths import MissingInput, kit
+from gethra.signoff.run import HERE, magic, run, tcl_script, tool
+
+
+class Undecided(RuntimeError):
+    """The tool ran but its report could not be read: never a pass."""
+
+
+@dataclass
+class DrcResult:
+    tool: str
+    cell: str
+    total: int
+    rules: dict = field(default_factory=dict)   # rule text -> count
+    categories_run: int = -1                    # KLayout only: rule categories in the report
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0
+
+
+def magic_drc(cell: str, mag_dir: Path, run_dir: Path) -> DrcResult:
+    """Magic drc(full) of `cell` whose .mag files are in mag_dir; work happens in run_dir."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in mag_dir.glob("*.mag"):
+        shutil.copy(f, run_dir / f.name)
+    script = tcl_script(run_dir / "drc.tcl", {"cell": cell}, "magic_drc.tcl")
+    out = magic(script, run_dir, run_dir / "magic_drc.log")
+    return parse_magic_drc(cell, out)
+
+
+def parse_magic_drc(cell: str, out: str) -> DrcResult:
+    if f"Cell {cell} " not in out and f"{cell}.mag" not in out and "read from" not in out:
+        raise Undecided(f"Magic did not read cell {cell}")
+    totals = re.findall(r"^GETHRA_DRC_TOTAL (\d+)\s*$", out, re.M)
+    if len(totals) != 1:
+        raise Undecided(f"Magic DRC report of {cell} has no total line")
+    rules = {}
+    for count, why in re.findall(r"^GETHRA_DRC_RULE (\d+) (.*)$", out, re.M):
+        rules[why] = rules.get(why, 0) + int(count)
+    total = int(totals[0])
+    if total and not rules:
+        raise Undecided(f"Magic DRC of {cell} counts {total} errors but lists none")
+    return DrcResult("magic", cell, total, rules)
+
+
+KLAYOUT_GROUPS = ("feol", "beol", "offgrid", "floating_met")
+
+
+def klayout_drc(cell: str, gds: Path, run_dir: Path) -> DrcResult:
+    """The kit KLayout deck with every rule group that applies switched on; the report must show
+    that rule categories ran."""
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not gds.exists():
+        raise MissingInput(f"GDS missing: {gds}")
+    deck = kit("sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
+    report = run_dir / f"{cell}.lyrdb"
+    if report.exists():
+        report.unlink()
+    cmd = [tool("klayout"), "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}",
+           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", "thr=1"]
+    for g in KLAYOUT_GROUPS:
+        cmd += ["-rd", f"{g}=1"]
+    run(cmd, run_dir, run_dir / "klayout_drc.log")
+    if not report.exists():
+        raise Undecided(f"KLayout wrote no report for {cell}")
+    return parse_lyrdb(cell, report.read_text())
+
+
+def parse_lyrdb(cell: str, text: str) -> DrcResult:
+    import xml.etree.ElementTree as ET
+    try:
+        root = ET.fromstring(text)
+    except ET.ParseError as e:
+        raise Undecided(f"KLayout report of {cell} is not readable: {e}") from e
+    cats = root.find("categories")
+    items = root.find("items")
+    if cats is None or items is None:
+        raise Undecided(f"KLayout report of {cell} lacks its categories or items section")
+    rules: dict = {}
+    for item in items.findall("item"):
+        cat = (item.findtext("category") or "").strip().strip("'")
+        rules[cat] = rules.get(cat, 0) + 1
+    n_cats = len(cats.findall("category"))
+    if n_cats == 0:
+        raise Undecided(f"KLayout ran no rule category on {cell}: the rule groups were not switched on")
+    return DrcResult("klayout", cell, sum(rules.values()), rules, n_cats)

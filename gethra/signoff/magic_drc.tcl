@@ -1,0 +1,15 @@
+# Magic DRC of one cell with the kit's full deck (Gethra specification, section 7.1).
+# Set before sourcing: cell. Prints one GETHRA_DRC_RULE line per rule that fires, with its count,
+# then GETHRA_DRC_TOTAL <n>; the runner treats a missing total line as a failed run.
+load $cell
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set total [drc list count total]
+foreach {why boxes} [drc listall why] {
+    puts "GETHRA_DRC_RULE [llength $boxes] $why"
+    foreach b $boxes { puts "GETHRA_DRC_BOX $b" }
+}
+puts "GETHRA_DRC_TOTAL $total"
+quit -noprompt

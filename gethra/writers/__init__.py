@@ -1,0 +1,1 @@
+"""Writers of Gethra's views: Magic .mag text, GDS (through gdstk), LEF."""

@@ -1,0 +1,9 @@
+# Small values file for tests/test_values_copy.py: the reference side of each comparison.
+[corners.tt]
+models = "tt"
+temperature = 25.0
+vdd = 1.80
+in_ci = true
+
+[characterisation]
+slew_index_ns = [0.01, 0.0230506, 0.0531329]

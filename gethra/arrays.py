@@ -13,7 +13,23 @@ def between_taps(cell: Cell) -> Cell:
     for i, c in enumerate(row):
         top.instances.append(_inst(c, f"i{i}", x, 0))
         x += c.width
+    _row_ports(top)
     return top
+
+
+def _row_ports(top: Cell) -> None:
+    """Ports of a row: the device-under-test's signal pins, then the true rails at the left end."""
+    dut = top.instances[2]
+    index = 1
+    for lab in dut.cell.ports():
+        if lab.port.use == "signal" and lab.text != "SL":
+            top.port(lab.text, dut.place(lab.rect), index, "signal", lab.port.direction)
+            index += 1
+    tie = top.instances[0]
+    for lab in tie.cell.ports():
+        if lab.text in ("VDD", "GND"):
+            top.port(lab.text, tie.place(lab.rect), index, lab.port.use, "inout")
+            index += 1
 
 
 # Rows of the abutment array, left to right; the middle row is mirrored (FS) so that it shares

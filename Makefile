@@ -1,0 +1,57 @@
+# Gethra flow. `make` builds every cell and view (the main job); `make test` runs the tests.
+# Targets read like the flow: cells, drc, lvs, pex, lib, pnr, corners.
+PY ?= python3
+export PYTHONPATH := $(CURDIR)
+SETUP := build/.setup
+
+.PHONY: all setup cells arrays drc lvs pex lib verilog datasheets pnr corners signoff test clean
+
+all: cells lib verilog datasheets
+
+# Python packages the project imports (pyproject.toml); the EDA tools are checked, not installed.
+$(SETUP): pyproject.toml
+	@mkdir -p build
+	$(PY) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy pytest
+	$(PY) -m gethra.tools
+	@touch $@
+
+setup: $(SETUP)
+
+cells: $(SETUP)
+	$(PY) -m gethra.build cells
+
+arrays: cells
+	$(PY) -m gethra.build arrays
+
+drc: arrays
+	$(PY) -m gethra.signoff drc
+
+lvs: arrays
+	$(PY) -m gethra.signoff lvs
+
+pex: cells
+	$(PY) -m gethra.signoff.pex
+
+lib: cells
+	$(PY) -m gethra.charz lib
+
+verilog: lib
+	$(PY) -m gethra.verilog
+
+datasheets: lib
+	$(PY) -m gethra.datasheet
+
+pnr: cells lib
+	$(PY) -m gethra.pnr
+
+# Liberty at the corners that CI does not run (ff, sf, fs; Gethra specification, section 6.3).
+corners: cells
+	$(PY) -m gethra.charz lib --corners ff sf fs
+
+signoff: drc lvs pex
+
+test: cells arrays
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+# Gethra
+
+Gethra draws, signs off and characterises `gethra_mt`, a power-gated MTCMOS standard-cell library
+for SKY130 (sky130A under `$PDK_ROOT`): low-Vt slices on virtual rails VDDV/GNDV, high-Vt sleep
+switches, a retention latch and flip-flop, a register macro, with LEF, Liberty, Verilog and
+datasheets. The specification is `../shared/spec/README.md` (cited as "Gethra specification,
+section N"); what is not yet met is printed by CI as the unmet list.
+
+## The two commands
+
+On a fresh machine with the reference tools (Magic, netgen, KLayout, ngspice, OpenSTA, OpenROAD,
+Icarus Verilog) on PATH and `PDK_ROOT` set:
+
+```
+make          # builds the library: every cell (.mag, GDS, LEF), Liberty, Verilog, datasheets
+make test     # runs the tests (pytest) and prints the unmet list at the end
+```
+
+Both install the Python packages the project imports (gdstk, numpy, scipy, pytest) with pip on
+first use and stop with a clear message when a reference tool is missing (`python3 -m gethra.tools`).
+`.ci/run` is CI's entry: it calls `make test`. No package named by the specification is missing
+from the registries here, so none is replaced.
+
+## The flow
+
+| target | what it does |
+|---|---|
+| `make cells` | draws every cell: `build/mag/*.mag`, `build/gds/*.gds`, `views/lef/*.lef` |
+| `make arrays` | the sign-off arrangements: each cell between tap slices in a row capped by rail ties, and a three-row abutment array with a mirrored row |
+| `make drc` | Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid, floating_met) on every arrangement |
+| `make lvs` | Magic extraction and netgen against the hand-written schematics in `schematics/` |
+| `make pex` | extraction with parasitic capacitance at the CI corners (tt `ngspice()`, ss `ngspice(hrhc)`) |
+| `make lib` | characterisation in ngspice, one session per corner: `views/lib/gethra_mt__<corner>.lib` |
+| `make verilog` | `views/verilog/gethra_mt.v`, specify delays from the Liberty file |
+| `make datasheets` | `docs/datasheets/<cell>.md` |
+| `make pnr` | the routed block: OpenROAD place and route, OpenSTA at tt and ss, Magic merged GDS, DRC and LVS |
+| `make corners` | Liberty at ff, sf and fs (not run by CI) |
+
+## Layout of the repository
+
+- `gethra/geometry.py`: the geometry core (rectangles and polygons on Magic types, cells, instances, ports).
+- `gethra/tech/`: the technology data: `rules.toml` (the rule table), `layers.toml` (the layer map),
+  `template.toml` (the slice template), and `values.toml`, a verbatim copy of the specification's values.
+- `gethra/rulecheck.py`: the core's own width and spacing check.
+- `gethra/writers/`: `.mag`, GDS (through gdstk) and LEF writers.
+- `gethra/pcells.py`: contacts, via stacks, the fingered FET, taps. `gethra/cells.py`: the cells.
+- `gethra/signoff/`: the DRC, LVS and extraction runners with their Tcl.
+- `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views.
+- `schematics/`: hand-written SPICE schematics. `tests/`: pytest; `tests/cases/` inputs written here.
+
+Build output (GDS, tool-written files, extraction, logs) goes under `build/` and is never committed.

@@ -102,8 +102,9 @@ def inv(drive: int = 1) -> Cell:
     end = sd_widths(1)[0]
     n = fet(cell, "nfet_01v8_lvt", 0.65, n_l, 1, x_um=(gate_cx - nm(n_l) // 2 - end) / 1000,
             y_um=dev["ndiff_y0"], nets=["GNDV", "Y"])
-    p = fet(cell, "pfet_01v8_lvt", 1.0, p_l, 1, x_um=(gate_cx - nm(p_l) // 2 - end) / 1000,
-            y_um=dev["pdiff_y1"] - 1.0, nets=["VDDV", "Y"])
+    p_w = 0.97
+    p = fet(cell, "pfet_01v8_lvt", p_w, p_l, 1, x_um=(gate_cx - nm(p_l) // 2 - end) / 1000,
+            y_um=round(dev["pdiff_y1"] - p_w, 3), nets=["VDDV", "Y"])
     _inv_wiring(cell, n, p)
     return cell
 

@@ -14,7 +14,7 @@ MACRO gethra_mt__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.250 1.065 0.580 1.310 ;
+        RECT 0.250 1.065 0.580 1.290 ;
     END
   END A
   PIN Y
@@ -23,8 +23,8 @@ MACRO gethra_mt__inv_1
     PORT
       LAYER li1 ;
         RECT 0.740 0.305 1.070 0.815 ;
-        RECT 0.840 0.305 1.070 2.410 ;
-        RECT 0.840 1.560 1.170 2.410 ;
+        RECT 0.840 0.305 1.070 2.390 ;
+        RECT 0.840 1.540 1.170 2.390 ;
     END
   END Y
   PIN VDDV
@@ -34,7 +34,7 @@ MACRO gethra_mt__inv_1
       LAYER li1 ;
         RECT 0.000 2.635 1.380 2.805 ;
         RECT 0.145 2.635 0.315 2.805 ;
-        RECT 0.290 1.480 0.460 2.720 ;
+        RECT 0.290 1.460 0.460 2.720 ;
         RECT 0.605 2.635 0.775 2.805 ;
         RECT 1.065 2.635 1.235 2.805 ;
       LAYER met1 ;

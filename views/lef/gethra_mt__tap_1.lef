@@ -47,8 +47,8 @@ MACRO gethra_mt__tap_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.375 0.315 0.795 ;
-        RECT 0.145 0.500 0.315 0.935 ;
+        RECT 0.145 0.370 0.315 0.790 ;
+        RECT 0.145 0.495 0.315 0.935 ;
         RECT 0.145 0.765 0.315 0.935 ;
       LAYER met1 ;
         RECT 0.070 0.720 0.390 0.980 ;

@@ -60,4 +60,76 @@ def _inst(cell: Cell, name: str, x: int, y: int, orient: str = "N"):
 
 
 def all_arrays() -> list[Cell]:
-    return [between_taps(c) for c in cells.all_cells()] + [abutment_array()]
+    return [between_taps(c) for c in cells.all_cells()] + [abutment_array(), pairs_array()]
+
+
+# A FET PCell sample for sign-off (Gethra specification, section 4.2): the wired FET with its own
+# implants, a body tap beside it, and ports D G S B.
+def fet_sample(device: str, w_um: float, l_um: float, nf: int) -> Cell:
+    from gethra import pcells
+    from gethra.geometry import Rect, nm
+    tag = f"{device}_w{round(w_um * 1000)}_l{round(l_um * 1000)}_nf{nf}"
+    cell = Cell(f"gethra_pcell__{tag}", 0, 0)
+    nets = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
+    gap = nm(1.0)
+    f = pcells.fet(cell, device, w_um, l_um, nf, x_um=gap / 1000, y_um=1.0, implants=True,
+                   nets=nets, connect=True)
+    kind = "n" if device.startswith("pfet") else "p"
+    cut = pcells.r("licon.1")
+    ty0 = f.y0 + (f.y1 - f.y0) // 2 - 250
+    pcells.tap(cell, kind, gap // 2 - cut // 2, ty0, gap // 2 - cut // 2 + cut, ty0 + 500, "B",
+               implants=True)
+    if kind == "n":
+        e = pcells.r("difftap.8")
+        cell.add_rect(pcells.at_least(Rect("nwell", gap // 2 - cut // 2 - e, f.y0 - e, f.x1 + e, f.y1 + e),
+                                      pcells.r("nwell.1")))
+    _sample_ports(cell, f, gap)
+    xs = [v for r in cell.rects() for v in (r.x0, r.x1)]
+    ys = [v for r in cell.rects() for v in (r.y0, r.y1)]
+    cell.width, cell.height = max(xs) + 500, max(ys) + 500
+    return cell
+
+
+def _sample_ports(cell: Cell, f, gap: int) -> None:
+    by_net = {}
+    for r in cell.rects():
+        if r.layer == "locali" and r.net:
+            by_net.setdefault(r.net, r)
+    top = f.y1 + 130
+    from gethra.geometry import Rect
+    gate = Rect("poly", f.gates[0][0], f.y1, f.gates[0][1], top)
+    for i, (name, rect) in enumerate((("D", by_net["D"]), ("G", gate), ("S", by_net["S"]), ("B", by_net["B"]))):
+        cell.port(name, rect, i + 1, "signal", "inout")
+
+
+def fet_sample_schematic(device: str, w_um: float, l_um: float, nf: int) -> str:
+    """The intended device of a FET sample, written from its parameters, never from the layout:
+    nf fingers of W each (netgen adds parallel devices)."""
+    name = fet_sample(device, w_um, l_um, nf).name
+    lines = [f".subckt {name} D G S B"]
+    for i in range(nf):
+        d, s = ("D", "S") if i % 2 == 0 else ("S", "D")
+        lines.append(f"XM{i} {d} G {s} B sky130_fd_pr__{device} w={w_um} l={l_um}")
+    return "\n".join(lines + [".ends", ""])
+
+
+def pairs_array() -> Cell:
+    """Every ordered pair of slices abutting left-right, each pair in a row and again in a
+    mirrored row above it with the pair reversed (Gethra specification, section 3.4). Rows are
+    capped by rail ties and hold tap slices, as every row does."""
+    lib = {"tap": cells.tap_cell(), "inv": cells.inv(), "railtie": cells.railtie()}
+    h = lib["tap"].height
+    keys = sorted(lib)
+    rows = []
+    for a in keys:
+        for b in keys:
+            rows.append(("N", ["railtie", "tap", a, b, "tap", "railtie"]))
+            rows.append(("FS", ["railtie", "tap", b, a, "tap", "railtie"]))
+    width = max(sum(lib[k].width for k in row) for _, row in rows)
+    top = Cell("gethra_drc__pairs", width, h * len(rows))
+    for j, (orient, row) in enumerate(rows):
+        x = 0
+        for i, key in enumerate(row):
+            top.instances.append(_inst(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
+            x += lib[key].width
+    return top

@@ -138,7 +138,7 @@ def _inv_gate(cell: Cell, n, p, a_y0: int, a_y1: int) -> None:
     cell.add_rect(pad)
     cell.add_rect(Rect("poly", n.gates[0][0], n.y1, n.gates[0][1], pad.y0))
     cell.add_rect(Rect("poly", p.gates[0][0], pad.y1, p.gates[0][1], p.y0))
-    cell.add_rect(pc.grown(r("licon.15")).on("npc"))
+    cell.add_rect(pc.grown(nm(tech.layers()["derived"]["npc_grow"])).on("npc"))
     a = cell.add_rect(Rect("locali", pc.x0 - r("li.5"), a_y0, pc.x1 + r("li.5"), a_y1, "A"))
     cell.port("A", a, 1, "signal", "input")
     _body_ports(cell)

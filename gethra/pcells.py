@@ -129,10 +129,13 @@ def sd_widths(nf: int) -> list[int]:
 
 
 def fet(cell: Cell, device: str, w_um: float, l_um: float, nf: int = 1, x_um: float = 0,
-        y_um: float = 0, implants: bool = False, nets=None) -> Fet:
+        y_um: float = 0, implants: bool = False, nets=None, connect: bool = False) -> Fet:
     """Draw a fingered FET with its lower-left diffusion corner at (x, y). `nets` names the net of
     each source/drain region (for the contacts). With implants=True the PCell also draws its own
-    implant, threshold implant and (for a pFET) n-well, so that it stands alone."""
+    implant, threshold implant and (for a pFET) n-well, so that it stands alone. With connect=True
+    it also wires itself: li1 on every contact column, the gates joined by a poly bar over their top
+    end caps, and (for two or more fingers) the sources joined by an li1 bar below the diffusion and
+    the drains by one above it."""
     check_size(device, w_um, l_um, nf)
     kinds = tech.layers()["fet"][device]
     w, l, x, y = nm(w_um), nm(l_um), nm(x_um), nm(y_um)
@@ -152,7 +155,27 @@ def fet(cell: Cell, device: str, w_um: float, l_um: float, nf: int = 1, x_um: fl
             x += l
     if implants:
         _fet_implants(cell, f, kinds)
+    if connect:
+        _fet_connect(cell, f, nets)
     return f
+
+
+def _fet_connect(cell: Cell, f: Fet, nets) -> None:
+    li_e, li_s = r("li.5"), r("li.3")
+    cols = [(c[0].x0, c[0].x1, c[0].y0, c[-1].y1) for c in f.contacts]
+    reach = li_e + li_s + r("li.1")  # strap end, a gap, a bar
+    for i, (x0, x1, y0, y1) in enumerate(cols):
+        lo = y0 - li_e - (reach if f.nf > 1 and i % 2 == 0 else 0)
+        hi = y1 + li_e + (reach if f.nf > 1 and i % 2 == 1 else 0)
+        cell.add_rect(Rect("locali", x0, lo, x1, hi, nets[i]))
+    if f.nf > 1:
+        y0, y1 = cols[0][2] - reach - li_e, cols[0][3] + reach + li_e
+        last_s = f.nf if f.nf % 2 == 0 else f.nf - 1
+        last_d = f.nf if f.nf % 2 == 1 else f.nf - 1
+        cell.add_rect(Rect("locali", cols[0][0], y0, cols[last_s][1], y0 + r("li.1"), nets[0]))
+        cell.add_rect(Rect("locali", cols[1][0], y1 - r("li.1"), cols[last_d][1], y1, nets[1]))
+        top = f.y1 + r("poly.8")
+        cell.add_rect(Rect("poly", f.gates[0][0], top, f.gates[-1][1], top + r("poly.1a")))
 
 
 def _contact_x(i: int, nf: int, x: int, width: int) -> int:
@@ -173,7 +196,18 @@ def _fet_implants(cell: Cell, f: Fet, kinds: dict) -> None:
         cell.add_rect(Rect(kinds["vt"], gx0 - g, f.y0 - g, gx1 + g, f.y1 + g))
     if kinds["diff"] == "pdiff":
         e = r("difftap.8")
-        cell.add_rect(Rect("nwell", f.x0 - e, f.y0 - e, f.x1 + e, f.y1 + e))
+        cell.add_rect(at_least(Rect("nwell", f.x0 - e, f.y0 - e, f.x1 + e, f.y1 + e), r("nwell.1")))
+
+
+def at_least(rect: Rect, width: int) -> Rect:
+    """The rectangle grown about its centre (on grid) until both sides reach `width`."""
+    def widen(a: int, b: int) -> tuple[int, int]:
+        extra = max(0, width - (b - a))
+        lo = (extra // 2) // 5 * 5
+        return a - lo, b + (extra - lo)
+    x0, x1 = widen(rect.x0, rect.x1)
+    y0, y1 = widen(rect.y0, rect.y1)
+    return Rect(rect.layer, x0, y0, x1, y1, rect.net)
 
 
 def tap(cell: Cell, kind: str, x0: int, y0: int, x1: int, y1: int, net: str = "",
@@ -190,5 +224,5 @@ def tap(cell: Cell, kind: str, x0: int, y0: int, x1: int, y1: int, net: str = ""
         cell.add_rect(Rect("nsdm" if kind == "n" else "psdm", x0 - imp, y0 - imp, x1 + imp, y1 + imp))
         if kind == "n":
             e = r("difftap.10")
-            cell.add_rect(Rect("nwell", x0 - e, y0 - e, x1 + e, y1 + e))
+            cell.add_rect(at_least(Rect("nwell", x0 - e, y0 - e, x1 + e, y1 + e), r("nwell.1")))
     return cuts

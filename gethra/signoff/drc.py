@@ -27,6 +27,7 @@ class DrcResult:
 
 def magic_drc(cell: str, mag_dir: Path, run_dir: Path) -> DrcResult:
     """Magic drc(full) of `cell` whose .mag files are in mag_dir; work happens in run_dir."""
+    run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in mag_dir.glob("*.mag"):
         shutil.copy(f, run_dir / f.name)

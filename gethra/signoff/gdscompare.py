@@ -16,6 +16,7 @@ class Undecided(RuntimeError):
 class XorResult:
     cell: str
     layers: dict = field(default_factory=dict)      # "L/D" -> xor area in dbu^2
+    shapes: dict = field(default_factory=dict)      # "L/D" -> (merged shapes in Magic's, in Gethra's)
     only_magic: list = field(default_factory=list)  # labels
     only_gethra: list = field(default_factory=list)
 
@@ -49,8 +50,10 @@ def parse_xor(cell: str, out: str) -> XorResult:
     if "GETHRA_XOR_DONE" not in out or "GETHRA_XOR_ERROR" in out:
         raise Undecided(f"KLayout XOR of {cell} did not finish: {out[-400:]}")
     r = XorResult(cell)
-    for layer, area in re.findall(r"^GETHRA_XOR (\d+/\d+) xor_dbu2=(\d+)", out, re.M):
+    for layer, area, na, nb in re.findall(
+            r"^GETHRA_XOR (\d+/\d+) xor_dbu2=(\d+) a_shapes=(\d+) b_shapes=(\d+)", out, re.M):
         r.layers[layer] = int(area)
+        r.shapes[layer] = (int(na), int(nb))
     if not r.layers:
         raise Undecided(f"KLayout XOR of {cell} compared no layer")
     r.only_magic = re.findall(r"^GETHRA_XOR_LABEL only_a (.*)$", out, re.M)

@@ -17,6 +17,7 @@ class Undecided(RuntimeError):
 
 def extract(cell: str, mag_dir: Path, run_dir: Path, style: str = "") -> Path:
     """Magic extraction of `cell` into run_dir/<cell>.spice; `style` as in magic_extract.tcl."""
+    run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in mag_dir.glob("*.mag"):
         shutil.copy(f, run_dir / f.name)
@@ -75,6 +76,7 @@ def netgen_lvs(cell: str, layout: Path, schematic: Path, run_dir: Path) -> LvsRe
         if not f.exists():
             raise MissingInput(f"LVS input missing: {f}")
     setup = kit("sky130A/libs.tech/netgen/sky130A_setup.tcl")
+    run_dir = run_dir.resolve()
     report = run_dir / f"{cell}.lvs.txt"
     if report.exists():
         report.unlink()

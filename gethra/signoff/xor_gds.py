@@ -4,9 +4,13 @@
 import pya
 
 
+KEEP = []  # the layouts stay alive while their regions are in use
+
+
 def flat_regions(path, cell):
     layout = pya.Layout()
     layout.read(path)
+    KEEP.append(layout)
     top = layout.cell(cell)
     if top is None:
         raise SystemExit(f"GETHRA_XOR_ERROR no cell {cell} in {path}")

@@ -1,0 +1,353 @@
+"""Simulation of the extracted netlists (Gethra specification, section 7.3; gate.pex_sim).
+
+Per corner of values.toml with in_ci = true, one ngspice process loads the corner's model section
+once (temperature and VDD of the corner, one thread, ngspice's default gmin) and runs two benches
+on the Magic extraction with parasitic capacitance of that corner (gethra.signoff.pex):
+
+1. INV transient. The extracted gethra_mt__inv_1, instantiated by position in the port order
+   A Y VDDV GNDV VDD GND SL VPB VNB with VDDV = VPB = VDD and GNDV = GND = SL = VNB = 0, gets the
+   input sequence of pexsim.toml with a load on Y; Y is sampled at the end of each step. Each sample
+   must read as the level that the Verilog model (views/verilog/gethra_mt.v, run in Icarus Verilog
+   on the same sequence) gives for that step, where a level is read with the stated swing:
+   1 when Y >= 0.95 * VDD, 0 when Y <= 0.05 * VDD, anything else fails.
+2. Row DC test of the tap and the rail tie. The extracted row gethra_drc__inv_1 (rail tie, tap,
+   INV, tap, rail tie) is driven only on A, Y, VDD, GND: the rail ties must make the virtual rails
+   and the taps the body ties. At A = 0 and A = VDD (DC operating points) Y lies within 1 % of VDD
+   of its level (VDD at A = 0, 0 V at A = VDD), and the current drawn from VDD is below the stated
+   limit of pexsim.toml (it shows a short; a floating body is left to the structural check).
+   A structural check of the same netlist: the INV instance's VDDV, VPB and VDD land on the row's
+   VDD; GNDV, VNB, SL and GND on the row's GND.
+
+Each corner is judged on its own; the gate passes only when every corner passes. ngspice output
+that cannot be read, a missing sample or measurement, a missing netlist or tool fails.
+
+Command: `python3 -m gethra.signoff.pexsim` (after `python3 -m gethra.signoff.pex`).
+"""
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import cache
+from pathlib import Path
+
+from gethra import ngspice, paths, tech, tools
+from gethra.signoff.lvs import Undecided
+from gethra.signoff.run import tool
+
+HERE = Path(__file__).resolve().parent
+ROW_PREFIX = "row__"
+
+
+@cache
+def data() -> dict:
+    with open(HERE / "pexsim.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+def g(x: float) -> str:
+    return f"{x:.9g}"
+
+
+# ---------------------------------------------------------------- Verilog expectation
+
+def testbench(sequence: list[int]) -> str:
+    """An Icarus Verilog testbench that applies `sequence` to the model and prints Y per step."""
+    v, inv = data()["verilog"], data()["inv"]
+    step, before = inv["step_ns"], inv["sample_before_end_ns"]
+    tied = "".join(f", .{p}(1'b{b})" for p, b in v["tied"].items())
+    lines = ["`timescale 1ns / 1ps", "module gethra_pexsim_tb;", f"  reg {v['input']};",
+             f"  wire {v['output']};",
+             f"  {v['module']} dut (.{v['input']}({v['input']}), .{v['output']}({v['output']}){tied});",
+             "  initial begin"]
+    for k, a in enumerate(sequence):
+        lines += [f"    {v['input']} = 1'b{a};", f"    #{g(step - before)};",
+                  f'    $display("step {k} {v["output"]}=%b", {v["output"]});', f"    #{g(before)};"]
+    lines += ['    $display("testbench done");', "    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def verilog_expected(sequence: list[int], run_dir: Path | None = None,
+                     model: Path | None = None) -> list[int]:
+    """Y of the Verilog model after each step of `sequence` (compiled without USE_POWER_PINS)."""
+    model = Path(model) if model else paths.ROOT / data()["verilog"]["file"]
+    if not model.is_file():
+        raise paths.MissingInput(f"Verilog model missing: {model}")
+    exe = {"iverilog": tools.require("iverilog")["iverilog"], "vvp": tool("vvp")}
+    run_dir = Path(run_dir) if run_dir else paths.build("pexsim", "verilog")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text(testbench(sequence))
+    comp = subprocess.run([exe["iverilog"], "-o", "tb.vvp", "tb.v", str(model)], cwd=run_dir,
+                          capture_output=True, text=True, timeout=120)
+    if comp.returncode != 0:
+        raise Undecided(f"iverilog failed on {model}: {(comp.stdout + comp.stderr).strip()[:500]}")
+    sim = subprocess.run([exe["vvp"], "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True,
+                         timeout=120)
+    (run_dir / "vvp.out").write_text(sim.stdout + sim.stderr)
+    return parse_vvp(sim.stdout, len(sequence), sim.returncode)
+
+
+def parse_vvp(out: str, steps: int, returncode: int = 0) -> list[int]:
+    name = data()["verilog"]["output"]
+    found = dict(re.findall(rf"^step (\d+) {name}=(\S+)$", out, re.M))
+    if returncode != 0 or "testbench done" not in out:
+        raise Undecided(f"the Verilog testbench did not finish (exit {returncode})")
+    values = []
+    for k in range(steps):
+        v = found.get(str(k))
+        if v not in ("0", "1"):
+            raise Undecided(f"Verilog model gave {name}={v} at step {k}")
+        values.append(int(v))
+    return values
+
+
+# ---------------------------------------------------------------- ngspice deck
+
+def _ports(netlist: Path, cell: str, want: list[str]) -> None:
+    ports = ngspice.subckt_ports(netlist, cell)
+    if ports != want:
+        raise Undecided(f"{netlist}: .subckt {cell} ports {ports}, expected the order {want}")
+
+
+def input_pwl(sequence: list[int], vdd: float) -> str:
+    inv = data()["inv"]
+    step, edge = inv["step_ns"], inv["edge_ns"]
+    pts = [(0.0, sequence[0])]
+    for k in range(1, len(sequence)):
+        pts += [(k * step, sequence[k - 1]), (k * step + edge, sequence[k])]
+    return "PWL(" + " ".join(f"{g(t)}n {g(a * vdd)}" for t, a in pts) + ")"
+
+
+def sample_times_ns(steps: int) -> list[float]:
+    inv = data()["inv"]
+    return [(k + 1) * inv["step_ns"] - inv["sample_before_end_ns"] for k in range(steps)]
+
+
+def inv_circuit(netlist: Path, sequence: list[int], vdd: float) -> list[str]:
+    inv = data()["inv"]
+    _ports(netlist, inv["cell"], inv["ports"])
+    node = {"in": "a_inv", "out": "y_inv", "vdd": "vdd_inv", "0": "0"}
+    pins = " ".join(node[inv["connect"][p]] for p in inv["ports"])
+    return ["* INV under test: extracted netlist, instantiated by position",
+            ngspice.netlist_body(netlist),
+            f"x_inv {pins} {inv['cell']}",
+            f"v_vdd_inv vdd_inv 0 DC {g(vdd)}",
+            f"v_a_inv a_inv 0 {input_pwl(sequence, vdd)}",
+            f"c_load_inv y_inv 0 {g(inv['load_pf'])}p"]
+
+
+def prefixed(text: str, prefix: str) -> str:
+    """The netlist with every subcircuit it defines renamed prefix+name (so that two extracted
+    netlists that both define gethra_mt__inv_1 can share one deck)."""
+    for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I):
+        text = re.sub(rf"(?<![\w/.#]){re.escape(name)}(?![\w/.#])", prefix + name, text)
+    return text
+
+
+def row_circuit(netlist: Path, vdd: float) -> list[str]:
+    row = data()["row_dc"]
+    _ports(netlist, row["cell"], row["ports"])
+    return ["* INV row under test: extracted netlist, driven on A Y VDD GND only",
+            prefixed(ngspice.netlist_body(netlist), ROW_PREFIX),
+            f"x_row a_row y_row vdd_row 0 {ROW_PREFIX}{row['cell']}",
+            f"v_vdd_row vdd_row 0 DC {g(vdd)}",
+            "v_a_row a_row 0 DC 0"]
+
+
+def row_control(vdd: float) -> tuple[list[str], list[str]]:
+    lines, names = [], []
+    for state, level in ((0, 0.0), (1, vdd)):
+        y, i = f"row_y_a{state}", f"row_idd_a{state}"
+        lines += [f"alter v_a_row dc={g(level)}", "op", f"let {y} = v(y_row)",
+                  f"let {i} = -i(v_vdd_row)", f"print {y} {i}"]
+        names += [y, i]
+    return lines, names
+
+
+def inv_control(steps: int) -> tuple[list[str], list[str]]:
+    inv = data()["inv"]
+    lines = [f"tran {g(inv['tran_step_ns'])}n {g(steps * inv['step_ns'])}n"]
+    names = []
+    for k, t in enumerate(sample_times_ns(steps)):
+        lines.append(f"meas tran y_s{k} find v(y_inv) at={g(t)}n")
+        names.append(f"y_s{k}")
+    lines.append("print " + " ".join(names))
+    return lines, names
+
+
+def simulate(corner: str, inv: Path | None = None, row: Path | None = None,
+             run_dir: Path | None = None, sequence: list[int] | None = None) -> dict[str, float]:
+    """One ngspice process at `corner` running the INV transient (if `inv`) and the row DC test
+    (if `row`); returns every printed result by name (a missing one raises)."""
+    if inv is None and row is None:
+        raise ValueError("nothing to simulate")
+    vdd = ngspice.corner(corner)["vdd"]
+    sequence = sequence or data()["inv"]["sequence"]
+    circuit, control, names = [], ["set numdgt=10"], []
+    if row is not None:
+        circuit += row_circuit(Path(row), vdd)
+        more, got = row_control(vdd)
+        control += more
+        names += got
+    if inv is not None:
+        circuit += inv_circuit(Path(inv), sequence, vdd)
+        more, got = inv_control(len(sequence))
+        control += more
+        names += got
+    text = ngspice.deck(f"extracted-netlist simulation at {corner} (gethra.signoff.pexsim)",
+                        corner, circuit, control)
+    run_dir = Path(run_dir) if run_dir else paths.build("pexsim", corner)
+    return ngspice.run(text, run_dir, names)
+
+
+# ---------------------------------------------------------------- judging
+
+@dataclass
+class Verdict:
+    corner: str
+    what: str
+    problems: list = field(default_factory=list)
+    levels: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+    def line(self) -> str:
+        state = "PASS" if self.ok else "FAIL: " + "; ".join(self.problems)
+        return f"{self.what} {self.corner}: {state}"
+
+
+def level(v: float, vdd: float) -> int | None:
+    """The logic level of a sample under the stated swing, or None between the limits."""
+    sw = data()["swing"]
+    if v >= sw["high_min"] * vdd:
+        return 1
+    if v <= sw["low_max"] * vdd:
+        return 0
+    return None
+
+
+def judge_sequence(corner: str, samples: list[float], expected: list[int], vdd: float) -> Verdict:
+    """Each sample must read as the expected level (Verilog) with the stated swing."""
+    out = Verdict(corner, "INV transient", levels=list(samples))
+    if not expected:
+        out.problems.append("no expected values")
+    if len(samples) != len(expected):
+        out.problems.append(f"{len(samples)} samples for {len(expected)} steps")
+    for k, (v, want) in enumerate(zip(samples, expected)):
+        got = level(v, vdd)
+        if got != want:
+            read = "outside the swing" if got is None else f"level {got}"
+            out.problems.append(f"step {k}: Y = {v:.4g} V ({read}), Verilog {want}")
+    return out
+
+
+def worst_levels(samples: list[float], expected: list[int]) -> tuple[float, float]:
+    """(lowest sample where Y should be 1, highest sample where Y should be 0)."""
+    highs = [v for v, e in zip(samples, expected) if e == 1]
+    lows = [v for v, e in zip(samples, expected) if e == 0]
+    if not highs or not lows:
+        raise ValueError("the sequence needs both levels")
+    return min(highs), max(lows)
+
+
+def judge_dc(corner: str, raw: dict[str, float], vdd: float) -> Verdict:
+    """Row DC test: Y within y_tolerance * VDD of its level and the VDD current below the limit."""
+    row = data()["row_dc"]
+    limit = row["idd_max_nA"][corner] * 1e-9
+    tol = row["y_tolerance"] * vdd
+    out = Verdict(corner, "row DC")
+    for state, y_want in ((0, vdd), (1, 0.0)):
+        y, i = raw.get(f"row_y_a{state}"), raw.get(f"row_idd_a{state}")
+        if y is None or i is None:
+            out.problems.append(f"A={state}: result missing")
+            continue
+        out.levels.append((y, i))
+        if not abs(y - y_want) <= tol:
+            out.problems.append(f"A={state}: Y = {y:.4g} V, not within {tol:.4g} V of {y_want:g} V")
+        if not abs(i) <= limit:
+            out.problems.append(f"A={state}: VDD current {i * 1e9:.4g} nA above {limit * 1e9:g} nA")
+    return out
+
+
+def verdict(verdicts: list[Verdict]) -> bool:
+    """The gate: every corner's every verdict passes (an empty list does not pass)."""
+    return bool(verdicts) and all(v.ok for v in verdicts)
+
+
+def row_structure(netlist: Path) -> list[str]:
+    """Where the INV instance's ports land in the extracted row; returns the problems found."""
+    row = data()["row_dc"]
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(rf"^\.subckt\s+{re.escape(row['cell'])}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        return [f"no .subckt {row['cell']} in {netlist}"]
+    cell = row["inv_instance_cell"]
+    inst = [l.split() for l in body.group(0).splitlines() if l[:1] in ("x", "X") and l.split()[-1] == cell]
+    if len(inst) != 1:
+        return [f"{len(inst)} instances of {cell} in {row['cell']}, expected 1"]
+    pins = [w for w in inst[0][1:-1] if "=" not in w]
+    ports = ngspice.subckt_ports(netlist, cell)
+    if len(pins) != len(ports):
+        return [f"instance of {cell} has {len(pins)} pins for {len(ports)} ports"]
+    nets = dict(zip(ports, pins))
+    return [f"INV port {p} lands on {nets.get(p)}, expected the row's {want}"
+            for p, want in row["structure"].items() if nets.get(p) != want]
+
+
+# ---------------------------------------------------------------- the gate
+
+def netlists(corner: str, root: Path | None = None) -> tuple[Path, Path]:
+    folder = (Path(root) if root else paths.BUILD / "pex") / corner
+    return folder / f"{data()['inv']['cell']}.spice", folder / f"{data()['row_dc']['cell']}.spice"
+
+
+def check_corner(corner: str, expected: list[int], inv: Path, row: Path,
+                 run_dir: Path | None = None) -> tuple[list[Verdict], dict]:
+    """Both benches of one corner in one ngspice process; returns the verdicts and raw results."""
+    for f in (inv, row):
+        if not Path(f).is_file():
+            raise paths.MissingInput(f"extracted netlist missing: {f}")
+    vdd = ngspice.corner(corner)["vdd"]
+    raw = simulate(corner, inv, row, run_dir)
+    samples = [raw[f"y_s{k}"] for k in range(len(expected))]
+    structure = Verdict(corner, "row structure", row_structure(row))
+    return [judge_sequence(corner, samples, expected, vdd), judge_dc(corner, raw, vdd), structure], raw
+
+
+def check(corners: list[str] | None = None, root: Path | None = None) -> list[Verdict]:
+    corners = corners or [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    start = time.monotonic()
+    expected = verilog_expected(data()["inv"]["sequence"])
+    print(f"pexsim: Verilog model gives Y = {expected} ({time.monotonic() - start:.1f} s)")
+
+    def one(corner):
+        t0 = time.monotonic()
+        got = check_corner(corner, expected, *netlists(corner, root))[0]
+        print(f"pexsim: {corner} simulated ({time.monotonic() - t0:.1f} s)")
+        return got
+
+    with ThreadPoolExecutor(max_workers=tech.values()["gates"]["ci_cores"]) as pool:
+        return [v for got in pool.map(one, corners) for v in got]
+
+
+def main(argv: list[str]) -> int:
+    verdicts = check(argv or None)
+    for v in verdicts:
+        print("pexsim: " + v.line())
+        if v.levels:
+            print(f"pexsim:   levels {v.corner}: {v.levels}")
+    ok = verdict(verdicts)
+    print(f"pexsim: gate.pex_sim {'PASS' if ok else 'FAIL'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (RuntimeError, KeyError) as err:
+        print(f"gethra.signoff.pexsim: FAILED: {err.args[0] if err.args else err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,6 @@
 """Arrangements of cells for sign-off (Gethra specification, section 7.1): each cell between two
 tap slices, and an abutment array of three rows, the middle one mirrored, with taps and rail ties."""
-from gethra import cells
+from gethra import cells, tech
 from gethra.geometry import Cell
 
 
@@ -133,3 +133,50 @@ def pairs_array() -> Cell:
             top.instances.append(_inst(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
             x += lib[key].width
     return top
+
+
+def contacts_sample() -> Cell:
+    """Contact arrays and via stacks for sign-off (Gethra specification, section 2.4): a substrate
+    tap under a contact array with an mcon array and met1 over it, and beside it a 3 x 3 array of
+    li1-to-met2 via stacks at the smallest pitch their met1 and met2 pads allow."""
+    from gethra import pcells
+    from gethra.geometry import Rect, nm
+    cell = Cell("gethra_sample__contacts", 0, 0)
+    area = Rect("psubdiff", 0, 0, nm(1.2), nm(0.9))
+    cell.add_rect(area)
+    pcells.contact_array(cell, "psubdiffcont", area, pcells.r("licon.7"), "B")
+    cell.add_rect(area.on("locali"))
+    pcells.contact_array(cell, "viali", area, pcells.r("m1.5"), "B")
+    cell.add_rect(area.on("metal1"))
+    imp = pcells.r("psd.5a")
+    cell.add_rect(area.grown(imp).on("psdm"))
+    import math
+    li_w = pcells.r("ct.1")
+    li_len = math.ceil(tech.rule("li.6") * 1e6 / li_w / 10) * 10   # li1 under each stack meets li.6
+    pitch = max(pcells.r("via.1a") + 2 * pcells.r("via.5a") + pcells.r("m1.2"), li_len + pcells.r("li.3"))
+    x0 = nm(2.0)
+    for i in range(3):
+        for j in range(3):
+            cx, cy = x0 + i * pitch, nm(0.4) + j * pitch
+            pcells.via_stack(cell, cx, cy, "metal2", f"n{i}{j}")
+            cell.add_rect(Rect("locali", cx - li_w // 2, cy - li_w // 2, cx + li_w // 2, cy - li_w // 2 + li_len))
+    xs = [v for r in cell.rects() for v in (r.x0, r.x1)]
+    ys = [v for r in cell.rects() for v in (r.y0, r.y1)]
+    cell.width, cell.height = max(xs) + 500, max(ys) + 500
+    return cell
+
+
+def tap_sample(kind: str) -> Cell:
+    """A lone substrate (kind 'p') or n-well (kind 'n') tap PCell with its implant (and well)."""
+    from gethra import pcells
+    from gethra.geometry import nm
+    cell = Cell(f"gethra_sample__{kind}tap", 0, 0)
+    pcells.tap(cell, kind, nm(1.0), nm(1.0), nm(1.17), nm(1.6), "B", implants=True)
+    cell.port("B", next(r for r in cell.rects() if r.layer == "locali"), 1, "signal", "inout")
+    cell.width, cell.height = nm(2.5), nm(2.6)
+    return cell
+
+
+def pcell_grid() -> list[tuple]:
+    """The PCell grid that sign-off runs: per device, (W per finger, fingers, L above minimum)."""
+    return [(0.42, 1, 0.0), (1.0, 2, 0.1), (0.42, 3, 0.0), (2.0, 4, 0.05)]

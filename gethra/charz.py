@@ -26,7 +26,9 @@ from gethra import LIBRARY, ngspice, paths, tech
 HERE = Path(__file__).resolve().parent
 # Where the netlist under test comes from: the hand-written schematic now; "pex" is the Magic
 # extraction with parasitic C of the corner, build/pex/<corner>/<cell>.spice.
-DEFAULT_SOURCE = "schematic"
+# The Liberty figures come from the Magic extraction with parasitic capacitance at each corner's
+# style (Gethra specification, section 7.3); the hand-written schematic is the other source.
+DEFAULT_SOURCE = "pex"
 
 
 @cache
@@ -39,7 +41,12 @@ def netlist_for(cell: str, corner: str, source: str = DEFAULT_SOURCE) -> Path:
     if source == "schematic":
         return paths.SCHEMATICS / f"{cell}.spice"
     if source == "pex":
-        return paths.BUILD / "pex" / corner / f"{cell}.spice"
+        netlist = paths.BUILD / "pex" / corner / f"{cell}.spice"
+        layout = paths.BUILD / "mag" / f"{cell}.mag"
+        if not netlist.exists() or (layout.exists() and layout.stat().st_mtime > netlist.stat().st_mtime):
+            from gethra.signoff import pex
+            pex.extract_corner(cell, corner)
+        return netlist
     raise ValueError(f"unknown netlist source {source!r} (schematic or pex)")
 
 

@@ -4,9 +4,9 @@ PY ?= python3
 export PYTHONPATH := $(CURDIR)
 SETUP := build/.setup
 
-.PHONY: all setup cells arrays drc lvs pex lib verilog datasheets pnr corners signoff test clean
+.PHONY: all setup cells views arrays drc lvs pex pexsim lib verilog datasheets pnr corners signoff test clean
 
-all: cells lib verilog datasheets
+all: cells views lib verilog datasheets
 
 # Python packages the project imports (pyproject.toml); the EDA tools are checked, not installed.
 $(SETUP): pyproject.toml
@@ -20,6 +20,10 @@ setup: $(SETUP)
 cells: $(SETUP)
 	$(PY) -m gethra.build cells
 
+# The committed LEF views (views/lef); a test compares them with the generator's.
+views: cells
+	$(PY) -m gethra.build views
+
 arrays: cells
 	$(PY) -m gethra.build arrays
 
@@ -29,10 +33,14 @@ drc: arrays
 lvs: arrays
 	$(PY) -m gethra.signoff lvs
 
-pex: cells
+pex: arrays
 	$(PY) -m gethra.signoff.pex
 
-lib: cells
+# The extracted INV against its Verilog model, and the rows' stated DC test, at the CI corners.
+pexsim: pex
+	$(PY) -m gethra.signoff.pexsim
+
+lib: pex
 	$(PY) -m gethra.charz lib
 
 verilog: lib
@@ -46,9 +54,9 @@ pnr: cells lib
 
 # Liberty at the corners that CI does not run (ff, sf, fs; Gethra specification, section 6.3).
 corners: cells
-	$(PY) -m gethra.charz lib --corners ff sf fs
+	$(PY) -m gethra.charz lib --corner ff --corner sf --corner fs
 
-signoff: drc lvs pex
+signoff: drc lvs pexsim
 
 test: cells arrays
 	$(PY) -m pytest -q tests

@@ -1,5 +1,6 @@
 """Build entry points of the flow: `python3 -m gethra.build cells` writes every cell's .mag, GDS
-and LEF; `arrays` writes the DRC arrangements (each cell between taps, an abutment array)."""
+and LEF under build/; `views` copies the LEF into views/lef (the committed view, which a test
+compares with the generator's); `arrays` writes the sign-off arrangements."""
 import sys
 
 from gethra import arrays, cells, paths
@@ -11,6 +12,14 @@ def build_cells() -> list:
     for cell in cells.all_cells():
         mag.write(cell, paths.build("mag"))
         gds.write(cell, paths.build("gds") / f"{cell.name}.gds")
+        lef.write(cell, paths.build("lef") / f"{cell.name}.lef")
+        out.append(cell)
+    return out
+
+
+def build_views() -> list:
+    out = []
+    for cell in cells.all_cells():
         lef.write(cell, paths.VIEWS / "lef" / f"{cell.name}.lef")
         out.append(cell)
     return out
@@ -26,7 +35,7 @@ def build_arrays() -> list:
 
 
 def main(argv: list[str]) -> int:
-    targets = {"cells": build_cells, "arrays": build_arrays}
+    targets = {"cells": build_cells, "arrays": build_arrays, "views": build_views}
     for target in argv or ["cells"]:
         if target not in targets:
             print(f"unknown target {target!r}; one of {sorted(targets)}", file=sys.stderr)

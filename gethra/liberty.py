@@ -119,11 +119,19 @@ def area(sites: int) -> float:
     return sites * site["pitch"] * site["height"]
 
 
+def related(kind: str) -> list[str]:
+    """related_power_pin / related_ground_pin: the pg pins of type <kind>_power / <kind>_ground."""
+    pins = charz.data()["pg_pins"]
+    power = [n for n, p in pins.items() if p["pg_type"] == f"{kind}_power"]
+    ground = [n for n, p in pins.items() if p["pg_type"] == f"{kind}_ground"]
+    return [f"      related_power_pin : {power[0]};", f"      related_ground_pin : {ground[0]};"]
+
+
 def feedthrough_lines(pins: list[str]) -> list[str]:
     lines = []
     for pin in pins:
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      capacitance : 0;",
-                  "      related_power_pin : VDD;", "      related_ground_pin : GND;", "    }"]
+                  *related("backup"), "    }"]
     return lines
 
 
@@ -151,11 +159,10 @@ def signal_lines(c: dict, res: dict) -> list[str]:
              f"      rise_capacitance : {num(res['rise_capacitance_pf'])};",
              f"      fall_capacitance : {num(res['fall_capacitance_pf'])};",
              f"      max_transition : {num(s['max_transition_ns'])};",
-             "      related_power_pin : VDDV;", "      related_ground_pin : GNDV;", "    }",
+             *related("primary"), "    }",
              f"    pin ({y}) {{", "      direction : output;", f'      function : "{c["function"]}";',
              f"      max_transition : {num(s['max_transition_ns'])};",
-             f"      max_capacitance : {num(s['load_index_pf_drive1'][-1])};",
-             "      related_power_pin : VDDV;", "      related_ground_pin : GNDV;",
+             *related("primary"),
              "      timing () {", f"        related_pin : {a};",
              f"        timing_sense : {c['timing_sense']};", "        timing_type : combinational;"]
     for kind in TIME_TABLES:
@@ -294,6 +301,25 @@ def read(path: Path) -> Group:
     return parse(path.read_text())
 
 
+NUMERIC = re.compile(r"^[-+.0-9]")
+
+
+def check_numbers(g: Group) -> None:
+    """Every table row, index and number-like value of a group and its subgroups reads as numbers."""
+    for name, values in g.attrs:
+        if name.endswith("_unit"):
+            continue
+        tables = name in ("values", "index_1", "index_2")
+        for v in values:
+            if tables or NUMERIC.match(v):
+                try:
+                    numbers([v])
+                except LibertyError as e:
+                    raise LibertyError(f"{g.kind} {g.args} {name}: {e}") from None
+    for sub in g.groups:
+        check_numbers(sub)
+
+
 def numbers(values: list[str]) -> list[float]:
     """The numbers of an attribute's values (a values() row string holds several)."""
     out = []
@@ -376,16 +402,82 @@ def _compare_group(a: Group, b: Group, where: str, rel: float, abs_ns: float, ou
 
 
 def _compare_attr(where: str, va: list[str], vb: list[str], rel: float, abs_lim: float, out: list[str]) -> None:
-    try:
-        na, nb = numbers(va), numbers(vb)
-    except LibertyError:
-        na = nb = None
-    if na is None or len(na) != len(nb):
+    na, ea = _numbers_or_error(va)
+    nb, eb = _numbers_or_error(vb)
+    if ea and eb:  # a string attribute
         if va != vb:
-            out.append(f"{where}: {va} against {vb}")
+            out.append(f"{where}: committed {va}, regenerated {vb}")
+        return
+    if ea or eb:
+        out.append(f"{where}: {'committed' if ea else 'regenerated'} file: {ea or eb}")
+        return
+    if len(na) != len(nb):
+        out.append(f"{where}: {len(na)} numbers against {len(nb)}")
         return
     for k, (x, y) in enumerate(zip(na, nb)):
         limit = max(rel * abs(x), abs_lim)
         if abs(y - x) > limit:
             out.append(f"{where}[{k}]: committed {x:.7g}, regenerated {y:.7g} "
                        f"(differ by {abs(y - x):.3g}, limit {limit:.3g})")
+
+
+def _numbers_or_error(values: list[str]) -> tuple[list[float], str]:
+    try:
+        return numbers(values), ""
+    except LibertyError as e:
+        return [], str(e)
+
+
+# ---- OpenSTA reads the file ------------------------------------------------------------------
+
+STA_TCL = Path(__file__).resolve().parent / "liberty_sta.tcl"
+
+
+@dataclass
+class StaResult:
+    problems: list[str]
+    log: str
+    arrival_ns: dict[str, float]  # "in_rise" / "in_fall": arrival at `out` of the timed netlist
+
+
+def sta_check(lib: Path, netlist: Path | None = None, top: str = "", slew_ns: float = 0.0,
+              load_pf: float = 0.0, timeout_s: float = 300) -> StaResult:
+    """OpenSTA reads one Liberty file (own session) and, given a netlist, times it.
+
+    A problem is: sta missing, a non-zero exit, any Error or Warning line, a cell of charz.toml
+    that report_lib_cell does not list, or (with a netlist) an arrival time not reported.
+    """
+    import os
+    import shutil
+    import subprocess
+    exe = shutil.which("sta")
+    if exe is None:
+        return StaResult(["OpenSTA (sta) is not on PATH"], "", {})
+    lib = Path(lib)
+    if not lib.is_file():
+        return StaResult([f"Liberty file missing: {lib}"], "", {})
+    cells = list(charz.data()["cells"])
+    env = dict(os.environ, GETHRA_LIB=str(lib.resolve()), GETHRA_LIBNAME=LIBRARY, GETHRA_CELLS=" ".join(cells))
+    if netlist:
+        env.update(GETHRA_NETLIST=str(Path(netlist).resolve()), GETHRA_TOP=top,
+                   GETHRA_SLEW=repr(slew_ns), GETHRA_LOAD=repr(load_pf))
+    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env,
+                          capture_output=True, text=True, timeout=timeout_s)
+    log = proc.stdout + proc.stderr
+    problems = [l.strip() for l in log.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
+    if proc.returncode != 0:
+        problems.append(f"sta exit status {proc.returncode}")
+    if "GETHRA done" not in log:
+        problems.append("sta did not reach the end of its script")
+    listed = set(re.findall(r"^Cell (\S+)$", log, re.M))
+    problems += [f"report_lib_cell does not list {c}" for c in cells if c not in listed]
+    arrival = {}
+    if netlist:
+        for part in ("in_rise", "in_fall"):
+            m = re.search(rf"GETHRA {part}\n(.*?)(?=GETHRA )", log, re.S)
+            t = re.search(r"(-?[0-9.]+)\s+data arrival time", m.group(1)) if m else None
+            if t:
+                arrival[part] = float(t.group(1))
+            else:
+                problems.append(f"no arrival time reported for {part}")
+    return StaResult(problems, log, arrival)

@@ -35,6 +35,8 @@ def models_line(corner_name: str) -> str:
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     """The port names of `.subckt cell ...` in a netlist file (continuation lines joined)."""
+    if not Path(netlist).is_file():
+        raise paths.MissingInput(f"netlist missing: {netlist}")
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     for line in text.splitlines():
         words = line.split()

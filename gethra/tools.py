@@ -11,13 +11,13 @@ import sys
 from gethra.paths import MissingInput
 
 TOOLS = {
-    "magic": "Magic (layout, DRC, extraction)",
-    "netgen": "netgen (LVS)",
-    "klayout": "KLayout (kit DRC deck, XOR)",
-    "ngspice": "ngspice (simulation, characterisation)",
-    "sta": "OpenSTA (timing)",
-    "openroad": "OpenROAD (place and route)",
-    "iverilog": "Icarus Verilog (Verilog model checks)",
+    "magic": "layout, DRC, extraction",
+    "netgen": "LVS",
+    "klayout": "kit DRC deck, XOR",
+    "ngspice": "simulation, characterisation",
+    "sta": "OpenSTA, timing",
+    "openroad": "place and route",
+    "iverilog": "Icarus Verilog, Verilog model checks",
 }
 KIT = "sky130A"
 

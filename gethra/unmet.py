@@ -145,8 +145,13 @@ class Ledger:
         return "not passed by " + ", ".join(bad)
 
     def errors(self) -> list[str]:
-        return [f"{test} names checklist id(s) not in the checklist: {', '.join(ids)}"
-                for test, ids in self.unknown.items()]
+        """What fails the session besides failed tests: unknown checklist ids, and any skip, since
+        nothing but the unmet list may be skipped (Gethra specification, section 11)."""
+        out = [f"{test} names checklist id(s) not in the checklist: {', '.join(ids)}"
+               for test, ids in self.unknown.items()]
+        out += [f"{test} was skipped ({o.message}); a check that cannot run fails"
+                for test, o in self.outcomes.items() if o.state == "skipped" and test not in self.misses]
+        return out
 
     def text(self) -> str:
         rows = self.rows()
@@ -200,6 +205,7 @@ def pytest_configure(config) -> None:
     config.addinivalue_line("markers", "listed_miss(reason): a kept case that fails today; listed, not failing")
     if config.option.help or config.option.markers:
         return
+    _unmet_file(config).unlink(missing_ok=True)      # no stale list survives a session that fails
     path = config.getoption("checklist") or paths.SPEC / "checklist.toml"
     ledger = Ledger(load_checklist(Path(path)), run=" ".join(config.invocation_params.args))
     config.stash[LEDGER_KEY] = ledger
@@ -235,12 +241,8 @@ def pytest_runtest_makereport(item, call):
             report.outcome, report.wasxfail = "skipped", reason
         elif report.passed and call.when == "call":
             report.wasxfail = reason
+    ledger.record(report)
     return report
-
-
-def pytest_runtest_logreport(report) -> None:
-    if _ACTIVE:
-        _ACTIVE[-1].record(report)
 
 
 @pytest.hookimpl(tryfirst=True)
@@ -248,12 +250,15 @@ def pytest_sessionfinish(session) -> None:
     ledger = session.config.stash.get(LEDGER_KEY, None)
     if ledger is None:
         return
-    out = session.config.getoption("unmet_file") or paths.BUILD / "unmet.txt"
-    out = Path(out)
+    out = _unmet_file(session.config)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(ledger.text())
     if ledger.errors() and session.exitstatus == 0:
         session.exitstatus = pytest.ExitCode.TESTS_FAILED
+
+
+def _unmet_file(config) -> Path:
+    return Path(config.getoption("unmet_file") or paths.BUILD / "unmet.txt")
 
 
 @pytest.hookimpl(wrapper=True, tryfirst=True)

@@ -99,12 +99,20 @@ class Verdict:
 
 def _describe(cell: dict) -> str:
     equal = ", ".join(f"{e['kit_cell']} ({e['orientation']})" for e in cell["equal"]) or "none"
-    return (f"{cell['cell']}: {cell['size_um'][0]:.3f} x {cell['size_um'][1]:.3f} um, "
+    text = (f"{cell['cell']}: {cell['size_um'][0]:.3f} x {cell['size_um'][1]:.3f} um, "
+            f"shapes {'/'.join(map(str, cell['shapes']))}, "
             f"{len(cell['same_size'])} same-size kit cells XORed, equal to: {equal}")
+    if cell["same_size"]:
+        near = min(cell["same_size"], key=lambda p: sum(p["xor_area_um2_r0"]))
+        areas = "/".join(f"{a:.4f}" for a in near["xor_area_um2_r0"])
+        text += f"; least XOR (r0) {near['kit_cell']}: {areas} um2"
+    return text
 
 
 def judge(result: dict, files: list[Path]) -> Verdict:
-    """The gate's verdict on a KLayout result holding the control file first, then the files."""
+    """The gate's verdict on a KLayout result holding the control file first, then the files.
+    Per cell, 'shapes' counts merged polygons on diff/poly/met1 and 'least XOR' names the
+    same-size kit cell with the smallest XOR area in orientation r0 (um2 per layer)."""
     v = Verdict()
     names = result["kit_cell_names"]
     n_kit = sum(n.startswith(KIT_PREFIX) for n in names)
@@ -112,6 +120,8 @@ def judge(result: dict, files: list[Path]) -> Verdict:
                    f"{result['kit_cells_with_shapes']} with shapes on {'/'.join(LAYERS)})")
     if n_kit == 0:
         v.problems.append(f"the kit file holds no {KIT_PREFIX}* cell: nothing was compared")
+    elif result["kit_cells_with_shapes"] == 0:
+        v.problems.append(f"no kit cell has a shape on {'/'.join(LAYERS)}: nothing was compared")
     control, *rest = result["files"]
     ok = any(e["kit_cell"] == CONTROL and e["orientation"] == "r0"
              for c in control["cells"] for e in c["equal"])

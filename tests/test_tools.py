@@ -39,7 +39,7 @@ def test_require_returns_paths():
 
 def test_stripped_path_fails_naming_the_tool(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(tools.MissingTool, match=r"missing tool\(s\) on PATH: magic \(Magic"):
+    with pytest.raises(tools.MissingTool, match=r"missing tool\(s\) on PATH: magic \(layout, DRC"):
         tools.require("magic")
 
 

@@ -70,6 +70,8 @@ def test_skip(): pytest.skip("tool missing")
     [row] = [r for r in rows(text, "item") if "a.one" in r]
     assert "test_skip (skipped)" in row
     assert rows(text, "skipped") == ["- skipped test_inner.py::test_skip: tool missing"]
+    assert result.ret == 1, "a skip must fail the session"
+    assert "ERROR test_inner.py::test_skip was skipped" in text
 
 
 def test_error_in_a_fixture_leaves_its_item_unproven(run):
@@ -114,10 +116,12 @@ def test_miss(): assert False
     ("checklist_no_id.toml", "item 2 has no id"),
     ("checklist_twice.toml", "'a.one' appears twice"),
 ])
-def test_missing_or_garbled_checklist_fails_the_session(run, checklist, message):
-    result, _ = run("def test_ok(): pass\n", checklist=CASES / checklist)
+def test_missing_or_garbled_checklist_fails_the_session(run, checklist, message, tmp_path):
+    (tmp_path / "unmet.txt").write_text("a stale list of an earlier session\n")
+    result, text = run("def test_ok(): pass\n", checklist=CASES / checklist)
     assert result.ret == pytest.ExitCode.USAGE_ERROR
     assert message in result.stderr.str()
+    assert text == ""                      # the stale list is gone, no new one was written
 
 
 def test_listed_miss_that_fails_is_listed_and_does_not_fail_the_session(run):

@@ -144,10 +144,10 @@ def test_own_cell_of_the_same_size_is_xored_and_unequal(result):
     assert equal_to([cell]) == set()
 
 
-def test_verdict_fails_on_a_renamed_kit_cell(result, plants):
-    verdict = xor_kit.judge(subset(result, "renamed"), [plants["renamed"]])
-    assert not verdict.passed
-    assert f"{LIBRARY}__fake_1 equals kit cell {OTHER} (r0)" in verdict.problems
+def test_verdict_fails_on_a_renamed_kit_cell_among_unequal_cells(result, plants):
+    names = ["own", "renamed", "diff_5nm"]
+    verdict = xor_kit.judge(subset(result, *names), [plants[n] for n in names])
+    assert verdict.problems == [f"{LIBRARY}__fake_1 equals kit cell {OTHER} (r0)"]
 
 
 def test_verdict_passes_on_own_cell(result, plants):
@@ -167,9 +167,10 @@ def test_verdict_fails_on_a_file_with_no_compared_shape(result, plants):
     assert verdict.problems == ["plant_li1_only: no shape on diff/poly/met1: nothing to compare"]
 
 
-def subset(result, name):
+def subset(result, *names):
+    """The KLayout result cut down to the control and the named plants, in that order."""
     got = result["_all"]
-    return got | {"files": [got["files"][NAMES.index("control")], got["files"][NAMES.index(name)]]}
+    return got | {"files": [got["files"][NAMES.index(n)] for n in ("control", *names)]}
 
 
 def test_gate_end_to_end_passes_on_own_cell(plants, tmp_path):

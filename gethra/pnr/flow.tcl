@@ -7,6 +7,7 @@
 #   GETHRA_ROWS, GETHRA_SITES, GETHRA_MARGIN_SITES, GETHRA_MARGIN_ROWS, GETHRA_TAP_DISTANCE
 #   GETHRA_INV, GETHRA_TAP, GETHRA_ENDCAP   cell names;  GETHRA_OUT  output folder
 #   GETHRA_THREADS    threads for the router
+#   GETHRA_RAIL_LAYER, GETHRA_RAIL_WIDTH   layer and width of the true rails (template.toml)
 proc step {name} {
   puts "GETHRA-STEP $name [clock milliseconds]"
 }
@@ -43,14 +44,16 @@ tapcell -distance $::env(GETHRA_TAP_DISTANCE) \
   -tapcell_master $::env(GETHRA_TAP) -endcap_master $::env(GETHRA_ENDCAP)
 
 # Rails: every row is unswitched (rail ties at both ends), so its virtual rails are the true
-# rails: VDDV is VDD and GNDV is GND. The bodies: VPB (n-well) to VDD, VNB (substrate) to GND.
-# No pdngen: the rails are drawn by the cells and joined by abutment.
+# rails: VDDV is VDD and GNDV is GND. The rail tie also ties the sleep track SL to GND (SL = 0:
+# awake). The bodies: VPB (n-well) to VDD, VNB (substrate) to GND. No pdngen: the rails are drawn
+# by the cells and joined by abutment.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VDD -pin_pattern {^VDDV$} -power
 add_global_connection -net VDD -pin_pattern {^VPB$} -power
 add_global_connection -net GND -pin_pattern {^GND$} -ground
 add_global_connection -net GND -pin_pattern {^GNDV$} -ground
 add_global_connection -net GND -pin_pattern {^VNB$} -ground
+add_global_connection -net GND -pin_pattern {^SL$} -ground
 global_connect
 
 # Signal pins on met3 at the left and right die edges: met3 runs over the met2 rails.
@@ -65,47 +68,24 @@ filler_placement $::env(GETHRA_TAP)
 global_connect
 check_placement -verbose
 
-# The sleep track SL joins the slices of one row by abutment and drives nothing in a row of
-# rail ties: each row's SL is its own net, named SL_<row>, kept out of signal routing.
-proc connect_sl {} {
-  set block [ord::get_db_block]
-  foreach row [$block getRows] { set rows([[$row getBBox] yMin]) [$row getName] }
-  set i 0
-  foreach y [lsort -integer [array names rows]] { set index($y) $i; incr i }
-  foreach inst [$block getInsts] {
-    set iterm [$inst findITerm SL]
-    if {$iterm eq "NULL" || $iterm eq ""} { continue }
-    set y [[$inst getBBox] yMin]
-    set name "SL_$index($y)"
-    set net [$block findNet $name]
-    if {$net eq "NULL"} {
-      set net [odb::dbNet_create $block $name]
-      $net setSpecial
-      $net setSigType SIGNAL
-    }
-    $iterm connect $net
-  }
-}
-connect_sl
-
-# Block pins for VDD and GND on the met2 rails at the left core edge, so that the DEF names them.
-proc rail_pin {name y} {
+# Block pins for VDD and GND on their true rails over the first site of the first row, so that
+# the DEF, the merged GDS and the netlists name them.
+proc rail_pin {name y length} {
   set block [ord::get_db_block]
   set net [$block findNet $name]
   set bterm [odb::dbBTerm_create $net $name]
   $bterm setIoType INOUT
   $bterm setSigType [$net getSigType]
   set bpin [odb::dbBPin_create $bterm]
-  set layer [[ord::get_db_tech] findLayer met2]
-  set core [$block getCoreArea]
-  set x0 [$core xMin]
-  set hw [ord::microns_to_dbu 0.24]
-  odb::dbBox_create $bpin $layer $x0 [expr {$y - $hw}] [expr {$x0 + [ord::microns_to_dbu 0.46]}] [expr {$y + $hw}]
+  set layer [[ord::get_db_tech] findLayer $::env(GETHRA_RAIL_LAYER)]
+  set x0 [[$block getCoreArea] xMin]
+  set hw [expr {[ord::microns_to_dbu $::env(GETHRA_RAIL_WIDTH)] / 2}]
+  odb::dbBox_create $bpin $layer $x0 [expr {$y - $hw}] [expr {$x0 + $length}] [expr {$y + $hw}]
   $bpin setPlacementStatus FIRM
 }
 set core [[ord::get_db_block] getCoreArea]
-rail_pin GND [$core yMin]
-rail_pin VDD [expr {[$core yMin] + [ord::microns_to_dbu $sh]}]
+rail_pin GND [$core yMin] [$site getWidth]
+rail_pin VDD [expr {[$core yMin] + [$site getHeight]}] [$site getWidth]
 
 step route
 set_thread_count $::env(GETHRA_THREADS)

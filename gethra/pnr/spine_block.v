@@ -1,12 +1,15 @@
 // gethra_spine: the routed block of the spine (Gethra specification, section 7.4).
-// An 8-stage chain of gethra_mt__inv_1 from port A to port Y. OpenROAD adds the tap slices and the
-// rail ties at the row ends (tapcell). The block has no flip-flop yet: CLK is an input port that
-// connects to no cell; the SDC times the A-to-Y path with input and output delays relative to CLK.
+// An 8-stage chain of gethra_mt__inv_1 from port A to port Y. OpenROAD adds the tap slices and
+// the rail ties at the row ends (tapcell) and fills the rows with tap slices.
+// The block has no flip-flop yet: the SDC times the A-to-Y path from an input delay to an output
+// delay, both relative to the clock on port CLK. CLK drives one inverter, uclk, as the receiver
+// that a flip-flop will take the place of: so the CLK pin has a load and is routed (an unrouted
+// pin would be floating metal for the kit's KLayout deck). Its output clk_n drives nothing.
 module gethra_spine (CLK, A, Y);
   input CLK;
   input A;
   output Y;
-  wire n1, n2, n3, n4, n5, n6, n7;
+  wire n1, n2, n3, n4, n5, n6, n7, clk_n;
   gethra_mt__inv_1 u1 (.A(A), .Y(n1));
   gethra_mt__inv_1 u2 (.A(n1), .Y(n2));
   gethra_mt__inv_1 u3 (.A(n2), .Y(n3));
@@ -15,4 +18,5 @@ module gethra_spine (CLK, A, Y);
   gethra_mt__inv_1 u6 (.A(n5), .Y(n6));
   gethra_mt__inv_1 u7 (.A(n6), .Y(n7));
   gethra_mt__inv_1 u8 (.A(n7), .Y(Y));
+  gethra_mt__inv_1 uclk (.A(CLK), .Y(clk_n));
 endmodule

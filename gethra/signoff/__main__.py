@@ -13,15 +13,18 @@ LVS_CASES = (  # (cell, schematic relative to schematics/)
 
 
 def run_drc() -> bool:
-    ok = True
+    results = []
     mag_dir, gds_dir = paths.build("mag"), paths.build("gds")
     for top in arrays.all_arrays():
         m = drc.magic_drc(top.name, mag_dir, paths.build("drc", "magic", top.name))
         k = drc.klayout_drc(top.name, gds_dir / f"{top.name}.gds", paths.build("drc", "klayout", top.name))
         print(f"drc {top.name}: magic {m.total} {m.rules or ''}; klayout {k.total} "
               f"({k.categories_run} categories) {k.rules or ''}")
-        ok &= m.clean and k.clean
-    return ok
+        results += [m, k]
+    failures = drc.gate_failures(results)
+    for f in failures:
+        print(f"drc: {f}")
+    return not failures
 
 
 def run_lvs() -> bool:

@@ -36,9 +36,17 @@ def magic_drc(cell: str, mag_dir: Path, run_dir: Path) -> DrcResult:
     return parse_magic_drc(cell, out)
 
 
+# What Magic prints when a .mag is missing or cannot be read whole: it then checks an empty or a
+# partial cell, which must never pass.
+READ_FAILURES = ("couldn't be read", "contained format error", "Failure to read", "Creating new cell")
+
+
 def parse_magic_drc(cell: str, out: str) -> DrcResult:
-    if f"Cell {cell} " not in out and f"{cell}.mag" not in out and "read from" not in out:
+    if not re.search(rf"^Cell {re.escape(cell)} read from", out, re.M):
         raise Undecided(f"Magic did not read cell {cell}")
+    bad = [m for m in READ_FAILURES if m in out]
+    if bad:
+        raise Undecided(f"Magic could not read all of {cell}: {bad[0]!r}")
     totals = re.findall(r"^GETHRA_DRC_TOTAL (\d+)\s*$", out, re.M)
     if len(totals) != 1:
         raise Undecided(f"Magic DRC report of {cell} has no total line")
@@ -48,6 +56,8 @@ def parse_magic_drc(cell: str, out: str) -> DrcResult:
     total = int(totals[0])
     if total and not rules:
         raise Undecided(f"Magic DRC of {cell} counts {total} errors but lists none")
+    if rules and not total:
+        raise Undecided(f"Magic DRC of {cell} lists {sum(rules.values())} error boxes but counts none")
     return DrcResult("magic", cell, total, rules)
 
 
@@ -93,3 +103,27 @@ def parse_lyrdb(cell: str, text: str) -> DrcResult:
     if n_cats == 0:
         raise Undecided(f"KLayout ran no rule category on {cell}: the rule groups were not switched on")
     return DrcResult("klayout", cell, sum(rules.values()), rules, n_cats)
+
+
+TOOLS = ("magic", "klayout")
+
+
+def gate_failures(results: list[DrcResult]) -> list[str]:
+    """The DRC gate's verdict on a set of results: [] only when every cell has a result of each
+    tool, every count is zero with no rule listed (Magic's count and its list of error boxes were
+    seen to disagree) and every KLayout run shows that rule categories ran. Each tool is
+    judged on its own: a cell clean in one tool and dirty in the other fails."""
+    out = []
+    seen = {(r.cell, r.tool) for r in results}
+    for cell in sorted({r.cell for r in results}):
+        out += [f"no {t} result for {cell}" for t in TOOLS if (cell, t) not in seen]
+    for r in results:
+        if r.tool not in TOOLS:
+            out.append(f"result of an unknown tool {r.tool!r} for {r.cell}")
+        if r.total != 0 or r.rules:
+            out.append(f"{r.tool} counts {r.total} error(s) on {r.cell}: {r.rules}")
+        if r.tool == "klayout" and r.categories_run <= 0:
+            out.append(f"klayout ran no rule category on {r.cell}")
+    if not results:
+        out.append("no DRC result at all")
+    return out

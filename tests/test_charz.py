@@ -1,0 +1,154 @@
+"""Unit checks of the characteriser (gethra.charz, gethra.ngspice): deck, conventions, failures."""
+import re
+
+import pytest
+
+from gethra import charz, liberty, ngspice, paths, tech
+
+CELL = "gethra_mt__inv_1"
+
+
+def test_ramp_is_slew_over_threshold_span():
+    s = tech.values()["characterisation"]
+    assert charz.ramp_ns(0.06) == pytest.approx(0.06 / (s["slew_upper_threshold"] - s["slew_lower_threshold"]))
+
+
+def test_compare_point_is_a_table_point():
+    s = tech.values()["characterisation"]
+    i, j = charz.compare_point()
+    assert s["slew_index_ns"][i] == s["compare_slew_ns"]
+    assert s["load_index_pf_drive1"][j] == s["compare_load_pf"]
+
+
+def deck_text(corner="tt"):
+    vdd = ngspice.corner(corner)["vdd"]
+    netlist = charz.netlist_for(CELL, corner)
+    lines, ports = charz.circuit(CELL, netlist, vdd)
+    control = []
+    for i in range(7):
+        for j in range(7):
+            control += charz.point_control(CELL, i, j, vdd, ports)[0]
+    control += charz.leakage_control(CELL, vdd, ports)[0]
+    return ngspice.deck("t", corner, lines, control)
+
+
+@pytest.mark.proves("view.liberty.tt", "view.liberty.ss")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_one_session_loads_the_models_once(corner):
+    text = deck_text(corner)
+    c = tech.values()["corners"][corner]
+    libs = [l for l in text.splitlines() if l.startswith(".lib ")]
+    assert len(libs) == 1 and libs[0].endswith(f" {c['models']}")
+    assert f".temp {c['temperature']}" in text
+    assert len(re.findall(r"^tran ", text, re.M)) == 49
+    assert f"option gmin={tech.values()['characterisation']['gmin_leakage']}" in text
+    # every supply of the bench at its level: VDDV = VDD = VPB = vdd, the rest at 0 V
+    for port, volts in (("vddv", c["vdd"]), ("vdd", c["vdd"]), ("vpb", c["vdd"]), ("gndv", 0.0),
+                        ("gnd", 0.0), ("vnb", 0.0), ("sl", 0.0)):
+        assert re.search(rf"^v_{port} n_{port} 0 {volts}$", text, re.M), port
+
+
+def test_netlist_is_a_parameter(tmp_path):
+    """characterise(cell, corner, netlist): the pex source names build/pex/<corner>/<cell>.spice."""
+    assert charz.netlist_for(CELL, "ss", "pex") == paths.BUILD / "pex" / "ss" / f"{CELL}.spice"
+    assert charz.netlist_for(CELL, "tt") == paths.SCHEMATICS / f"{CELL}.spice"
+    with pytest.raises(ValueError):
+        charz.netlist_for(CELL, "tt", "nokit")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(paths.MissingInput):
+        charz.characterise(CELL, "tt", tmp_path / "absent.spice", tmp_path)
+
+
+def test_port_without_bench_role_fails(tmp_path):
+    net = tmp_path / "bad.spice"
+    net.write_text(f".subckt {CELL} A Y VDDV GNDV VDD GND SL VPB VNB EXTRA\n.ends\n")
+    with pytest.raises(ngspice.SpiceError, match="EXTRA"):
+        charz.characterise(CELL, "tt", net, tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(paths.MissingInput, match="ngspice"):
+        charz.characterise(CELL, "tt", None, tmp_path)
+
+
+def test_failed_meas_fails_the_run(tmp_path):
+    text = "* t\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran x find v(a) at=1u\nprint x\n.endc\n.end\n"
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run(text, tmp_path, ["x"])
+
+
+def test_unprinted_result_fails_the_run(tmp_path):
+    text = "* t\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)\nprint x\n.endc\n.end\n"
+    assert ngspice.run(text, tmp_path, ["x"]) == {"x": 1.0}
+    with pytest.raises(ngspice.SpiceError, match="did not print"):
+        ngspice.run(text, tmp_path, ["x", "y"])
+
+
+@pytest.mark.parametrize("value,ok", [(0.0019, True), (0.0021, False), (-0.0021, False), (-0.0019, True)])
+def test_settle_check_each_side(value, ok):
+    """Output at a window end must lie within settle_tolerance (0.2 %) of vdd of its rail."""
+    tol = charz.data()["bench"]["settle_tolerance"]
+    assert tol == 0.002
+    if ok:
+        charz.settled(value, 0.0, 1.0, tol, "x")
+    else:
+        with pytest.raises(ngspice.SpiceError):
+            charz.settled(value, 0.0, 1.0, tol, "x")
+
+
+def synthetic_raw(leak_a0: float, leak_a1: float, vdd: float) -> tuple[dict, list[str]]:
+    """Raw results of a made-up run: every point alike, leakage currents as given (A)."""
+    ports = ["A", "Y", "VDDV", "GNDV", "VDD", "GND", "SL", "VPB", "VNB"]
+    raw = {}
+    for i in range(7):
+        for j in range(7):
+            k = f"{i}_{j}"
+            raw.update({f"cf_{k}": 10e-12, f"ft_{k}": 20e-12, f"cr_{k}": 30e-12, f"rt_{k}": 40e-12,
+                        f"y1_{k}": 0.0, f"y2_{k}": vdd, f"q1_{k}": -2e-15 * vdd, f"q2_{k}": 3e-15 * vdd})
+            for p in charz.supplies(ports):
+                raw[f"e1_{p.lower()}_{k}"] = -1e-15 if p == "VDDV" else 0.0
+                raw[f"e2_{p.lower()}_{k}"] = -5e-15 if p == "VDDV" else 0.0
+    for p in charz.supplies(ports):
+        raw[f"lk0_{p.lower()}"] = -leak_a0 if p == "VDDV" else 0.0
+        raw[f"lk1_{p.lower()}"] = -leak_a1 if p == "VDDV" else 0.0
+    return raw, ports
+
+
+def test_figures_units_signs_and_edges():
+    vdd = 1.8
+    raw, ports = synthetic_raw(1e-12, 2e-9, vdd)
+    f = charz.figures(CELL, "tt", raw, ports, vdd)
+    # input rise -> output fall: cell_fall and fall_transition from the first edge (ns)
+    assert f["cell_fall"][3][4] == pytest.approx(0.010) and f["fall_transition"][3][4] == pytest.approx(0.020)
+    assert f["cell_rise"][3][4] == pytest.approx(0.030) and f["rise_transition"][3][4] == pytest.approx(0.040)
+    # energy (pJ): supply energy V * charge drawn, less 1/2 C V^2 of the load
+    load = tech.values()["characterisation"]["load_index_pf_drive1"][4]
+    half = 0.5 * load * vdd ** 2
+    assert f["fall_power"][3][4] == pytest.approx(vdd * 1e-3 - half)
+    assert f["rise_power"][3][4] == pytest.approx(vdd * 5e-3 - half)
+    # pin capacitance (pF) from the charge through the input source, each edge
+    assert f["rise_capacitance_pf"] == pytest.approx(0.002) and f["fall_capacitance_pf"] == pytest.approx(0.003)
+    assert f["capacitance_pf"] == pytest.approx(0.0025)
+    # leakage (nW) by state
+    assert f["leakage_nW"]["!A"] == pytest.approx(vdd * 1e-3) and f["leakage_nW"]["A"] == pytest.approx(vdd * 2)
+
+
+@pytest.mark.parametrize("a0,a1", [(1e-12, 2e-9), (2e-9, 1e-12)])
+def test_cell_leakage_is_the_mean_in_both_orders(a0, a1):
+    """cell_leakage_power is the mean of the states, not the larger or the smaller one."""
+    raw, ports = synthetic_raw(a0, a1, 1.8)
+    f = charz.figures(CELL, "tt", raw, ports, 1.8)
+    assert f["cell_leakage_power"] == pytest.approx(1.8 * (a0 + a1) / 2 * 1e9)
+    text = liberty.library_text("tt", {CELL: dict(f, netlist="x.spice")})
+    lib = liberty.parse(text)
+    assert float(lib.one("cell", CELL).attr("cell_leakage_power")[0]) == pytest.approx(f["cell_leakage_power"], rel=1e-6)
+
+
+def test_unsettled_output_fails_figures():
+    raw, ports = synthetic_raw(1e-12, 2e-9, 1.8)
+    raw["y1_6_6"] = 0.1
+    with pytest.raises(ngspice.SpiceError, match="not settled"):
+        charz.figures(CELL, "tt", raw, ports, 1.8)

@@ -1,0 +1,157 @@
+"""Liberty regeneration gate (Gethra specification, section 7.5): the committed views/lib files
+equal a fresh characterisation within 1 % or 0.5 ps (values.toml [gates]); its faults fail it.
+
+The characterisation runs once per pytest session and corner (one ngspice session each), into
+build/charz/<corner>/.
+"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bench import libedit  # noqa: E402
+
+from gethra import charz, liberty, paths, tech  # noqa: E402
+
+CORNERS = ["tt", "ss"]
+INV = "gethra_mt__inv_1"
+
+
+@pytest.fixture(scope="session")
+def regenerated() -> dict[str, Path]:
+    return {c: charz.make_lib(c, out_dir=paths.build("charz", c)) for c in CORNERS}
+
+
+def committed(corner: str) -> Path:
+    return charz.lib_path(corner)
+
+
+def gate(libs: dict[str, Path], regen: dict[str, Path]) -> dict[str, list[str]]:
+    """The regeneration gate over the corners: the problems of each corner."""
+    return {c: liberty.compare(libs[c], regen[c]) for c in CORNERS}
+
+
+def planted(tmp_path: Path, corner: str, edit) -> dict[str, Path]:
+    """The committed files, with `edit` applied to a copy of one corner's file."""
+    libs = {c: committed(c) for c in CORNERS}
+    copy = tmp_path / committed(corner).name
+    copy.write_text(edit(committed(corner).read_text()))
+    libs[corner] = copy
+    return libs
+
+
+@pytest.mark.proves("gate.liberty_regen", "view.liberty.tt", "view.liberty.ss")
+def test_committed_liberty_equals_regenerated(regenerated):
+    assert gate({c: committed(c) for c in CORNERS}, regenerated) == {c: [] for c in CORNERS}
+
+
+@pytest.mark.proves("gate.liberty_regen")
+def test_regenerated_header_follows_values(regenerated):
+    v = tech.values()
+    for corner in CORNERS:
+        lib = liberty.read(regenerated[corner])
+        c, s = v["corners"][corner], v["characterisation"]
+        assert lib.args == ["gethra_mt"]
+        assert float(lib.attr("nom_voltage")[0]) == c["vdd"]
+        assert float(lib.attr("nom_temperature")[0]) == c["temperature"]
+        for edge in ("rise", "fall"):
+            assert float(lib.attr(f"input_threshold_pct_{edge}")[0]) == 100 * s["delay_threshold"]
+            assert float(lib.attr(f"output_threshold_pct_{edge}")[0]) == 100 * s["delay_threshold"]
+            assert float(lib.attr(f"slew_lower_threshold_pct_{edge}")[0]) == pytest.approx(100 * s["slew_lower_threshold"])
+            assert float(lib.attr(f"slew_upper_threshold_pct_{edge}")[0]) == pytest.approx(100 * s["slew_upper_threshold"])
+        tpl = lib.one("lu_table_template", "delay_7x7")
+        assert liberty.numbers(tpl.attr("index_1")) == s["slew_index_ns"]
+        assert liberty.numbers(tpl.attr("index_2")) == s["load_index_pf_drive1"]
+        assert float(lib.attr("default_max_transition")[0]) == s["max_transition_ns"]
+        for unit, text in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1nW"),
+                           ("current_unit", "1mA"), ("pulling_resistance_unit", "1kohm")):
+            assert lib.attr(unit) == [text]
+        assert lib.attr("capacitive_load_unit") == ["1", "pf"]
+        site = tech.template()["site"]
+        for cell, sites in ((INV, 3), ("gethra_mt__tap_1", 1), ("gethra_mt__railtie_1", 1)):
+            assert float(lib.one("cell", cell).attr("area")[0]) == pytest.approx(sites * site["pitch"] * site["height"])
+        inv = lib.one("cell", INV)
+        assert {g.args[0]: g.attr("pg_type")[0] for g in inv.find("pg_pin")} == {
+            "VDDV": "primary_power", "GNDV": "primary_ground", "VDD": "backup_power",
+            "GND": "backup_ground", "VPB": "nwell", "VNB": "pwell"}
+        for pin in ("A", "Y"):
+            assert inv.one("pin", pin).attr("related_power_pin") == ["VDDV"]
+            assert inv.one("pin", pin).attr("related_ground_pin") == ["GNDV"]
+        assert inv.one("pin", "Y").attr("function") == ["!A"]
+
+
+@pytest.mark.proves("fault.liberty_delay_halved", "gate.liberty_regen")
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_delay_halved_fails(regenerated, tmp_path, kind):
+    i, j = charz.compare_point()
+    libs = planted(tmp_path, "tt", lambda t: libedit.edit_entry(t, kind, i, j, lambda x: x / 2))
+    result = gate(libs, regenerated)
+    assert result["tt"] and kind in result["tt"][0]
+    assert result["ss"] == []
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_single_corner_plant_fails_only_that_corner(regenerated, tmp_path, corner):
+    libs = planted(tmp_path, corner, lambda t: libedit.edit_entry(t, "rise_transition", 6, 6, lambda x: x * 1.011))
+    result = gate(libs, regenerated)
+    other = [c for c in CORNERS if c != corner][0]
+    assert len(result[corner]) == 1 and result[other] == []
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("factor,fails", [(1.011, True), (0.989, True), (1.009, False), (0.991, False)])
+def test_relative_limit_each_side(regenerated, tmp_path, factor, fails):
+    """A large delay (1 % of it is above 0.5 ps) in tt: +-1.1 % fails, +-0.9 % passes; ss passes."""
+    base = libedit.rows(committed("tt").read_text(), "cell_rise")[6][6]
+    assert 0.01 * base > tech.values()["gates"]["liberty_regen_abs_ns"]
+    libs = planted(tmp_path, "tt", lambda t: libedit.edit_entry(t, "cell_rise", 6, 6, lambda x: x * factor))
+    result = gate(libs, regenerated)
+    assert bool(result["tt"]) == fails and result["ss"] == []
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("shift_ps,fails", [(0.6, True), (-0.6, True), (0.4, False), (-0.4, False)])
+def test_absolute_limit_each_side(regenerated, tmp_path, shift_ps, fails):
+    """A small transition (1 % of it is below 0.5 ps): +-0.6 ps fails, +-0.4 ps passes."""
+    base = libedit.rows(committed("tt").read_text(), "fall_transition")[0][0]
+    assert 0.01 * base < tech.values()["gates"]["liberty_regen_abs_ns"]
+    libs = planted(tmp_path, "tt", lambda t: libedit.edit_entry(t, "fall_transition", 0, 0,
+                                                                  lambda x: x + shift_ps / 1000))
+    assert bool(gate(libs, regenerated)["tt"]) == fails
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("factor,fails", [(1.011, True), (0.989, True), (1.009, False)])
+def test_non_time_figures_use_the_relative_limit(regenerated, tmp_path, factor, fails):
+    """Leakage (nW) and pin capacitance (pF) have no absolute allowance."""
+    for name, after in (("value", r'when : "!A";'), ("capacitance", r"pin \(A\)")):
+        edit = lambda t: libedit.set_attr(t, name, f"{float(libedit.attr(t, name, after)) * factor:.7g}", after)
+        assert bool(gate(planted(tmp_path, "ss", edit), regenerated)["ss"]) == fails, name
+
+
+@pytest.mark.proves("gate.liberty_regen")
+def test_missing_table_fails(regenerated, tmp_path):
+    libs = planted(tmp_path, "ss", lambda t: libedit.drop_group(t, "fall_power"))
+    assert gate(libs, regenerated)["ss"]
+
+
+@pytest.mark.proves("gate.liberty_regen")
+def test_garbled_number_fails(regenerated, tmp_path):
+    libs = planted(tmp_path, "tt", lambda t: libedit.garble_entry(t, "cell_fall", 3, 3))
+    assert "not a number" in gate(libs, regenerated)["tt"][0]
+
+
+@pytest.mark.proves("gate.liberty_regen")
+def test_garbled_text_and_missing_file_fail(regenerated, tmp_path):
+    libs = planted(tmp_path, "tt", lambda t: t[: len(t) // 2])
+    assert "unreadable" in gate(libs, regenerated)["tt"][0]
+    libs["tt"] = tmp_path / "absent.lib"
+    assert "missing" in gate(libs, regenerated)["tt"][0]
+
+
+@pytest.mark.proves("gate.liberty_regen")
+def test_changed_string_fails(regenerated, tmp_path):
+    libs = planted(tmp_path, "tt", lambda t: t.replace("negative_unate", "positive_unate"))
+    assert gate(libs, regenerated)["tt"]

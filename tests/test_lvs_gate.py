@@ -1,0 +1,239 @@
+"""LVS gate (Gethra specification, section 7.2): Magic extraction and netgen against the
+hand-written schematics. A pass needs "Circuits match uniquely", no property, pin or net errors,
+and the extracted port order equal to the schematic's.
+
+The INV is compared on its own and in its row (rail tie, tap, INV, tap, rail tie), whose schematic
+instantiates the INV by position. The tap and the rail tie hold no device: netgen reports them
+"Not checked", which the runner counts as a fail; their connections are proven by the row (the
+INV's body and rail ports reach VDD and GND only through them; tests/test_faults_lvs.py removes
+their contacts and the row fails).
+"""
+import re
+import shutil
+import time
+
+import pytest
+
+from gethra import arrays, paths
+from gethra.paths import MissingInput
+from gethra.signoff import lvs
+from gethra.signoff.lvs import Undecided
+from gethra.writers import mag
+
+INV, ROW = "gethra_mt__inv_1", "gethra_drc__inv_1"
+SCHEMATIC = {INV: paths.SCHEMATICS / f"{INV}.spice", ROW: paths.SCHEMATICS / "rows" / f"{ROW}.spice",
+             "gethra_mt__tap_1": paths.SCHEMATICS / "gethra_mt__tap_1.spice",
+             "gethra_mt__railtie_1": paths.SCHEMATICS / "gethra_mt__railtie_1.spice"}
+
+
+def fresh(*parts):
+    folder = paths.BUILD.joinpath("t_lvs", *parts)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
+TIMES: list[str] = []   # tool timings of this module, printed at its end
+
+
+class Extracted:
+    """Layouts rebuilt from the generators, each extracted once for the module."""
+
+    def __init__(self, mag_dir):
+        self.mag_dir, self.cache = mag_dir, {}
+
+    def netlist(self, cell: str):
+        if cell not in self.cache:
+            t = time.monotonic()
+            self.cache[cell] = lvs.extract(cell, self.mag_dir, fresh(f"extract_{cell}"))
+            TIMES.append(f"magic extraction {cell}: {time.monotonic() - t:.1f} s")
+        return self.cache[cell]
+
+
+def show_times(request, lines) -> None:
+    """Print the timings at the end of the module, past pytest's output capture."""
+    capman = request.config.pluginmanager.getplugin("capturemanager")
+    with capman.global_and_fixture_disabled():
+        print("".join(f"\ntiming {line}" for line in lines))
+
+
+@pytest.fixture(scope="module")
+def ext(request):
+    layout = fresh("layout")
+    for top in arrays.all_arrays():
+        mag.write(top, layout / "mag")
+    e = Extracted(layout / "mag")
+    yield e
+    show_times(request, TIMES)
+
+
+def compare(cell, layout, schematic, folder):
+    t = time.monotonic()
+    res = lvs.netgen_lvs(cell, layout, schematic, folder)
+    TIMES.append(f"netgen {cell} in {folder.name}: {time.monotonic() - t:.1f} s")
+    return res
+
+
+@pytest.fixture
+def run_dir(request):
+    return fresh(re.sub(r"[^\w.-]+", "_", request.node.name))
+
+
+# --- the gate ------------------------------------------------------------------------------------
+
+@pytest.mark.proves("gate.lvs")
+@pytest.mark.parametrize("cell", [INV, ROW])
+def test_matches_uniquely_without_errors(ext, run_dir, cell):
+    res = compare(cell, ext.netlist(cell), SCHEMATIC[cell], run_dir)
+    assert res.match_uniquely and res.errors == [] and res.clean
+    report = (run_dir / f"{cell}.lvs.txt").read_text()
+    assert "Final result: Circuits match uniquely." in report
+
+
+@pytest.mark.proves("gate.lvs")
+def test_extracted_ports_in_the_schematic_order(ext):
+    for cell in (INV, ROW):
+        assert lvs.subckt_ports(ext.netlist(cell).read_text(), cell) == \
+            lvs.subckt_ports(SCHEMATIC[cell].read_text(), cell)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_lvs_entry_point_on_the_inv(ext, run_dir):
+    assert lvs.lvs(INV, ext.mag_dir, SCHEMATIC[INV], run_dir).clean
+
+
+@pytest.mark.proves("gate.lvs")
+@pytest.mark.parametrize("cell", ["gethra_mt__tap_1", "gethra_mt__railtie_1"])
+def test_deviceless_cell_is_not_checked_and_fails(ext, run_dir, cell):
+    res = compare(cell, ext.netlist(cell), SCHEMATIC[cell], run_dir)
+    assert not res.clean and "not checked" in res.errors
+
+
+# --- garbled or missing input fails ---------------------------------------------------------------
+
+def _lvs_verdict(cell, layout, schematic, folder) -> str:
+    """'fail' when the runner says not clean, 'undecided' when it raises Undecided."""
+    try:
+        return "pass" if compare(cell, layout, schematic, folder).clean else "fail"
+    except Undecided:
+        return "undecided"
+
+
+@pytest.mark.proves("gate.lvs")
+@pytest.mark.parametrize("where", ["after_subckt_line", "inside_subckt_line", "inside_last_device"])
+def test_truncated_layout_netlist_fails(ext, run_dir, where):
+    text = ext.netlist(INV).read_text()
+    head = text.index(f".subckt {INV}")
+    line_end = text.index("\n", head)
+    cut = {"after_subckt_line": text[: line_end + 1],
+           "inside_subckt_line": text[: head + len(f".subckt {INV} A Y VDDV")],
+           "inside_last_device": text[: text.rindex("\nX", 0, text.index(".ends")) + 12]}[where]
+    (run_dir / "cut.spice").write_text(cut)
+    assert _lvs_verdict(INV, run_dir / "cut.spice", SCHEMATIC[INV], run_dir) != "pass"
+
+
+@pytest.mark.proves("gate.lvs")
+def test_schematic_with_a_garbled_device_line_fails(ext, run_dir):
+    text = SCHEMATIC[INV].read_text()
+    line = re.search(r"^XMN .*$", text, re.M).group(0)
+    (run_dir / "sch.spice").write_text(text.replace(line, line[: len(line) // 3]))
+    assert _lvs_verdict(INV, ext.netlist(INV), run_dir / "sch.spice", run_dir) != "pass"
+
+
+@pytest.mark.proves("gate.lvs")
+def test_schematic_without_the_subckt_fails(ext, run_dir):
+    text = SCHEMATIC[INV].read_text().replace(f".subckt {INV}", ".subckt gethra_other")
+    (run_dir / "sch.spice").write_text(text)
+    assert _lvs_verdict(INV, ext.netlist(INV), run_dir / "sch.spice", run_dir) != "pass"
+
+
+@pytest.mark.proves("gate.lvs")
+def test_missing_schematic_raises(ext, run_dir):
+    with pytest.raises(MissingInput, match="LVS input missing"):
+        lvs.netgen_lvs(INV, ext.netlist(INV), run_dir / "nothing.spice", run_dir)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_missing_layout_netlist_raises(run_dir):
+    with pytest.raises(MissingInput, match="LVS input missing"):
+        lvs.netgen_lvs(INV, run_dir / "nothing.spice", SCHEMATIC[INV], run_dir)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_extraction_of_a_missing_cell_fails(ext, run_dir):
+    """No .mag for the cell: Magic makes an empty cell; its LVS must not pass."""
+    with pytest.raises((Undecided, MissingInput)):
+        lvs.lvs("gethra_mt__nothing", ext.mag_dir, SCHEMATIC[INV], run_dir)
+
+
+def path_without(tmp_path, gone: str) -> str:
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    for name in ("magic", "klayout", "netgen"):
+        if name != gone and shutil.which(name):
+            (folder / name).symlink_to(shutil.which(name))
+    return str(folder)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_netgen_missing_fails(ext, run_dir, monkeypatch, tmp_path):
+    layout = ext.netlist(INV)
+    monkeypatch.setenv("PATH", path_without(tmp_path, "netgen"))
+    with pytest.raises(MissingInput, match="tool not found on PATH: netgen"):
+        lvs.netgen_lvs(INV, layout, SCHEMATIC[INV], run_dir)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_magic_missing_fails(ext, run_dir, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", path_without(tmp_path, "magic"))
+    with pytest.raises(MissingInput, match="tool not found on PATH: magic"):
+        lvs.lvs(INV, ext.mag_dir, SCHEMATIC[INV], run_dir)
+
+
+# --- the report parser on real reports, damaged -------------------------------------------------
+
+@pytest.fixture(scope="module")
+def real_report(ext):
+    folder = fresh("report")
+    assert lvs.netgen_lvs(ROW, ext.netlist(ROW), SCHEMATIC[ROW], folder).clean
+    return (folder / f"{ROW}.lvs.txt").read_text()
+
+
+@pytest.mark.proves("gate.lvs")
+def test_report_without_final_result_is_undecided(real_report):
+    cut = re.sub(r"^Final result:.*$", "", real_report, flags=re.M)
+    assert cut != real_report
+    with pytest.raises(Undecided, match="no final result"):
+        lvs.parse_netgen(ROW, cut)
+
+
+@pytest.mark.proves("gate.lvs")
+def test_report_cut_before_its_end_is_undecided(real_report):
+    with pytest.raises(Undecided):
+        lvs.parse_netgen(ROW, real_report[: real_report.index("Final result:")])
+
+
+@pytest.mark.proves("gate.lvs")
+def test_match_then_property_errors_fails(real_report):
+    assert lvs.parse_netgen(ROW, real_report).clean
+    damaged = real_report.replace("Final result: Circuits match uniquely.",
+                                  "Final result: Circuits match uniquely.\nProperty errors were found.")
+    res = lvs.parse_netgen(ROW, damaged)
+    assert res.match_uniquely and not res.clean and res.errors == ["property errors"]
+
+
+@pytest.mark.proves("gate.lvs")
+@pytest.mark.parametrize("final", ["Final result: Netlists do not match.",
+                                   "Final result: Top level cell failed pin matching.",
+                                   "Final result: Circuits match with symmetries."])
+def test_other_final_results_fail(real_report, final):
+    damaged = real_report.replace("Final result: Circuits match uniquely.", final)
+    assert not lvs.parse_netgen(ROW, damaged).clean
+
+
+@pytest.mark.proves("gate.lvs")
+def test_pin_mismatch_line_fails(real_report):
+    damaged = real_report.replace("Cell pin lists are equivalent.",
+                                  "A                                          |(no matching pin)", 1)
+    res = lvs.parse_netgen(ROW, damaged)
+    assert not res.clean and "pin without a match" in res.errors

@@ -1,0 +1,423 @@
+"""The routed block gethra_spine (Gethra specification, section 7.4; corner-RC pairs, 7.7).
+
+One run of the whole flow (gethra.pnr.run_all: OpenROAD place and route, OpenRCX and OpenSTA at
+each CI corner, Magic merged GDS, Magic and KLayout DRC, Magic extraction and netgen LVS) is shared
+by the tests of this file; it took about 11 s on 2 threads in the runs made while writing it.
+Plants on copies: a schematic net swapped, the port order of a cell's subcircuit swapped, a pFET
+width 1.5 % off, a routed wire removed from the DEF (LVS fails each), a cell LEF removed or
+garbled, a cell GDS or Liberty missing, openroad or sta missing from PATH, a Liberty in other
+units, and the parsers of the router, OpenSTA and netgen reports fed damaged reports.
+"""
+import json
+import re
+import shutil
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from gethra import paths, pnr
+from gethra.signoff.drc import DrcResult
+from gethra.tech import values
+from gethra.tools import MissingTool
+
+TOP = "gethra_spine"
+
+
+@pytest.fixture(scope="module")
+def flow():
+    run_dir = paths.build("pnr", "test_flow")
+    return pnr.run_all(run_dir)
+
+
+def def_components(def_text: str) -> list[tuple[str, str, str]]:
+    """(instance, master, orientation) of each placed component of a DEF."""
+    block = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    assert block, "DEF has no COMPONENTS section"
+    return re.findall(r"^\s*- (\S+) (\S+) .*?\+ (?:PLACED|FIXED) \( -?\d+ -?\d+ \) (\w+) ;",
+                      block.group(1), re.M)
+
+
+# ---------------------------------------------------------------- the run
+
+@pytest.mark.proves("gate.pnr")
+def test_block_uses_every_row_cell_in_two_rows_one_mirrored(flow):
+    comps = def_components(flow.routed.def_file.read_text())
+    masters = {m for _, m, _ in comps}
+    assert masters == set(pnr.cell_names())
+    assert sum(1 for _, m, _ in comps if m == "gethra_mt__inv_1") == 9
+    rows = re.findall(r"^ROW \S+ unithd \d+ (\d+) (\w+)", flow.routed.def_file.read_text(), re.M)
+    assert len(rows) >= 2
+    assert {o for _, o in rows} >= {"N", "FS"}
+    assert {o for _, _, o in comps} & {"FS", "S"}, "no cell sits in a mirrored row"
+
+
+@pytest.mark.proves("gate.pnr")
+def test_router_leaves_no_violation(flow):
+    assert flow.routed.route_violations <= values()["gates"]["drc_errors_max"] == 0
+    assert "Number of violations" in flow.routed.log
+
+
+@pytest.mark.proves("gate.pnr")
+def test_merged_gds_passes_magic_and_klayout_drc(flow):
+    assert flow.magic_drc.total == 0, flow.magic_drc.rules
+    assert flow.klayout_drc.categories_run > 0
+    assert flow.klayout_drc.total == 0, flow.klayout_drc.rules
+    assert pnr.drc_verdict(flow.magic_drc, flow.klayout_drc) == []
+
+
+@pytest.mark.proves("gate.pnr")
+def test_merged_gds_passes_lvs(flow):
+    assert flow.lvs.match, flow.lvs.problems
+
+
+@pytest.mark.proves("gate.sta")
+def test_opensta_times_the_block_at_each_ci_corner(flow):
+    assert set(flow.timing) == set(pnr.ci_corners()) == {"tt", "ss"}
+    for corner, t in flow.timing.items():
+        assert t.liberty == f"gethra_mt__{corner}.lib"
+        assert t.met, t
+    assert pnr.timing_verdict(flow.timing) == []
+
+
+@pytest.mark.proves("gate.values", "gate.sta")
+def test_corner_rc_pairs_used_by_the_run_equal_values(flow):
+    spec = paths.SPEC / "values.toml"
+    assert spec.is_file(), f"specification values missing: {spec}"
+    assert pnr.compare_corner_rc(flow.rc, values()["corners"]) == []
+    assert pnr.compare_corner_rc(flow.rc, tomllib.loads(spec.read_text())["corners"]) == []
+    # The two corners' tech LEFs differ, so that the comparison above could tell them apart.
+    assert flow.rc["tt"].layer_res != flow.rc["ss"].layer_res
+
+
+@pytest.mark.proves("gate.values", "gate.sta")
+def test_derates_of_the_sdc_reach_opensta(flow, tmp_path):
+    """Without the derate lines the path is 1/1.05 as long (all its delays are late-derated)."""
+    sdc = tmp_path / "block.sdc"
+    sdc.write_text("".join(l for l in pnr.HERE.joinpath("block.sdc").read_text().splitlines(True)
+                           if not l.startswith("set_timing_derate")))
+    plain = pnr.timing(pnr.Inputs(sdc=sdc), flow.routed, flow.rc["tt"], tmp_path)
+    derated = pnr.timing(pnr.Inputs(), flow.routed, flow.rc["tt"], tmp_path)
+    table = values()["routed_block"]["sdc"]
+    required = table["clock_period_ns"] - table["clock_uncertainty_ns"] - table["output_delay_ns"]
+    derated_path = required - derated.setup_slack - table["input_delay_ns"]
+    plain_path = required - plain.setup_slack - table["input_delay_ns"]
+    late = values()["routed_block"]["derates"]["cell_late"]
+    assert derated_path / plain_path == pytest.approx(late, abs=0.002)
+
+
+@pytest.mark.proves("gate.pnr")
+def test_each_step_time_is_kept_and_printed(flow, capsys):
+    assert set(flow.times) == {"place and route (OpenROAD)", "parasitics tt (OpenRCX)",
+                               "timing tt (OpenSTA)", "parasitics ss (OpenRCX)", "timing ss (OpenSTA)",
+                               "merged GDS (Magic)", "DRC (Magic, KLayout)", "LVS (Magic extraction, netgen)"}
+    assert sum(flow.times.values()) < 300
+    clock = pnr.Clock()
+    assert clock.step("a step", lambda x: x + 1, 1) == 2
+    assert re.fullmatch(r"gethra\.pnr: step a step: \d+\.\d s\n", capsys.readouterr().out)
+
+
+# ---------------------------------------------------------------- LVS plants (tool runs)
+
+def _lvs_with_schematic(flow, tmp_path, verilog_text: str, schematics: Path) -> pnr.LvsResult:
+    """Block LVS against a schematic whose instances follow the committed port orders and whose
+    cell subcircuits come from `schematics`."""
+    ports, _ = pnr.read_subckts(paths.SCHEMATICS)
+    _, cell_text = pnr.read_subckts(schematics)
+    sch = tmp_path / "schematic.spice"
+    sch.write_text(cell_text + "\n" + pnr.verilog_to_spice(verilog_text, ports))
+    layout = Path(flow.gds).parent.parent / "lvs" / "extract" / f"{TOP}.spice"
+    assert layout.is_file()
+    return pnr.netgen_lvs(layout, sch, TOP, tmp_path)
+
+
+@pytest.mark.proves("gate.pnr")
+def test_lvs_control_passes_on_the_same_files(flow, tmp_path):
+    assert _lvs_with_schematic(flow, tmp_path, flow.routed.lvs_netlist.read_text(), paths.SCHEMATICS).match
+
+
+@pytest.mark.proves("gate.pnr")
+def test_lvs_fails_on_a_swapped_net(flow, tmp_path):
+    text = flow.routed.lvs_netlist.read_text()
+    planted = re.sub(r"(gethra_mt__inv_1 u3 \(\.A\()n2\)", r"\1n3)", text)
+    planted = re.sub(r"(gethra_mt__inv_1 u4 \(\.A\()n3\)", r"\1n2)", planted)
+    assert planted != text
+    result = _lvs_with_schematic(flow, tmp_path, planted, paths.SCHEMATICS)
+    assert not result.match and result.problems
+
+
+@pytest.mark.proves("gate.pnr")
+def test_lvs_fails_when_a_cell_subckt_swaps_two_ports(flow, tmp_path):
+    """The block netlist instantiates cells by position in the committed port order: a copy of the
+    INV schematic with A and Y swapped in its .subckt line fails against it."""
+    sch = tmp_path / "schematics"
+    shutil.copytree(paths.SCHEMATICS, sch)
+    inv = sch / "gethra_mt__inv_1.spice"
+    text = inv.read_text()
+    inv.write_text(text.replace(".subckt gethra_mt__inv_1 A Y ", ".subckt gethra_mt__inv_1 Y A ", 1))
+    assert inv.read_text() != text
+    result = _lvs_with_schematic(flow, tmp_path, flow.routed.lvs_netlist.read_text(), sch)
+    assert not result.match
+
+
+@pytest.mark.proves("gate.pnr")
+def test_lvs_fails_on_a_device_width_past_tolerance(flow, tmp_path):
+    """The pFET of a copy of the INV schematic 1.5 % narrow: a property error, which fails."""
+    sch = tmp_path / "schematics"
+    shutil.copytree(paths.SCHEMATICS, sch)
+    inv = sch / "gethra_mt__inv_1.spice"
+    text = inv.read_text()
+    w = re.search(r"pfet_01v8_lvt w=([0-9.]+)", text).group(1)
+    narrow = round(float(w) * (1 - 1.5 * values()["gates"]["lvs_wl_tolerance"]), 6)
+    inv.write_text(text.replace(f"pfet_01v8_lvt w={w}", f"pfet_01v8_lvt w={narrow}", 1))
+    assert inv.read_text() != text
+    result = _lvs_with_schematic(flow, tmp_path, flow.routed.lvs_netlist.read_text(), sch)
+    assert not result.match and any("propert" in p for p in result.problems)
+
+
+@pytest.mark.proves("gate.pnr")
+def test_lvs_fails_on_a_wire_removed_from_the_def(flow, tmp_path):
+    """A routed net cut in the layout (its wires dropped from a DEF copy) is an open net for LVS."""
+    text = flow.routed.def_file.read_text()
+    planted = re.sub(r"(^\s*- n4 .*?\+ USE SIGNAL)\s*\+ ROUTED.*? ;", r"\1 ;", text, count=1, flags=re.M | re.S)
+    assert planted != text
+    cut_def = tmp_path / f"{TOP}.def"
+    cut_def.write_text(planted)
+    routed = replace(flow.routed, def_file=cut_def)
+    gds = pnr.merge_gds(pnr.Inputs(), routed, tmp_path / "gds")
+    assert not pnr.block_lvs(pnr.Inputs(), gds, routed, tmp_path / "lvs").match
+
+
+# ---------------------------------------------------------------- missing or garbled inputs
+
+@pytest.mark.proves("gate.pnr")
+def test_missing_openroad_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MissingTool, match="openroad"):
+        pnr.place_and_route(pnr.Inputs(), tmp_path / "run")
+
+
+@pytest.mark.proves("gate.sta")
+def test_missing_sta_fails(flow, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MissingTool, match="sta"):
+        pnr.timing(pnr.Inputs(), flow.routed, flow.rc["tt"], tmp_path)
+
+
+@pytest.mark.proves("gate.pnr")
+def test_missing_cell_lef_fails(tmp_path):
+    lefs = tmp_path / "lef"
+    shutil.copytree(paths.VIEWS / "lef", lefs)
+    (lefs / "gethra_mt__tap_1.lef").unlink()
+    with pytest.raises(paths.MissingInput, match="gethra_mt__tap_1.lef"):
+        pnr.place_and_route(pnr.Inputs(lef_dir=lefs), tmp_path / "run")
+
+
+@pytest.mark.proves("gate.pnr")
+def test_garbled_cell_lef_fails(tmp_path):
+    lefs = tmp_path / "lef"
+    shutil.copytree(paths.VIEWS / "lef", lefs)
+    inv = lefs / "gethra_mt__inv_1.lef"
+    inv.write_text(inv.read_text().replace("SITE unithd ;", "SITE unithd", 1))
+    with pytest.raises((pnr.FlowError, RuntimeError)):
+        pnr.place_and_route(pnr.Inputs(lef_dir=lefs), tmp_path / "run")
+
+
+@pytest.mark.proves("gate.pnr")
+def test_missing_cell_gds_fails(flow, tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    for c in pnr.cell_names()[:-1]:
+        shutil.copy(paths.BUILD / "gds" / f"{c}.gds", gds)
+    with pytest.raises(paths.MissingInput, match="gethra_mt__railtie_1.gds"):
+        pnr.merge_gds(pnr.Inputs(gds_dir=gds), flow.routed, tmp_path / "out")
+
+
+@pytest.mark.proves("gate.sta")
+def test_missing_liberty_fails(flow, tmp_path):
+    with pytest.raises(paths.MissingInput, match="gethra_mt__ss.lib"):
+        pnr.timing(pnr.Inputs(lib_dir=tmp_path), flow.routed, flow.rc["ss"], tmp_path)
+
+
+# ---------------------------------------------------------------- the router's count
+
+@pytest.mark.proves("gate.pnr")
+def test_router_count_parse():
+    one = "violation type: Short\n\tsrcs: n1 n2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
+    assert pnr.route_violations("GETHRA-DRT-VIOLATIONS 0\n", "") == 0
+    assert pnr.route_violations("GETHRA-DRT-VIOLATIONS 1\n", one) == 1
+    for log, report in (("GETHRA-DRT-VIOLATIONS 0\n", one), ("GETHRA-DRT-VIOLATIONS 1\n", ""),
+                        ("", ""), ("GETHRA-DRT-VIOLATIONS x\n", ""), ("GETHRA-DRT-VIOLATIONS 0\n", None)):
+        with pytest.raises(pnr.FlowError):
+            pnr.route_violations(log, report)
+
+
+@pytest.mark.proves("gate.pnr")
+def test_one_router_violation_fails_the_gate(flow):
+    routed = replace(flow.routed, route_violations=1)
+    assert any("router" in p for p in replace(flow, routed=routed).problems())
+    assert replace(flow, routed=replace(flow.routed, route_violations=0)).problems() == []
+
+
+# ---------------------------------------------------------------- DRC verdict
+
+@pytest.mark.proves("gate.pnr")
+def test_drc_verdict_just_past_the_limit():
+    clean_m, clean_k = DrcResult("magic", TOP, 0), DrcResult("klayout", TOP, 0, {}, 241)
+    assert pnr.drc_verdict(clean_m, clean_k) == []
+    assert pnr.drc_verdict(DrcResult("magic", TOP, 1, {"x": 1}), clean_k)
+    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 1, {"m1.x": 1}, 241))
+    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 0, {}, 0)), "no category run must fail"
+
+
+# ---------------------------------------------------------------- OpenSTA report
+
+def _sta_log(flow, corner="tt") -> str:
+    return (flow.gds.parent.parent / "sta" / f"sta_{corner}.log").read_text()
+
+
+@pytest.mark.proves("gate.sta")
+def test_sta_report_parses_to_the_run_values(flow):
+    t = pnr.parse_sta("tt", _sta_log(flow), "x", pnr.unloaded_drivers(flow.routed.netlist.read_text()))
+    assert (t.setup_slack, t.hold_slack) == (flow.timing["tt"].setup_slack, flow.timing["tt"].hold_slack)
+
+
+@pytest.mark.proves("gate.sta")
+@pytest.mark.parametrize("damage", [
+    lambda t: re.sub(r"^GETHRA-WORST-SETUP-SLACK.*$", "", t, flags=re.M),
+    lambda t: re.sub(r"^(GETHRA-WORST-SETUP-SLACK) \S+", r"\1 INF?", t, flags=re.M),
+    lambda t: re.sub(r"^(GETHRA-WORST-SETUP-SLACK) \S+", r"\1 INF", t, flags=re.M),
+    lambda t: re.sub(r"^GETHRA-WORST-HOLD-SLACK.*$", "", t, flags=re.M),
+    lambda t: t + "GETHRA-WORST-SETUP-SLACK 9.9999\n",
+    lambda t: re.sub(r"(\S+)(\s+slack \(MET\))", r"9.9\2", t, count=1),
+    lambda t: re.sub(r"^Path Type: max.*", "", t, flags=re.M | re.S),
+    lambda t: re.sub(r"^GETHRA-MAX-SLEW-VIOLATIONS.*$", "", t, flags=re.M),
+    lambda t: t + "Error: sta.tcl line 9, something failed.\n",
+    lambda t: t.replace("Found 0 partially unannotated drivers.", ""),
+    lambda t: t.replace(" uclk/Y\n", " uclk/Y\n u3/Y\n"),
+    lambda t: "",
+], ids=["no_setup", "setup_not_number", "setup_infinite", "no_hold", "setup_twice", "path_slack_differs",
+        "no_max_path", "no_slew_count", "error", "no_annotation", "net_without_parasitics", "empty"])
+def test_damaged_sta_report_fails(flow, damage):
+    text = damage(_sta_log(flow))
+    with pytest.raises(pnr.FlowError):
+        pnr.parse_sta("tt", text, "x", pnr.unloaded_drivers(flow.routed.netlist.read_text()))
+
+
+@pytest.mark.proves("gate.sta")
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace('time_unit : "1ns"', 'time_unit : "1ps"'),
+    lambda t: t.replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)"),
+    lambda t: re.sub(r"^\s*time_unit.*$", "", t, flags=re.M),
+], ids=["time_ps", "load_ff", "no_time_unit"])
+def test_liberty_in_other_units_fails(damage):
+    text = (paths.VIEWS / "lib" / "gethra_mt__tt.lib").read_text()
+    pnr.check_liberty_units(text)
+    assert damage(text) != text
+    with pytest.raises(pnr.FlowError):
+        pnr.check_liberty_units(damage(text))
+
+
+def _timing(corner, setup=1.0, hold=1.0, slew=0, fanout=0):
+    return pnr.Timing(corner, setup, hold, slew, fanout, f"gethra_mt__{corner}.lib")
+
+
+@pytest.mark.proves("gate.sta")
+def test_slack_just_past_zero_fails_and_zero_passes():
+    assert not _timing("tt", setup=-0.0001).met
+    assert not _timing("tt", hold=-0.0001).met
+    assert _timing("tt", setup=0.0, hold=0.0).met
+    assert _timing("tt", setup=0.0001).met
+    assert not _timing("tt", slew=1).met and not _timing("tt", fanout=1).met
+
+
+@pytest.mark.proves("gate.sta")
+@pytest.mark.parametrize("bad", ["tt", "ss"])
+def test_one_corner_failing_fails_the_gate(bad):
+    timings = {c: _timing(c, setup=-0.5 if c == bad else 2.0) for c in ("tt", "ss")}
+    problems = pnr.timing_verdict(timings)
+    assert len(problems) == 1 and problems[0].startswith(f"{bad}:")
+    assert pnr.timing_verdict({c: _timing(c) for c in ("tt", "ss")}) == []
+    assert pnr.timing_verdict({"tt": _timing("tt")}) == ["corner ss was not timed"]
+
+
+@pytest.mark.proves("gate.sta")
+def test_worst_corner_is_the_least_slack_in_both_orders():
+    a, b = _timing("tt", setup=1.0), _timing("ss", setup=-0.5)
+    assert pnr.worst([a, b]) is b
+    assert pnr.worst([b, a]) is b
+    with pytest.raises(pnr.FlowError):
+        pnr.worst([])
+
+
+# ---------------------------------------------------------------- corner-RC pairs
+
+@pytest.mark.proves("gate.values")
+def test_corner_rc_swapped_or_one_wrong_fails(flow):
+    corners = values()["corners"]
+    swapped = {"tt": replace(flow.rc["ss"], corner="tt"), "ss": replace(flow.rc["tt"], corner="ss")}
+    found = pnr.compare_corner_rc(swapped, corners)
+    assert any(p.startswith("corner tt") for p in found) and any(p.startswith("corner ss") for p in found)
+    one = dict(flow.rc, ss=replace(flow.rc["ss"], layer_res=dict(flow.rc["ss"].layer_res, met1=0.125)))
+    found = pnr.compare_corner_rc(one, corners)
+    assert found and all(p.startswith("corner ss: met1") for p in found)
+    assert pnr.compare_corner_rc({"tt": flow.rc["tt"]}, corners) == ["corner ss: no parasitics were extracted"]
+
+
+# ---------------------------------------------------------------- netgen report
+
+def _json_top(json_text: str, **changes) -> str:
+    """The netgen JSON with the given entries of the top circuit's comparison replaced."""
+    circuits = json.loads(json_text)
+    top = [c for c in circuits if c.get("name") == [TOP, TOP]]
+    assert len(top) == 1
+    top[0].update(changes)
+    return json.dumps(circuits)
+
+
+def _netgen(flow) -> tuple[str, str]:
+    lvs = flow.gds.parent.parent / "lvs"
+    return (lvs / "netgen_lvs.out").read_text(), (lvs / "netgen_lvs.json").read_text()
+
+
+@pytest.mark.proves("gate.pnr")
+@pytest.mark.parametrize("damage", [
+    lambda t, j: (t.replace("Final result: Circuits match uniquely.", "Final result: Netlists do not match."), j),
+    lambda t, j: (t + "\nProperty errors were found.\n", j),
+    lambda t, j: (t + "\nCell pin lists are NOT equivalent.\n", j),
+    lambda t, j: (t, _json_top(j, badnets=[["n1"]])),
+    lambda t, j: (t, _json_top(j, badelements=[["u1"]])),
+    lambda t, j: (t, _json_top(j, properties=[["u1", "w"]])),
+    lambda t, j: (t, _json_top(j, nets=[15, 13])),
+    lambda t, j: (t, _json_top(j, pins=[["A", "Y", "CLK", "GND", "VDD"], ["A", "Y", "GND", "VDD"]])),
+], ids=["final", "property", "pins", "badnets", "badelements", "json_property", "net_count", "json_pins"])
+def test_netgen_failures_are_read(flow, damage):
+    text, js = damage(*_netgen(flow))
+    assert not pnr.parse_netgen(text, js, TOP).match
+
+
+@pytest.mark.proves("gate.pnr")
+@pytest.mark.parametrize("damage", [
+    lambda t, j: (re.sub(r"^Final result:.*$", "", t, flags=re.M), j),
+    lambda t, j: (t, j[: len(j) // 2]),
+    lambda t, j: (t, "[]"),
+], ids=["no_final", "json_cut", "json_empty"])
+def test_unreadable_netgen_report_fails(flow, damage):
+    with pytest.raises(pnr.FlowError):
+        pnr.parse_netgen(*damage(*_netgen(flow)), TOP)
+
+
+@pytest.mark.proves("gate.pnr")
+@pytest.mark.parametrize("damage", [
+    lambda v: v.replace(".SL(GND)", "", 1),
+    lambda v: v.replace(".A(n3)", ".A()", 1),
+    lambda v: v.replace("gethra_mt__inv_1 u1", "gethra_mt__nand2_1 u1", 1),
+    lambda v: v.replace("endmodule", "assign Y = A;\nendmodule", 1),
+], ids=["pin_missing", "pin_empty", "unknown_cell", "unknown_statement"])
+def test_garbled_openroad_netlist_fails_conversion(flow, damage):
+    ports, _ = pnr.read_subckts(paths.SCHEMATICS)
+    text = flow.routed.lvs_netlist.read_text()
+    assert damage(text) != text
+    with pytest.raises(ValueError):
+        pnr.verilog_to_spice(damage(text), ports)

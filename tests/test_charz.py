@@ -51,7 +51,8 @@ def test_one_session_loads_the_models_once(corner):
 def test_netlist_is_a_parameter(tmp_path):
     """characterise(cell, corner, netlist): the pex source names build/pex/<corner>/<cell>.spice."""
     assert charz.netlist_for(CELL, "ss", "pex") == paths.BUILD / "pex" / "ss" / f"{CELL}.spice"
-    assert charz.netlist_for(CELL, "tt") == paths.SCHEMATICS / f"{CELL}.spice"
+    assert charz.netlist_for(CELL, "tt", "schematic") == paths.SCHEMATICS / f"{CELL}.spice"
+    assert charz.netlist_for(CELL, "tt") == paths.BUILD / "pex" / "tt" / f"{CELL}.spice"  # the default
     with pytest.raises(ValueError):
         charz.netlist_for(CELL, "tt", "nokit")
 

@@ -21,6 +21,10 @@ from gethra.signoff import drc
 from gethra.signoff.drc import TOOLS, DrcResult, Undecided, gate_failures
 from gethra.writers import gds, mag
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
+
 ARRANGEMENTS = [a.name for a in arrays.all_arrays()]
 
 

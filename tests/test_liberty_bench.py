@@ -18,6 +18,10 @@ from bench import inv_bench, libedit  # noqa: E402
 
 from gethra import charz, tech  # noqa: E402
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv")
+
 CORNERS = ["tt", "ss"]
 ARC = ("cell_rise", "cell_fall")
 
@@ -176,12 +180,16 @@ def test_rise_and_fall_capacitance_are_equal_by_charge(bench, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_edges_and_states_differ_beyond_the_limits(bench, corner):
-    """The checks above can only catch a swap where the two swapped entries differ by more than
-    the limit: show that they do at every bench point (the swap tests plant them)."""
+    """The checks above compare every bench point and fail on any one out of its limit, so they
+    catch a swap wherever the two swapped entries differ by more than the limit at some point:
+    show that, for each pair, at least one bench point does (the swap tests plant them). On the
+    extracted INV at ss, cell_rise and cell_fall come within 5 % of each other at one point."""
     g, lim = tech.values()["gates"], inv_bench.limits()
-    for p in bench[corner]["points"].values():
-        for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
-            assert abs(p[a] - p[b]) > max(g["arc_resim_rel"] * max(abs(p[a]), abs(p[b])), g["arc_resim_abs_ns"])
+    points = list(bench[corner]["points"].values())
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        assert any(abs(p[a] - p[b]) > max(g["arc_resim_rel"] * max(abs(p[a]), abs(p[b])), g["arc_resim_abs_ns"])
+                   for p in points), (a, b)
+    for p in points:
         assert abs(p["rise_power"] - p["fall_power"]) > max(lim["energy_rel"] * abs(p["rise_power"]), lim["energy_abs_pj"])
     leak = bench[corner]["leakage_nW"]
     assert abs(leak["A"] - leak["!A"]) > lim["leakage_rel"] * max(leak.values())

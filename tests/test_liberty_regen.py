@@ -14,6 +14,10 @@ from bench import libedit  # noqa: E402
 
 from gethra import charz, liberty, paths, tech  # noqa: E402
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv")
+
 CORNERS = ["tt", "ss"]
 INV = "gethra_mt__inv_1"
 

@@ -12,6 +12,10 @@ from bench import inv_bench, libedit  # noqa: E402
 
 from gethra import charz, liberty, tech  # noqa: E402
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv")
+
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = CASES / "sta_inv.v"
 

@@ -20,6 +20,10 @@ from gethra.signoff import lvs
 from gethra.signoff.lvs import Undecided
 from gethra.writers import mag
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
+
 INV, ROW = "gethra_mt__inv_1", "gethra_drc__inv_1"
 SCHEMATIC = {INV: paths.SCHEMATICS / f"{INV}.spice", ROW: paths.SCHEMATICS / "rows" / f"{ROW}.spice",
              "gethra_mt__tap_1": paths.SCHEMATICS / "gethra_mt__tap_1.spice",

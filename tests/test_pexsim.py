@@ -19,6 +19,10 @@ from gethra.geometry import Label, Rect, nm
 from gethra.signoff import lvs, pex, pexsim
 from gethra.writers import mag
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv")
+
 CORNERS = pex.ci_corners()
 INV = pexsim.data()["inv"]["cell"]
 ROW = pexsim.data()["row_dc"]["cell"]

@@ -22,6 +22,10 @@ from gethra.signoff.drc import DrcResult
 from gethra.tech import values
 from gethra.tools import MissingTool
 
+# The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
+# section 7: each gate's module proves them only when all its cases pass.
+pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
+
 TOP = "gethra_spine"
 
 

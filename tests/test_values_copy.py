@@ -15,6 +15,9 @@ import pytest
 from gethra import paths
 from gethra.tech import HERE as TECH
 
+# The project's copy of values.toml is one of the files that 7.7 compares with the specification.
+pytestmark = pytest.mark.proves("gate.values")
+
 CASES = Path(__file__).parent / "cases" / "values_copy"
 SPEC_VALUES = paths.SPEC / "values.toml"
 

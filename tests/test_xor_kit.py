@@ -13,7 +13,7 @@ import pytest
 from gethra import LIBRARY, paths, xor_kit
 from gethra.tech import layers
 
-pytestmark = pytest.mark.proves("gate.xor_kit")
+pytestmark = pytest.mark.proves("gate.xor_kit", "cell.inv", "cell.tap", "cell.railtie")
 
 CELLS = [f"{LIBRARY}__inv_1", f"{LIBRARY}__tap_1", f"{LIBRARY}__railtie_1"]   # the cell contract
 GRID = 0.005          # um, values.toml [process] grid_um

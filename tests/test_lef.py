@@ -15,7 +15,7 @@ from gethra.signoff import lefcheck
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: every case of the spine cells' LEF proves them too (the macro's listed miss does not).
-CELLS = ("cell.inv", "cell.tap", "cell.railtie")
+CELL_ITEMS = ("cell.inv", "cell.tap", "cell.railtie")
 
 CELLS = {c.name: c for c in cells.all_cells()}
 INV = "gethra_mt__inv_1"
@@ -74,13 +74,13 @@ def parse_rect(line: str) -> list[int]:
 
 # --- the gate on the committed views --------------------------------------------------------------
 
-@pytest.mark.proves("view.lef", "gate.lef_equal", *CELLS)
+@pytest.mark.proves("view.lef", "gate.lef_equal", *CELL_ITEMS)
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_committed_lef_equals_regenerated(name):
     assert lefcheck.equal_to_regenerated(CELLS[name], paths.VIEWS / "lef" / f"{name}.lef") == []
 
 
-@pytest.mark.proves("view.lef", *CELLS)
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_committed_lef_passes_the_whole_check(name):
     path = paths.VIEWS / "lef" / f"{name}.lef"
@@ -92,13 +92,13 @@ def test_committed_lef_passes_the_whole_check(name):
 
 # --- equality: damaged and garbled copies ---------------------------------------------------------
 
-@pytest.mark.proves("gate.lef_equal", *CELLS)
+@pytest.mark.proves("gate.lef_equal", *CELL_ITEMS)
 def test_crlf_copy_still_equal(run_dir):
     path = write_copy(run_dir, INV, committed(INV).replace("\n", "\r\n"))
     assert lefcheck.equal_to_regenerated(CELLS[INV], path) == []
 
 
-@pytest.mark.proves("gate.lef_equal", *CELLS)
+@pytest.mark.proves("gate.lef_equal", *CELL_ITEMS)
 @pytest.mark.parametrize("step", [-5, 5])
 def test_copy_one_grid_step_off_is_not_equal(run_dir, step):
     at = pin_lines(committed(INV), "A")[0]
@@ -109,14 +109,14 @@ def test_copy_one_grid_step_off_is_not_equal(run_dir, step):
     assert len(found) == 1 and "line" in found[0]
 
 
-@pytest.mark.proves("gate.lef_equal", *CELLS)
+@pytest.mark.proves("gate.lef_equal", *CELL_ITEMS)
 def test_copy_missing_its_last_lines_is_not_equal(run_dir):
     text = committed(INV)
     path = write_copy(run_dir, INV, text[: text.index("END LIBRARY")])
     assert lefcheck.equal_to_regenerated(CELLS[INV], path) != []
 
 
-@pytest.mark.proves("gate.lef_equal", "view.lef", *CELLS)
+@pytest.mark.proves("gate.lef_equal", "view.lef", *CELL_ITEMS)
 def test_missing_lef_fails(run_dir):
     with pytest.raises(MissingInput, match="LEF missing"):
         lefcheck.check(CELLS[INV], run_dir / "nothing.lef")
@@ -124,7 +124,7 @@ def test_missing_lef_fails(run_dir):
         lefcheck.equal_to_regenerated(CELLS[INV], run_dir / "nothing.lef")
 
 
-@pytest.mark.proves("gate.lef_equal", "view.lef", *CELLS)
+@pytest.mark.proves("gate.lef_equal", "view.lef", *CELL_ITEMS)
 @pytest.mark.parametrize("damage", ["drop_number", "word", "no_semicolon", "inverted"])
 def test_garbled_rect_line_fails(run_dir, damage):
     at = pin_lines(committed(INV), "Y")[0]
@@ -138,7 +138,7 @@ def test_garbled_rect_line_fails(run_dir, damage):
         lefcheck.check(CELLS[INV], path)
 
 
-@pytest.mark.proves("gate.lef_equal", "view.lef", *CELLS)
+@pytest.mark.proves("gate.lef_equal", "view.lef", *CELL_ITEMS)
 def test_truncated_lef_fails(run_dir):
     text = committed(INV)
     middle = [m.start() for m in re.finditer(r"^ +RECT ", text, re.M)]
@@ -151,7 +151,7 @@ def test_truncated_lef_fails(run_dir):
 
 # --- SIZE and SITE ---------------------------------------------------------------------------------
 
-@pytest.mark.proves("view.lef", *CELLS)
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
 @pytest.mark.parametrize("step", [-5, 5])
 @pytest.mark.parametrize("axis", ["width", "height"])
 def test_size_one_grid_step_off_fails(run_dir, step, axis):
@@ -163,14 +163,14 @@ def test_size_one_grid_step_off_fails(run_dir, step, axis):
     assert len(found) == 1 and found[0].startswith("SIZE")
 
 
-@pytest.mark.proves("view.lef", *CELLS)
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
 def test_other_site_fails():
     text = replace_once(committed(INV), "  SITE unithd ;", "  SITE unithddbl ;")
     found = lefcheck.size_and_site(CELLS[INV], lefcheck.parse_lef(text))
     assert len(found) == 1 and "SITE unithddbl" in found[0]
 
 
-@pytest.mark.proves("view.lef", *CELLS)
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
 def test_missing_site_and_size_fail():
     text = committed(INV)
     text = re.sub(r"^  SITE .*\n", "", text, flags=re.M)
@@ -247,7 +247,7 @@ def test_whole_check_fails_on_a_moved_pin(run_dir):
     assert any(f.startswith("PIN Y ") for f in found) and any("regenerated" in f for f in found)
 
 
-@pytest.mark.proves("view.lef", *CELLS)
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
 def test_pin_missing_from_lef_fails():
     text = committed(INV)
     block = re.search(r"^  PIN SL\n.*?^  END SL\n", text, re.M | re.S).group(0)

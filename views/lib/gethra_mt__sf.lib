@@ -1,0 +1,254 @@
+/* gethra_mt at corner sf (models sf, 25.0 C, 1.8 V).
+   Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
+   gethra_mt__inv_1 from build/pex/sf/gethra_mt__inv_1.spice.
+   Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the
+   edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */
+library (gethra_mt) {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.8;
+  operating_conditions ("sf_025C_1v80") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.8;
+    tree_type : balanced_tree;
+  }
+  default_operating_conditions : "sf_025C_1v80";
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 1.5;
+  default_cell_leakage_power : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_inout_pin_cap : 0;
+  default_fanout_load : 1;
+  voltage_map (VDDV, 1.8);
+  voltage_map (GNDV, 0);
+  voltage_map (VDD, 1.8);
+  voltage_map (GND, 0);
+  voltage_map (VPB, 1.8);
+  voltage_map (VNB, 0);
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+    index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+  }
+  cell (gethra_mt__inv_1) {
+    area : 3.7536;
+    cell_leakage_power : 0.03457808;
+    leakage_power () {
+      when : "!A";
+      value : 0.02673962;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.04241654;
+    }
+    pg_pin (VDDV) {
+      pg_type : primary_power;
+      voltage_name : VDDV;
+      related_bias_pin : VPB;
+    }
+    pg_pin (GNDV) {
+      pg_type : primary_ground;
+      voltage_name : GNDV;
+      related_bias_pin : VNB;
+    }
+    pg_pin (VDD) {
+      pg_type : backup_power;
+      voltage_name : VDD;
+    }
+    pg_pin (GND) {
+      pg_type : backup_ground;
+      voltage_name : GND;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+      physical_connection : device_layer;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+      physical_connection : device_layer;
+    }
+    pin (SL) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VDD;
+      related_ground_pin : GND;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00344664;
+      rise_capacitance : 0.003445111;
+      fall_capacitance : 0.003448169;
+      max_transition : 1.5;
+      related_power_pin : VDDV;
+      related_ground_pin : GNDV;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_transition : 1.5;
+      related_power_pin : VDDV;
+      related_ground_pin : GNDV;
+      timing () {
+        related_pin : A;
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "0.02580674, 0.0332705, 0.05210015, 0.1000782, 0.225775, 0.5599424, 1.451594", \
+            "0.030046, 0.03708175, 0.05556078, 0.1036728, 0.2297474, 0.5641772, 1.455952", \
+            "0.04086566, 0.04820457, 0.06584768, 0.1133023, 0.2393703, 0.5740729, 1.466041", \
+            "0.05684804, 0.06769345, 0.09095946, 0.138374, 0.2631548, 0.59748, 1.489501", \
+            "0.0885393, 0.10218, 0.1330989, 0.1961999, 0.3221446, 0.6537269, 1.544495", \
+            "0.1552828, 0.1726619, 0.2114743, 0.2945154, 0.4586196, 0.7903637, 1.675128", \
+            "0.2966049, 0.3198711, 0.3709592, 0.4765527, 0.6934653, 1.11254, 1.989466");
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "0.01207892, 0.01439345, 0.02025809, 0.03532093, 0.07497521, 0.1805488, 0.4623245", \
+            "0.01490465, 0.01771527, 0.02377512, 0.0389585, 0.07871045, 0.1843333, 0.4661301", \
+            "0.01671268, 0.02111786, 0.03029496, 0.04759208, 0.08741047, 0.1930884, 0.4749123", \
+            "0.01377949, 0.02063424, 0.03486114, 0.06134449, 0.1078561, 0.2134334, 0.4952243", \
+            "-0.001442544, 0.008747359, 0.03009824, 0.0703293, 0.1406702, 0.2610177, 0.5423391", \
+            "-0.04702782, -0.03233448, -0.001195092, 0.0584451, 0.1641826, 0.3438465, 0.6522768", \
+            "-0.1646207, -0.1443409, -0.1004233, -0.01426591, 0.1420628, 0.4109816, 0.8626737");
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "0.02303609, 0.03268192, 0.05841516, 0.1270665, 0.3103116, 0.799601, 2.106142", \
+            "0.0230369, 0.03268383, 0.05841586, 0.1270667, 0.3103151, 0.7996021, 2.10614", \
+            "0.0291222, 0.03637367, 0.05888341, 0.1270704, 0.3103181, 0.7996063, 2.106141", \
+            "0.04113798, 0.05181979, 0.07128703, 0.1300484, 0.310319, 0.7996065, 2.106141", \
+            "0.05455645, 0.06801669, 0.0984685, 0.157359, 0.3163589, 0.7996067, 2.106142", \
+            "0.08453393, 0.0995852, 0.1361083, 0.2173827, 0.3747981, 0.8085831, 2.106141", \
+            "0.1491189, 0.166839, 0.2091222, 0.3065021, 0.517583, 0.9309564, 2.115798");
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "0.005820201, 0.008536635, 0.01582642, 0.03530639, 0.08733994, 0.2262942, 0.5973492", \
+            "0.007589982, 0.009755436, 0.01618964, 0.03530713, 0.08734031, 0.2262948, 0.5973494", \
+            "0.01252767, 0.01562138, 0.02228956, 0.03785336, 0.08734823, 0.2262959, 0.5973509", \
+            "0.02213847, 0.02670155, 0.03602131, 0.05424117, 0.09464726, 0.2262979, 0.5973507", \
+            "0.04037478, 0.04728637, 0.06116214, 0.08690228, 0.1342671, 0.2419146, 0.5973509", \
+            "0.07698686, 0.08715891, 0.1077575, 0.1455157, 0.2124699, 0.3330666, 0.6257727", \
+            "0.1523029, 0.1670333, 0.1976127, 0.2538963, 0.3515423, 0.5218007, 0.8263024");
+        }
+      }
+      internal_power () {
+        related_pin : A;
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "0.01035269, 0.01189498, 0.01577885, 0.02566469, 0.05156149, 0.1204097, 0.3041178", \
+            "0.01026478, 0.01172203, 0.01554217, 0.02547007, 0.05145669, 0.1203652, 0.304101", \
+            "0.0104759, 0.01184008, 0.01550945, 0.0253168, 0.05131562, 0.1202906, 0.3040712", \
+            "0.01131343, 0.01258137, 0.01605718, 0.02557238, 0.05132437, 0.1202344, 0.3040351", \
+            "0.01370101, 0.01483056, 0.01804925, 0.02711244, 0.0522254, 0.12059, 0.3041424", \
+            "0.01987228, 0.02075054, 0.02351515, 0.03189884, 0.05594179, 0.1228658, 0.3052031", \
+            "0.03498304, 0.03554988, 0.03756682, 0.04466471, 0.06699497, 0.1313427, 0.3103829");
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+          index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
+          values ( \
+            "-0.003647884, -0.004864271, -0.008293037, -0.01779391, -0.04348181, -0.1122438, -0.2959331", \
+            "-0.003977705, -0.005168437, -0.00852752, -0.01792825, -0.04354314, -0.1122699, -0.2959441", \
+            "-0.004175781, -0.005405624, -0.00877674, -0.0181061, -0.04363449, -0.1123087, -0.2959582", \
+            "-0.003701625, -0.005087278, -0.008668652, -0.01814399, -0.04368593, -0.1123362, -0.2959721", \
+            "-0.001474776, -0.003076795, -0.007112228, -0.01721127, -0.0432165, -0.1121097, -0.2958702", \
+            "0.004709036, 0.002861913, -0.001742698, -0.01296817, -0.04047933, -0.1105747, -0.2950966", \
+            "0.01988471, 0.0177916, 0.01256199, -0.0001061993, -0.03036405, -0.1039742, -0.2913487");
+        }
+      }
+    }
+  }
+  cell (gethra_mt__tap_1) {
+    area : 1.2512;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDDV) {
+      pg_type : primary_power;
+      voltage_name : VDDV;
+    }
+    pg_pin (GNDV) {
+      pg_type : primary_ground;
+      voltage_name : GNDV;
+    }
+    pg_pin (VDD) {
+      pg_type : backup_power;
+      voltage_name : VDD;
+    }
+    pg_pin (GND) {
+      pg_type : backup_ground;
+      voltage_name : GND;
+    }
+    pin (SL) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VDD;
+      related_ground_pin : GND;
+    }
+  }
+  cell (gethra_mt__railtie_1) {
+    area : 1.2512;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDDV) {
+      pg_type : primary_power;
+      voltage_name : VDDV;
+    }
+    pg_pin (GNDV) {
+      pg_type : primary_ground;
+      voltage_name : GNDV;
+    }
+    pg_pin (VDD) {
+      pg_type : backup_power;
+      voltage_name : VDD;
+    }
+    pg_pin (GND) {
+      pg_type : backup_ground;
+      voltage_name : GND;
+    }
+    pin (SL) {
+      direction : input;
+      capacitance : 0;
+      related_power_pin : VDD;
+      related_ground_pin : GND;
+    }
+  }
+}

@@ -25,16 +25,18 @@ from the registries here, so none is replaced.
 
 | target | what it does |
 |---|---|
-| `make cells` | draws every cell: `build/mag/*.mag`, `build/gds/*.gds`, `views/lef/*.lef` |
+| `make cells` | draws every cell: `build/mag/*.mag`, `build/gds/*.gds`, `build/lef/*.lef` |
+| `make views` | writes the committed LEF views `views/lef/*.lef` (a test compares them with the generator's) |
 | `make arrays` | the sign-off arrangements: each cell between tap slices in a row capped by rail ties, and a three-row abutment array with a mirrored row |
 | `make drc` | Magic `drc(full)` and the kit KLayout deck (feol, beol, offgrid, floating_met) on every arrangement |
 | `make lvs` | Magic extraction and netgen against the hand-written schematics in `schematics/` |
 | `make pex` | extraction with parasitic capacitance at the CI corners (tt `ngspice()`, ss `ngspice(hrhc)`) |
-| `make lib` | characterisation in ngspice, one session per corner: `views/lib/gethra_mt__<corner>.lib` |
+| `make pexsim` | the extracted INV against its Verilog model, and the stated DC test of the INV row, at tt and ss |
+| `make lib` | characterisation in ngspice of the extracted cells, one session per corner: `views/lib/gethra_mt__<corner>.lib` |
 | `make verilog` | `views/verilog/gethra_mt.v`, specify delays from the Liberty file |
-| `make datasheets` | `docs/datasheets/<cell>.md` |
+| `make datasheets` | `docs/datasheets/<cell>.md` and `docs/spine.md` |
 | `make pnr` | the routed block: OpenROAD place and route, OpenSTA at tt and ss, Magic merged GDS, DRC and LVS |
-| `make corners` | Liberty at ff, sf and fs (not run by CI) |
+| `make corners` | Liberty at ff, sf and fs (`views/lib`; CI re-characterises them to compare, it does not run the target) |
 
 ## Layout of the repository
 

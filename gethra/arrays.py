@@ -40,18 +40,34 @@ ROWS = (
     ("N", ["tap", "railtie", "inv", "tap", "inv", "railtie"]),
 )
 
+# Rows of the pairs array (Gethra specification, section 3.4), T tap, I INV, R rail tie: each row
+# holds every ordered pair left to right, and the two shared rails (VDD between rows 0 and 1, GND
+# between rows 1 and 2) each see every ordered pair one above the other. A test checks this from
+# the placed instances.
+PAIR_ROWS = (("N", "TIRTRRIITT"), ("FS", "TTIRTRRIIT"), ("N", "TIRTRRIITT"))
+PAIR_KEYS = {"T": "tap", "I": "inv", "R": "railtie"}
 
-def abutment_array() -> Cell:
+
+def rows_array(name: str, rows) -> Cell:
+    """Rows of slices abutted left to right and stacked, each row in its orientation."""
     lib = {"tap": cells.tap_cell(), "inv": cells.inv(), "railtie": cells.railtie()}
     h = lib["tap"].height
-    width = max(sum(lib[k].width for k in row) for _, row in ROWS)
-    top = Cell("gethra_drc__array", width, h * len(ROWS))
-    for j, (orient, row) in enumerate(ROWS):
+    width = max(sum(lib[k].width for k in row) for _, row in rows)
+    top = Cell(name, width, h * len(rows))
+    for j, (orient, row) in enumerate(rows):
         x = 0
         for i, key in enumerate(row):
             top.instances.append(_inst(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
             x += lib[key].width
     return top
+
+
+def abutment_array() -> Cell:
+    return rows_array("gethra_drc__array", ROWS)
+
+
+def pairs_array() -> Cell:
+    return rows_array("gethra_drc__pairs", [(o, [PAIR_KEYS[k] for k in row]) for o, row in PAIR_ROWS])
 
 
 def _inst(cell: Cell, name: str, x: int, y: int, orient: str = "N"):
@@ -111,28 +127,6 @@ def fet_sample_schematic(device: str, w_um: float, l_um: float, nf: int) -> str:
         d, s = ("D", "S") if i % 2 == 0 else ("S", "D")
         lines.append(f"XM{i} {d} G {s} B sky130_fd_pr__{device} w={w_um} l={l_um}")
     return "\n".join(lines + [".ends", ""])
-
-
-def pairs_array() -> Cell:
-    """Every ordered pair of slices abutting left-right, each pair in a row and again in a
-    mirrored row above it with the pair reversed (Gethra specification, section 3.4). Rows are
-    capped by rail ties and hold tap slices, as every row does."""
-    lib = {"tap": cells.tap_cell(), "inv": cells.inv(), "railtie": cells.railtie()}
-    h = lib["tap"].height
-    keys = sorted(lib)
-    rows = []
-    for a in keys:
-        for b in keys:
-            rows.append(("N", ["railtie", "tap", a, b, "tap", "railtie"]))
-            rows.append(("FS", ["railtie", "tap", b, a, "tap", "railtie"]))
-    width = max(sum(lib[k].width for k in row) for _, row in rows)
-    top = Cell("gethra_drc__pairs", width, h * len(rows))
-    for j, (orient, row) in enumerate(rows):
-        x = 0
-        for i, key in enumerate(row):
-            top.instances.append(_inst(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
-            x += lib[key].width
-    return top
 
 
 def contacts_sample() -> Cell:

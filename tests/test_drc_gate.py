@@ -1,8 +1,9 @@
 """DRC gate (Gethra specification, section 7.1): Magic drc(full) and the kit's KLayout deck (feol,
 beol, offgrid and floating_met on) report zero on each cell between tap slices in a row capped by
 rail ties, on the abutment array of gethra/arrays.py, and on an array in which every ordered pair of
-slices abuts left-right and across each shared rail of a mirrored row (gethra_drc__allpairs, built
-here: every ordered pair sits one above the other at a shared VDD rail and at a shared GND rail).
+slices abuts left-right and across each shared rail of a mirrored row (gethra_drc__pairs of
+gethra/arrays.py: every ordered pair sits one above the other at a shared VDD rail and at a shared
+GND rail, which a test here checks from the placed instances).
 
 Layouts are rebuilt from the generators into build/t_drc/layout; each tool run has its own folder
 under build/t_drc. A report that is missing, garbled or shows no rule category is never a pass.
@@ -20,6 +21,7 @@ from gethra.paths import MissingInput
 from gethra.signoff import drc
 from gethra.signoff.drc import TOOLS, DrcResult, Undecided, gate_failures
 from gethra.writers import gds, mag
+from tests.helpers import path_without, show_times
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: each gate's module proves them only when all its cases pass.
@@ -28,27 +30,7 @@ pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
 ARRANGEMENTS = [a.name for a in arrays.all_arrays()]
 
 
-# --- the all-pairs array ---------------------------------------------------------------------------
-
-# Three rows (N, FS, N) of tap (T), INV (I) and rail tie (R). Each row holds every ordered pair
-# left-right; the two shared rails (VDD between rows 0 and 1, GND between rows 1 and 2) each see
-# every ordered pair one above the other. test_pairs_array_holds_every_pair checks this from the
-# placed instances.
-PAIR_ROWS = (("N", "TIRTRRIITT"), ("FS", "TTIRTRRIIT"), ("N", "TIRTRRIITT"))
-
-
-def pairs_array() -> Cell:
-    lib = {"T": cells.tap_cell(), "I": cells.inv(), "R": cells.railtie()}
-    h = lib["T"].height
-    width = max(sum(lib[k].width for k in row) for _, row in PAIR_ROWS)
-    top = Cell("gethra_drc__allpairs", width, h * len(PAIR_ROWS))
-    for j, (orient, row) in enumerate(PAIR_ROWS):
-        x = 0
-        for i, key in enumerate(row):
-            top.instances.append(Instance(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
-            x += lib[key].width
-    return top
-
+# --- the pairs array (arrays.pairs_array) -------------------------------------------------------
 
 def abutting_pairs(top: Cell) -> dict[str, set]:
     """Ordered pairs of cell names that abut: left-right in N rows and in FS rows, and one above
@@ -90,13 +72,6 @@ class Runs:
         return paths.BUILD / "t_drc" / f"{tool}_{name}"
 
 
-def show_times(request, lines) -> None:
-    """Print the timings at the end of the module, past pytest's output capture."""
-    capman = request.config.pluginmanager.getplugin("capturemanager")
-    with capman.global_and_fixture_disabled():
-        print("".join(f"\ntiming {line}" for line in lines))
-
-
 def write_layout(top: Cell, folder) -> None:
     mag.write(top, folder / "mag")
     gds.write(top, folder / "gds" / f"{top.name}.gds")
@@ -107,8 +82,6 @@ def runs(request):
     layout = paths.BUILD / "t_drc" / "layout"
     shutil.rmtree(layout, ignore_errors=True)
     tops = {t.name: t for t in arrays.all_arrays()}
-    assert "gethra_drc__allpairs" not in tops, "the name of this module's array is taken"
-    tops["gethra_drc__allpairs"] = pairs_array()
     t = time.monotonic()
     for top in tops.values():
         write_layout(top, layout)
@@ -158,14 +131,14 @@ def test_arrangements_are_the_specified_ones(runs):
 def test_pairs_array_holds_every_pair(runs):
     names = [c.name for c in cells.all_cells()]
     every = set(itertools.product(names, repeat=2))
-    found = abutting_pairs(runs.tops["gethra_drc__allpairs"])
+    found = abutting_pairs(runs.tops["gethra_drc__pairs"])
     for key in ("row N", "row FS", "N below FS", "FS below N"):
         assert found.get(key) == every, f"{key}: missing {sorted(every - found.get(key, set()))}"
 
 
 @pytest.mark.proves("core.template")
 def test_every_pair_abuts_clean(runs):
-    assert gate_failures([runs.result(t, "gethra_drc__allpairs") for t in TOOLS]) == []
+    assert gate_failures([runs.result(t, "gethra_drc__pairs") for t in TOOLS]) == []
 
 
 # --- the verdict: each tool judged on its own -------------------------------------------------
@@ -343,16 +316,6 @@ def test_klayout_deck_with_no_group_switched_on_is_undecided(runs):
     assert report.exists(), "the deck wrote no report"
     with pytest.raises(Undecided, match="no rule category"):
         drc.parse_lyrdb("gethra_drc__inv_1", report.read_text())
-
-
-def path_without(tmp_path, gone: str) -> str:
-    """A PATH folder with links to the other sign-off tools only."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    for name in ("magic", "klayout", "netgen"):
-        if name != gone and shutil.which(name):
-            (folder / name).symlink_to(shutil.which(name))
-    return str(folder)
 
 
 @pytest.mark.proves("gate.drc")

@@ -18,15 +18,9 @@ from gethra import arrays, cells, paths, tech
 from gethra.geometry import Cell
 from gethra.signoff import drc
 from gethra.writers import gds, mag
+from tests.helpers import show_times
 
 GRID = round(tech.grid() * 1000)
-
-
-def show_times(request, lines) -> None:
-    """Print the timings at the end of the module, past pytest's output capture."""
-    capman = request.config.pluginmanager.getplugin("capturemanager")
-    with capman.global_and_fixture_disabled():
-        print("".join(f"\ntiming {line}" for line in lines))
 
 
 TIMES: list[str] = []

@@ -25,18 +25,12 @@ from gethra import arrays, cells, paths, tech
 from gethra.geometry import Cell
 from gethra.signoff import drc, lvs
 from gethra.writers import mag
+from tests.helpers import show_times
 
 INV, ROW = "gethra_mt__inv_1", "gethra_drc__inv_1"
 INV_SCH = paths.SCHEMATICS / f"{INV}.spice"
 ROW_SCH = paths.SCHEMATICS / "rows" / f"{ROW}.spice"
 TOL = tech.values()["gates"]["lvs_wl_tolerance"]
-
-
-def show_times(request, lines) -> None:
-    """Print the timings at the end of the module, past pytest's output capture."""
-    capman = request.config.pluginmanager.getplugin("capturemanager")
-    with capman.global_and_fixture_disabled():
-        print("".join(f"\ntiming {line}" for line in lines))
 
 
 TIMES: list[str] = []

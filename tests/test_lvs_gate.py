@@ -19,6 +19,7 @@ from gethra.paths import MissingInput
 from gethra.signoff import lvs
 from gethra.signoff.lvs import Undecided
 from gethra.writers import mag
+from tests.helpers import path_without, show_times
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: each gate's module proves them only when all its cases pass.
@@ -52,13 +53,6 @@ class Extracted:
             self.cache[cell] = lvs.extract(cell, self.mag_dir, fresh(f"extract_{cell}"))
             TIMES.append(f"magic extraction {cell}: {time.monotonic() - t:.1f} s")
         return self.cache[cell]
-
-
-def show_times(request, lines) -> None:
-    """Print the timings at the end of the module, past pytest's output capture."""
-    capman = request.config.pluginmanager.getplugin("capturemanager")
-    with capman.global_and_fixture_disabled():
-        print("".join(f"\ntiming {line}" for line in lines))
 
 
 @pytest.fixture(scope="module")
@@ -168,15 +162,6 @@ def test_extraction_of_a_missing_cell_fails(ext, run_dir):
     """No .mag for the cell: Magic makes an empty cell; its LVS must not pass."""
     with pytest.raises((Undecided, MissingInput)):
         lvs.lvs("gethra_mt__nothing", ext.mag_dir, SCHEMATIC[INV], run_dir)
-
-
-def path_without(tmp_path, gone: str) -> str:
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    for name in ("magic", "klayout", "netgen"):
-        if name != gone and shutil.which(name):
-            (folder / name).symlink_to(shutil.which(name))
-    return str(folder)
 
 
 @pytest.mark.proves("gate.lvs")

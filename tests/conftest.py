@@ -12,3 +12,19 @@ if ROOT not in sys.path:            # so that `pytest tests` finds the package w
     sys.path.insert(0, ROOT)
 
 pytest_plugins = ["pytester", "gethra.unmet"]
+
+
+# Time per gate: the tests of one module check one gate (or one part of the flow); CI prints the
+# time each took, before the unmet list.
+_MODULE_TIME: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report) -> None:
+    module = report.nodeid.split("::")[0]
+    _MODULE_TIME[module] = _MODULE_TIME.get(module, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter) -> None:
+    terminalreporter.section("time per gate (test module, setup + call + teardown)")
+    for module, seconds in sorted(_MODULE_TIME.items(), key=lambda kv: -kv[1]):
+        terminalreporter.line(f"{seconds:8.1f} s  {module}")

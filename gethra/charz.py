@@ -24,10 +24,9 @@ from pathlib import Path
 from gethra import LIBRARY, ngspice, paths, tech
 
 HERE = Path(__file__).resolve().parent
-# Where the netlist under test comes from: the hand-written schematic now; "pex" is the Magic
-# extraction with parasitic C of the corner, build/pex/<corner>/<cell>.spice.
-# The Liberty figures come from the Magic extraction with parasitic capacitance at each corner's
-# style (Gethra specification, section 7.3); the hand-written schematic is the other source.
+# Where the netlist under test comes from: "pex", the Magic extraction with parasitic capacitance
+# at the corner's style, build/pex/<corner>/<cell>.spice (Gethra specification, section 7.3), or
+# "schematic", the hand-written schematic.
 DEFAULT_SOURCE = "pex"
 
 

@@ -415,15 +415,8 @@ def block_drc(gds: Path, run_dir: Path) -> tuple:
 
 
 def drc_verdict(magic, klayout) -> list[str]:
-    limit = values()["gates"]["drc_errors_max"]
-    problems = []
-    if magic.total > limit:
-        problems.append(f"Magic drc(full): {magic.total} errors: {magic.rules}")
-    if klayout.categories_run <= 0:
-        problems.append("KLayout ran no rule category")
-    if klayout.total > limit:
-        problems.append(f"KLayout: {klayout.total} errors: {klayout.rules}")
-    return problems
+    """The DRC gate of gethra/signoff/drc.py on the block's two results."""
+    return signoff_drc.gate_failures([magic, klayout])
 
 
 def read_subckts(folder: Path) -> tuple[dict[str, list[str]], str]:

@@ -110,9 +110,12 @@ TOOLS = ("magic", "klayout")
 
 def gate_failures(results: list[DrcResult]) -> list[str]:
     """The DRC gate's verdict on a set of results: [] only when every cell has a result of each
-    tool, every count is zero with no rule listed (Magic's count and its list of error boxes were
-    seen to disagree) and every KLayout run shows that rule categories ran. Each tool is
-    judged on its own: a cell clean in one tool and dirty in the other fails."""
+    tool, every count is within values.toml [gates] drc_errors_max (zero) with no rule listed
+    beyond it (Magic's count and its list of error boxes were seen to disagree) and every KLayout
+    run shows that rule categories ran. Each tool is judged on its own: a cell clean in one tool
+    and dirty in the other fails."""
+    from gethra import tech
+    limit = tech.values()["gates"]["drc_errors_max"]
     out = []
     seen = {(r.cell, r.tool) for r in results}
     for cell in sorted({r.cell for r in results}):
@@ -120,7 +123,7 @@ def gate_failures(results: list[DrcResult]) -> list[str]:
     for r in results:
         if r.tool not in TOOLS:
             out.append(f"result of an unknown tool {r.tool!r} for {r.cell}")
-        if r.total != 0 or r.rules:
+        if r.total > limit or sum(r.rules.values()) > limit:
             out.append(f"{r.tool} counts {r.total} error(s) on {r.cell}: {r.rules}")
         if r.tool == "klayout" and r.categories_run <= 0:
             out.append(f"klayout ran no rule category on {r.cell}")

@@ -1,6 +1,6 @@
 # Spine report: gethra_mt__inv_1 beside sky130_fd_sc_hd__inv_1
 
-Made by `python3 -m gethra.datasheet` at commit 141e2f6, from `views/lib/gethra_mt__tt.lib`, `views/lib/gethra_mt__ss.lib` (written by `make lib`: `python3 -m gethra.charz lib`, ngspice on the Magic extraction with parasitic capacitance at each corner's style, tt `ngspice()` and ss `ngspice(hrhc)`) and from the kit Liberty files `sky130_fd_sc_hd__tt_025C_1v80.lib`, `sky130_fd_sc_hd__ss_100C_1v60.lib` under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`.
+Made by `python3 -m gethra.datasheet` at commit eaa6553, from `views/lib/gethra_mt__tt.lib`, `views/lib/gethra_mt__ss.lib` (written by `make lib`: `python3 -m gethra.charz lib`, ngspice on the Magic extraction with parasitic capacitance at each corner's style, tt `ngspice()` and ss `ngspice(hrhc)`) and from the kit Liberty files `sky130_fd_sc_hd__tt_025C_1v80.lib`, `sky130_fd_sc_hd__ss_100C_1v60.lib` under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`.
 
 | figure | Gethra tt | sky130_fd_sc_hd__inv_1 tt | Gethra ss | sky130_fd_sc_hd__inv_1 ss |
 |---|---|---|---|---|
@@ -19,6 +19,11 @@ Compare point: input slew 0.0531329 ns, load 0.00356533 pF (values.toml [charact
 Energy: Liberty internal energy per output edge (the kit's convention: supply energy less the
 energy of the load's charge). Leakage: mean of the two input states, the states themselves are
 in the Liberty file. Both cells are 3 sites (1.38 x 2.72 um).
+
+The two columns come from different benches: Gethra's from its own ngspice runs on an
+extraction with capacitance only (no wire resistance), the kit's from the kit's own
+characterisation. An ngspice bench of this kind was seen 12 to 33 % off the kit Liberty on kit
+cells (the tool facts measured on this kind of machine), so a smaller difference says little.
 
 Not measured here: the kit cell on Gethra's own bench from a Magic extraction of its layout
 (Gethra specification, section 6.4, second column), the speed penalty against an unswitched row

@@ -16,7 +16,7 @@ Size 1.38 x 2.72 um (3 sites of `unithd`), area 3.7536 um^2.
 | VPB | power | inout | nwell |
 | VNB | ground | inout | pwell |
 
-Figures at the compare point, read from the committed Liberty files (made by `make lib` from the extracted netlist; datasheet written by `python3 -m gethra.datasheet` at commit 141e2f6):
+Figures at the compare point, read from the committed Liberty files (made by `make lib` from the extracted netlist; datasheet written by `python3 -m gethra.datasheet` at commit eaa6553):
 
 | figure | Gethra tt | sky130_fd_sc_hd__inv_1 tt | Gethra ss | sky130_fd_sc_hd__inv_1 ss |
 |---|---|---|---|---|

@@ -1,7 +1,9 @@
 """Arrangements of cells for sign-off (Gethra specification, section 7.1): each cell between two
 tap slices, and an abutment array of three rows, the middle one mirrored, with taps and rail ties."""
-from gethra import cells, tech
-from gethra.geometry import Cell
+import math
+
+from gethra import cells, pcells, tech
+from gethra.geometry import Cell, Instance, Rect, nm
 
 
 def between_taps(cell: Cell) -> Cell:
@@ -11,7 +13,7 @@ def between_taps(cell: Cell) -> Cell:
     top = Cell(f"gethra_drc__{cell.name.split('__')[1]}", sum(c.width for c in row), cell.height)
     x = 0
     for i, c in enumerate(row):
-        top.instances.append(_inst(c, f"i{i}", x, 0))
+        top.instances.append(Instance(c, f"i{i}", x, 0))
         x += c.width
     _row_ports(top)
     return top
@@ -57,7 +59,7 @@ def rows_array(name: str, rows) -> Cell:
     for j, (orient, row) in enumerate(rows):
         x = 0
         for i, key in enumerate(row):
-            top.instances.append(_inst(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
+            top.instances.append(Instance(lib[key], f"r{j}_{i}_{key}", x, j * h, orient))
             x += lib[key].width
     return top
 
@@ -70,10 +72,6 @@ def pairs_array() -> Cell:
     return rows_array("gethra_drc__pairs", [(o, [PAIR_KEYS[k] for k in row]) for o, row in PAIR_ROWS])
 
 
-def _inst(cell: Cell, name: str, x: int, y: int, orient: str = "N"):
-    from gethra.geometry import Instance
-    return Instance(cell, name, x, y, orient)
-
 
 def all_arrays() -> list[Cell]:
     return [between_taps(c) for c in cells.all_cells()] + [abutment_array(), pairs_array()]
@@ -82,8 +80,6 @@ def all_arrays() -> list[Cell]:
 # A FET PCell sample for sign-off (Gethra specification, section 4.2): the wired FET with its own
 # implants, a body tap beside it, and ports D G S B.
 def fet_sample(device: str, w_um: float, l_um: float, nf: int) -> Cell:
-    from gethra import pcells
-    from gethra.geometry import Rect, nm
     tag = f"{device}_w{round(w_um * 1000)}_l{round(l_um * 1000)}_nf{nf}"
     cell = Cell(f"gethra_pcell__{tag}", 0, 0)
     nets = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
@@ -112,7 +108,6 @@ def _sample_ports(cell: Cell, f, gap: int) -> None:
         if r.layer == "locali" and r.net:
             by_net.setdefault(r.net, r)
     top = f.y1 + 130
-    from gethra.geometry import Rect
     gate = Rect("poly", f.gates[0][0], f.y1, f.gates[0][1], top)
     for i, (name, rect) in enumerate((("D", by_net["D"]), ("G", gate), ("S", by_net["S"]), ("B", by_net["B"]))):
         cell.port(name, rect, i + 1, "signal", "inout")
@@ -133,8 +128,6 @@ def contacts_sample() -> Cell:
     """Contact arrays and via stacks for sign-off (Gethra specification, section 2.4): a substrate
     tap under a contact array with an mcon array and met1 over it, and beside it a 3 x 3 array of
     li1-to-met2 via stacks at the smallest pitch their met1 and met2 pads allow."""
-    from gethra import pcells
-    from gethra.geometry import Rect, nm
     cell = Cell("gethra_sample__contacts", 0, 0)
     area = Rect("psubdiff", 0, 0, nm(1.2), nm(0.9))
     cell.add_rect(area)
@@ -144,7 +137,6 @@ def contacts_sample() -> Cell:
     cell.add_rect(area.on("metal1"))
     imp = pcells.r("psd.5a")
     cell.add_rect(area.grown(imp).on("psdm"))
-    import math
     li_w = pcells.r("ct.1")
     li_len = math.ceil(tech.rule("li.6") * 1e6 / li_w / 10) * 10   # li1 under each stack meets li.6
     pitch = max(pcells.r("via.1a") + 2 * pcells.r("via.5a") + pcells.r("m1.2"), li_len + pcells.r("li.3"))
@@ -162,8 +154,6 @@ def contacts_sample() -> Cell:
 
 def tap_sample(kind: str) -> Cell:
     """A lone substrate (kind 'p') or n-well (kind 'n') tap PCell with its implant (and well)."""
-    from gethra import pcells
-    from gethra.geometry import nm
     cell = Cell(f"gethra_sample__{kind}tap", 0, 0)
     pcells.tap(cell, kind, nm(1.0), nm(1.0), nm(1.17), nm(1.6), "B", implants=True)
     cell.port("B", next(r for r in cell.rects() if r.layer == "locali"), 1, "signal", "inout")

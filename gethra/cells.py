@@ -106,6 +106,7 @@ def inv(drive: int = 1) -> Cell:
     p = fet(cell, "pfet_01v8_lvt", p_w, p_l, 1, x_um=(gate_cx - nm(p_l) // 2 - end) / 1000,
             y_um=round(dev["pdiff_y1"] - p_w, 3), nets=["VDDV", "Y"])
     _inv_wiring(cell, n, p)
+    _body_ports(cell)
     return cell
 
 
@@ -141,7 +142,6 @@ def _inv_gate(cell: Cell, n, p, a_y0: int, a_y1: int) -> None:
     cell.add_rect(pc.grown(nm(tech.layers()["derived"]["npc_grow"])).on("npc"))
     a = cell.add_rect(Rect("locali", pc.x0 - r("li.5"), a_y0, pc.x1 + r("li.5"), a_y1, "A"))
     cell.port("A", a, 1, "signal", "input")
-    _body_ports(cell)
 
 
 def _body_ports(cell: Cell) -> None:

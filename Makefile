@@ -1,8 +1,27 @@
 # Gethra flow. `make` builds every cell and view (the main job); `make test` runs the tests.
 # Targets read like the flow: cells, drc, lvs, pex, lib, pnr, corners.
+#
+# The outputs are real files (or stamps under build/) that depend on the sources they are made
+# from, so a second `make` with nothing changed runs nothing. A Liberty file records the hash of
+# the inputs of the run that made it (gethra.runid): when make finds it older than its sources but
+# its inputs unchanged (a fresh clone), `gethra.charz lib` touches it and characterises nothing, so
+# `make` on an unchanged checkout rewrites no committed file.
 PY ?= python3
 export PYTHONPATH := $(CURDIR)
 SETUP := build/.setup
+CI_CORNERS := tt ss
+MORE_CORNERS := ff sf fs
+
+# The sources each output depends on.
+LAYOUT_SRC := $(wildcard gethra/geometry.py gethra/cells.py gethra/pcells.py gethra/build.py \
+	gethra/arrays.py gethra/writers/*.py gethra/tech/*.toml gethra/tech/__init__.py)
+PEX_SRC := $(wildcard gethra/signoff/pex.py gethra/signoff/lvs.py gethra/signoff/run.py \
+	gethra/signoff/magic_extract.tcl gethra/signoff/kitcells.py gethra/signoff/kit_extract.tcl)
+CHARZ_SRC := $(wildcard gethra/charz.py gethra/charz.toml gethra/ngspice.py gethra/liberty.py \
+	gethra/kitbench.py gethra/runid.py)
+LIBS := $(patsubst %,views/lib/gethra_mt__%.lib,$(CI_CORNERS))
+MORE_LIBS := $(patsubst %,views/lib/gethra_mt__%.lib,$(MORE_CORNERS))
+VERILOG := views/verilog/gethra_mt.v
 
 .PHONY: all setup cells views arrays drc lvs pex pexsim lib verilog datasheets pnr corners signoff test clean
 
@@ -17,15 +36,21 @@ $(SETUP): pyproject.toml
 
 setup: $(SETUP)
 
-cells: $(SETUP)
+cells: build/.cells
+build/.cells: $(LAYOUT_SRC) | $(SETUP)
 	$(PY) -m gethra.build cells
+	@touch $@
 
 # The committed LEF views (views/lef); a test compares them with the generator's.
-views: cells
+views: build/.views
+build/.views: build/.cells
 	$(PY) -m gethra.build views
+	@touch $@
 
-arrays: cells
+arrays: build/.arrays
+build/.arrays: build/.cells
 	$(PY) -m gethra.build arrays
+	@touch $@
 
 drc: arrays
 	$(PY) -m gethra.signoff drc
@@ -33,28 +58,39 @@ drc: arrays
 lvs: arrays
 	$(PY) -m gethra.signoff lvs
 
-pex: arrays
+# Extraction with parasitic capacitance at the CI corners (the kit cells are extracted by `lib`).
+pex: build/.pex
+build/.pex: build/.arrays $(PEX_SRC)
 	$(PY) -m gethra.signoff.pex
+	@touch $@
 
 # The extracted INV against its Verilog model, and the rows' stated DC test, at the CI corners.
 pexsim: pex
 	$(PY) -m gethra.signoff.pexsim
 
-lib: pex
-	$(PY) -m gethra.charz lib
+# One characterisation run per corner: Gethra's cells and the kit cells on the same bench, and the
+# FO4 delays; writes views/lib/gethra_mt__<corner>.lib and docs/kit_bench/kit_bench__<corner>.json.
+lib: $(LIBS)
+views/lib/gethra_mt__%.lib: build/.pex $(CHARZ_SRC)
+	$(PY) -m gethra.charz lib --corner $*
 
-verilog: lib
+verilog: $(VERILOG)
+$(VERILOG): views/lib/gethra_mt__tt.lib gethra/verilog.py
 	$(PY) -m gethra.verilog
 
-datasheets: lib
+datasheets: build/.datasheets
+build/.datasheets: $(LIBS) $(wildcard $(MORE_LIBS) docs/kit_bench/*.json) gethra/datasheet.py gethra/runid.py build/.cells
 	$(PY) -m gethra.datasheet
+	@touch $@
 
 pnr: cells lib
 	$(PY) -m gethra.pnr
 
-# Liberty at the corners that CI does not run (ff, sf, fs; Gethra specification, section 6.3).
-corners: cells
+# Liberty and the kit bench at the corners that CI does not run (ff, sf, fs; Gethra specification,
+# section 6.3); then the datasheets again, which show every corner.
+corners: build/.cells
 	$(PY) -m gethra.charz lib --corner ff --corner sf --corner fs
+	$(PY) -m gethra.datasheet
 
 signoff: drc lvs pexsim
 

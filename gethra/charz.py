@@ -18,6 +18,7 @@ import argparse
 import json
 import time
 import tomllib
+from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
@@ -79,104 +80,171 @@ def port_volts(role: str, vdd: float) -> float:
     return {"vdd": vdd, "0": 0.0}[role]
 
 
+def spec(cell: str) -> dict:
+    """A cell's bench data: a Gethra cell of [cells] or a kit cell of [kit_cells]."""
+    for table in ("cells", "kit_cells"):
+        if cell in data().get(table, {}):
+            return data()[table][cell]
+    raise KeyError(f"{cell} is neither in [cells] nor in [kit_cells] of gethra/charz.toml")
+
+
 def supplies(ports: list[str]) -> list[str]:
     """The ports driven by a DC source, in netlist order."""
     roles = data()["ports"]
     return [p for p in ports if roles[p] in ("vdd", "0")]
 
 
-def circuit(cell: str, netlist: Path, vdd: float) -> tuple[list[str], list[str]]:
-    """Deck lines of the cell under test with its sources and load; and its port names."""
+def bench_ports(cell: str, netlist: Path) -> list[str]:
+    """The cell's port names in its netlist, each with a bench role (else SpiceError)."""
     ports = ngspice.subckt_ports(netlist, cell)
-    roles = data()["ports"]
-    unknown = [p for p in ports if p not in roles]
+    unknown = [p for p in ports if p not in data()["ports"]]
     if unknown:
         raise ngspice.SpiceError(f"{netlist}: ports without a bench role: {unknown}")
-    c = data()["cells"][cell]
+    return ports
+
+
+def circuit(cell: str, netlist: Path, vdd: float, tag: str = "") -> tuple[list[str], list[str]]:
+    """Deck lines of the cell under test with its sources and load; and its port names. `tag`
+    keeps the nodes and sources of several cells in one deck apart (n<tag>_a, v<tag>_a, ...)."""
+    ports = bench_ports(cell, netlist)
+    roles, c = data()["ports"], spec(cell)
     lines = [ngspice.netlist_body(netlist), ""]
-    lines.append("x_dut " + " ".join(f"n_{p.lower()}" for p in ports) + f" {cell}")
+    lines.append(f"x{tag}_dut " + " ".join(f"n{tag}_{p.lower()}" for p in ports) + f" {cell}")
     for p in supplies(ports):
-        lines.append(f"v_{p.lower()} n_{p.lower()} 0 {port_volts(roles[p], vdd)}")
-    lines.append(f"v_{c['input'].lower()} n_{c['input'].lower()} 0 PULSE(0 0 0 1n 1n 1n 10n)")
-    lines.append(f"c_load n_{c['output'].lower()} 0 1f")
+        lines.append(f"v{tag}_{p.lower()} n{tag}_{p.lower()} 0 {port_volts(roles[p], vdd)}")
+    lines.append(f"v{tag}_{c['input'].lower()} n{tag}_{c['input'].lower()} 0 PULSE(0 0 0 1n 1n 1n 10n)")
+    lines.append(f"c{tag}_load n{tag}_{c['output'].lower()} 0 1f")
     return lines, ports
 
 
-def point_control(cell: str, i: int, j: int, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
-    """Control lines and result names of table point (slew i, load j)."""
-    s, c = settings(), data()["cells"][cell]
+def point_lines(cell: str, i: int, j: int, vdd: float, ports: list[str], tag: str = "") -> tuple[list[str], list[str], list[str]]:
+    """For table point (slew i, load j): the alter lines, the meas lines and the result names."""
+    s, c = settings(), spec(cell)
     slew, load = s["slew_index_ns"][i], s["load_index_pf_drive1"][j]
     ramp, win, b = ramp_ns(slew), window_ns(slew, load), data()["bench"]
     t0 = b["t_start_ns"]
-    a, y = f"v(n_{c['input'].lower()})", f"v(n_{c['output'].lower()})"
-    vin = f"v_{c['input'].lower()}"
+    a, y = f"v(n{tag}_{c['input'].lower()})", f"v(n{tag}_{c['output'].lower()})"
+    vin = f"v{tag}_{c['input'].lower()}"
     mid, lo, hi = (vdd * s[k] for k in ("delay_threshold", "slew_lower_threshold", "slew_upper_threshold"))
-    k = f"{i}_{j}"
+    k = f"{tag}_{i}_{j}"
     w1, w2 = f"from={g(t0)}n to={g(t0 + win)}n", f"from={g(t0 + win)}n to={g(t0 + 2 * win)}n"
-    lines = [
-        f"alter c_load = {load}p",
+    alters = [
+        f"alter c{tag}_load = {load}p",
         f"alter @{vin}[pulse] = [ 0 {vdd} {g(t0)}n {g(ramp)}n {g(ramp)}n {g(win - ramp)}n {g(4 * win + 10)}n ]",
-        f"tran {g(step_ns(slew, load))}n {g(2 * t0 + 2 * win)}n",
-        f"meas tran cf_{k} trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
-        f"meas tran ft_{k} trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
-        f"meas tran cr_{k} trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
-        f"meas tran rt_{k} trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
-        f"meas tran y1_{k} find {y} at={g(t0 + win)}n",
-        f"meas tran y2_{k} find {y} at={g(t0 + 2 * win)}n",
-        f"meas tran q1_{k} integ i({vin}) {w1}",
-        f"meas tran q2_{k} integ i({vin}) {w2}",
     ]
-    names = [f"{m}_{k}" for m in ("cf", "ft", "cr", "rt", "y1", "y2", "q1", "q2")]
+    meas = [
+        f"meas tran cf{k} trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
+        f"meas tran ft{k} trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
+        f"meas tran cr{k} trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
+        f"meas tran rt{k} trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
+        f"meas tran y1{k} find {y} at={g(t0 + win)}n",
+        f"meas tran y2{k} find {y} at={g(t0 + 2 * win)}n",
+        f"meas tran q1{k} integ i({vin}) {w1}",
+        f"meas tran q2{k} integ i({vin}) {w2}",
+    ]
+    names = [f"{m}{k}" for m in ("cf", "ft", "cr", "rt", "y1", "y2", "q1", "q2")]
     for p in supplies(ports):
         for w, span in (("e1", w1), ("e2", w2)):
-            lines.append(f"meas tran {w}_{p.lower()}_{k} integ i(v_{p.lower()}) {span}")
-            names.append(f"{w}_{p.lower()}_{k}")
-    lines += ["print " + " ".join(names), "destroy all"]
-    return lines, names
+            meas.append(f"meas tran {w}{tag}_{p.lower()}_{i}_{j} integ i(v{tag}_{p.lower()}) {span}")
+            names.append(f"{w}{tag}_{p.lower()}_{i}_{j}")
+    return alters, meas, names
+
+
+def point_control(cell: str, i: int, j: int, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
+    """Control lines and result names of table point (slew i, load j) of one cell."""
+    return points_control([Dut(cell, Path(), "", ports)], i, j, vdd)
+
+
+def points_control(duts: list["Dut"], i: int, j: int, vdd: float) -> tuple[list[str], list[str]]:
+    """One transient for table point (i, j) of every cell of the deck at once."""
+    s = settings()
+    slew, load = s["slew_index_ns"][i], s["load_index_pf_drive1"][j]
+    t0 = data()["bench"]["t_start_ns"]
+    alters, meas, names = [], [], []
+    for d in duts:
+        a, m, n = point_lines(d.cell, i, j, vdd, d.ports, d.tag)
+        alters, meas, names = alters + a, meas + m, names + n
+    tran = f"tran {g(step_ns(slew, load))}n {g(2 * t0 + 2 * window_ns(slew, load))}n"
+    return alters + [tran] + meas + ["print " + " ".join(names), "destroy all"], names
 
 
 def leakage_control(cell: str, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
-    c = data()["cells"][cell]
-    vin = f"v_{c['input'].lower()}"
+    return leakages_control([Dut(cell, Path(), "", ports)], vdd)
+
+
+def leakages_control(duts: list["Dut"], vdd: float) -> tuple[list[str], list[str]]:
+    """DC operating points at each input state, at the leakage gmin of values.toml."""
     lines = [f"option gmin={settings()['gmin_leakage']}"]
     names = []
     for state, level in ((0, 0.0), (1, vdd)):
-        lines += [f"alter @{vin}[pulse] = [ {level} {level} 0 1n 1n 1n 10n ]", "op"]
-        for p in supplies(ports):
-            name = f"lk{state}_{p.lower()}"
-            lines.append(f"let {name} = i(v_{p.lower()})")
-            names.append(name)
-        lines += ["print " + " ".join(names[-len(supplies(ports)):]), "destroy all"]
+        for d in duts:
+            vin = f"v{d.tag}_{spec(d.cell)['input'].lower()}"
+            lines.append(f"alter @{vin}[pulse] = [ {level} {level} 0 1n 1n 1n 10n ]")
+        lines.append("op")
+        got = []
+        for d in duts:
+            for p in supplies(d.ports):
+                name = f"lk{state}{d.tag}_{p.lower()}"
+                lines.append(f"let {name} = i(v{d.tag}_{p.lower()})")
+                got.append(name)
+        lines += ["print " + " ".join(got), "destroy all"]
+        names += got
     lines.append(f"option gmin={data()['bench']['gmin_transient']}")
     return lines, names
+
+
+@dataclass
+class Dut:
+    """One cell of a characterisation deck: its netlist, its tag in node names, its ports."""
+    cell: str
+    netlist: Path
+    tag: str
+    ports: list[str]
 
 
 def characterise(cell: str, corner: str, netlist: Path | None = None, run_dir: Path | None = None) -> dict:
     """Characterise one cell at one corner in one ngspice session; returns the figures (ns, pF, pJ, nW)."""
     netlist = Path(netlist) if netlist else netlist_for(cell, corner)
+    return characterise_many({cell: netlist}, corner, run_dir)[cell]
+
+
+def characterise_many(netlists: dict[str, Path], corner: str, run_dir: Path | None = None) -> dict[str, dict]:
+    """Characterise several cells at one corner in one ngspice session (one model load): each
+    table point is one transient in which every cell sees the same slew and load."""
     run_dir = Path(run_dir) if run_dir else paths.build("charz", corner)
     vdd = ngspice.corner(corner)["vdd"]
-    lines, ports = circuit(cell, netlist, vdd)
-    control, names = [f"set numdgt=10"], []
+    lines, duts, seen = [], [], set()
+    for k, (cell, netlist) in enumerate(netlists.items()):
+        tag = "" if k == 0 else str(k)
+        more, ports = circuit(cell, Path(netlist), vdd, tag)
+        if Path(netlist).resolve() in seen:
+            more = more[2:]                      # the subcircuit is in the deck already
+        seen.add(Path(netlist).resolve())
+        lines += more
+        duts.append(Dut(cell, Path(netlist), tag, ports))
+    control, names = ["set numdgt=10"], []
     s = settings()
     for i in range(len(s["slew_index_ns"])):
         for j in range(len(s["load_index_pf_drive1"])):
-            more, got = point_control(cell, i, j, vdd, ports)
-            control += more
-            names += got
-    more, got = leakage_control(cell, vdd, ports)
-    control += more
-    names += got
-    text = ngspice.deck(f"{cell} characterisation at {corner} (gethra.charz)", corner, lines, control)
+            more, got = points_control(duts, i, j, vdd)
+            control, names = control + more, names + got
+    more, got = leakages_control(duts, vdd)
+    control, names = control + more, names + got
+    title = f"{', '.join(netlists)} characterisation at {corner} (gethra.charz)"
+    text = ngspice.deck(title, corner, lines, control)
     start = time.monotonic()
     raw = ngspice.run(text, run_dir, names)
-    result = figures(cell, corner, raw, ports, vdd)
-    result.update(netlist=str(netlist), seconds=round(time.monotonic() - start, 1))
-    (run_dir / f"{cell}.json").write_text(json.dumps(result, indent=1))
-    return result
+    seconds = round(time.monotonic() - start, 1)
+    out = {}
+    for d in duts:
+        result = figures(d.cell, corner, raw, d.ports, vdd, d.tag)
+        result.update(netlist=str(d.netlist), seconds=seconds)
+        (run_dir / f"{d.cell}.json").write_text(json.dumps(result, indent=1))
+        out[d.cell] = result
+    return out
 
 
-def figures(cell: str, corner: str, raw: dict, ports: list[str], vdd: float) -> dict:
+def figures(cell: str, corner: str, raw: dict, ports: list[str], vdd: float, tag: str = "") -> dict:
     """Liberty figures from the raw ngspice results (seconds, coulombs, amperes)."""
     s, b, roles = settings(), data()["bench"], data()["ports"]
     slews, loads = s["slew_index_ns"], s["load_index_pf_drive1"]
@@ -187,24 +255,24 @@ def figures(cell: str, corner: str, raw: dict, ports: list[str], vdd: float) -> 
                "rise_capacitance", "fall_capacitance")}
     for i in range(len(slews)):
         for j, load in enumerate(loads):
-            k = f"{i}_{j}"
-            settled(raw[f"y1_{k}"], 0.0, vdd, b["settle_tolerance"], f"{corner} point {k} output fall")
-            settled(raw[f"y2_{k}"], vdd, vdd, b["settle_tolerance"], f"{corner} point {k} output rise")
+            k = f"{tag}_{i}_{j}"
+            settled(raw[f"y1{k}"], 0.0, vdd, b["settle_tolerance"], f"{cell} {corner} point {i}_{j} output fall")
+            settled(raw[f"y2{k}"], vdd, vdd, b["settle_tolerance"], f"{cell} {corner} point {i}_{j} output rise")
             for name, key in (("cell_fall", "cf"), ("fall_transition", "ft"), ("cell_rise", "cr"),
                               ("rise_transition", "rt")):
-                tables[name][i][j] = raw[f"{key}_{k}"] * 1e9
+                tables[name][i][j] = raw[f"{key}{k}"] * 1e9
             half_cv2 = 0.5 * load * 1e-12 * vdd ** 2
             for name, w in (("fall_power", "e1"), ("rise_power", "e2")):
-                drawn = sum(-v * raw[f"{w}_{p.lower()}_{k}"] for p, v in volts.items())
+                drawn = sum(-v * raw[f"{w}{tag}_{p.lower()}_{i}_{j}"] for p, v in volts.items())
                 tables[name][i][j] = (drawn - half_cv2) * 1e12
-            tables["rise_capacitance"][i][j] = -raw[f"q1_{k}"] / vdd * 1e12
-            tables["fall_capacitance"][i][j] = raw[f"q2_{k}"] / vdd * 1e12
+            tables["rise_capacitance"][i][j] = -raw[f"q1{k}"] / vdd * 1e12
+            tables["fall_capacitance"][i][j] = raw[f"q2{k}"] / vdd * 1e12
     out.update(tables)
     out["leakage_nW"] = {}
     out["leakage_currents_A"] = {}
-    c = data()["cells"][cell]
-    for state, when in ((0, f"!{c['input']}"), (1, c["input"])):
-        currents = {p: raw[f"lk{state}_{p.lower()}"] for p in volts}
+    a = spec(cell)["input"]
+    for state, when in ((0, f"!{a}"), (1, a)):
+        currents = {p: raw[f"lk{state}{tag}_{p.lower()}"] for p in volts}
         out["leakage_currents_A"][when] = currents
         out["leakage_nW"][when] = sum(-volts[p] * i for p, i in currents.items()) * 1e9
     out["cell_leakage_power"] = sum(out["leakage_nW"].values()) / len(out["leakage_nW"])
@@ -244,18 +312,120 @@ def lib_path(corner: str, out_dir: Path | None = None) -> Path:
     return Path(out_dir or paths.VIEWS / "lib") / f"{LIBRARY}__{corner}.lib"
 
 
+# ---- FO4 delay (Gethra specification, section 6.4.1) -----------------------------------------
+
+def fo4_circuit(cell: str, netlist: Path, vdd: float, tag: str) -> list[str]:
+    """A driver copy, the cell, `fanout` copies on its output and `fanout` copies on each of
+    theirs, on supplies of their own (nodes f<tag>_..., sources vf<tag>_...)."""
+    ports, roles, c, n = bench_ports(cell, netlist), data()["ports"], spec(cell), data()["fo4"]["fanout"]
+
+    def inst(name: str, a: str, y: str) -> str:
+        nodes = [a if p == c["input"] else y if p == c["output"] else f"f{tag}_{p.lower()}" for p in ports]
+        return f"x{name} {' '.join(nodes)} {cell}"
+
+    lines = [inst(f"f{tag}_drv", f"f{tag}_in", f"f{tag}_a"), inst(f"f{tag}_dut", f"f{tag}_a", f"f{tag}_y")]
+    for k in range(n):
+        lines.append(inst(f"f{tag}_l{k}", f"f{tag}_y", f"f{tag}_l{k}"))
+        lines += [inst(f"f{tag}_t{k}_{m}", f"f{tag}_l{k}", f"f{tag}_t{k}_{m}") for m in range(n)]
+    for p in supplies(ports):
+        lines.append(f"vf{tag}_{p.lower()} f{tag}_{p.lower()} 0 {port_volts(roles[p], vdd)}")
+    f = data()["fo4"]
+    ramp = ramp_ns(settings()["compare_slew_ns"])
+    lines.append(f"vf{tag}_in f{tag}_in 0 PULSE(0 {vdd} {g(f['t_start_ns'])}n {g(ramp)}n {g(ramp)}n "
+                 f"{g(f['window_ns'] - ramp)}n {g(4 * f['window_ns'])}n)")
+    return lines
+
+
+def fo4_meas(tag: str, vdd: float) -> tuple[list[str], list[str]]:
+    """FO4 rise (the cell's output rising) and fall, and the output at each window end."""
+    f, mid = data()["fo4"], vdd * settings()["delay_threshold"]
+    a, y = f"v(f{tag}_a)", f"v(f{tag}_y)"
+    t1, t2 = f["t_start_ns"] + f["window_ns"], f["t_start_ns"] + 2 * f["window_ns"]
+    lines = [f"meas tran fo4r{tag} trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
+             f"meas tran fo4f{tag} trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
+             f"meas tran fo4y1{tag} find {y} at={g(t1)}n",
+             f"meas tran fo4y2{tag} find {y} at={g(t2)}n"]
+    return lines, [f"fo4r{tag}", f"fo4f{tag}", f"fo4y1{tag}", f"fo4y2{tag}"]
+
+
+def measure_fo4(netlists: dict[str, Path], corner: str, run_dir: Path | None = None) -> dict[str, dict]:
+    """FO4 delay of each cell at one corner, in one ngspice session (ns)."""
+    run_dir = Path(run_dir) if run_dir else paths.build("charz", corner, "fo4")
+    vdd, f = ngspice.corner(corner)["vdd"], data()["fo4"]
+    lines, meas, names, seen = [], [], [], set()
+    for k, (cell, netlist) in enumerate(netlists.items()):
+        if Path(netlist).resolve() not in seen:
+            lines += [ngspice.netlist_body(Path(netlist)), ""]
+            seen.add(Path(netlist).resolve())
+        lines += fo4_circuit(cell, Path(netlist), vdd, str(k))
+        more, got = fo4_meas(str(k), vdd)
+        meas, names = meas + more, names + got
+    control = ["set numdgt=10", f"tran {g(f['step_ns'])}n {g(f['t_start_ns'] + 2 * f['window_ns'])}n"]
+    control += meas + ["print " + " ".join(names)]
+    text = ngspice.deck(f"FO4 of {', '.join(netlists)} at {corner} (gethra.charz)", corner, lines, control)
+    raw = ngspice.run(text, run_dir, names)
+    tol = data()["bench"]["settle_tolerance"]
+    out = {}
+    for k, cell in enumerate(netlists):
+        settled(raw[f"fo4y1{k}"], vdd, vdd, tol, f"{cell} {corner} FO4 output rise")
+        settled(raw[f"fo4y2{k}"], 0.0, vdd, tol, f"{cell} {corner} FO4 output fall")
+        out[cell] = fo4_figures(raw[f"fo4r{k}"] * 1e9, raw[f"fo4f{k}"] * 1e9)
+    return out
+
+
+def fo4_figures(rise: float, fall: float) -> dict:
+    """The FO4 figures of a cell (ns): each output edge, and their mean."""
+    return {"fo4_rise_ns": rise, "fo4_fall_ns": fall, "fo4_ns": (rise + fall) / 2}
+
+
+# ---- the Liberty files and the kit bench, one characterisation session per corner --------------
+
+# The files whose content the figures depend on (besides the netlists and the tool versions).
+SOURCES = [HERE / "charz.py", HERE / "charz.toml", HERE / "ngspice.py", HERE / "liberty.py",
+           HERE / "kitbench.py", HERE / "tech" / "values.toml", HERE / "tech" / "template.toml"]
+
+
+def lib_cells() -> list[str]:
+    return [cell for cell, c in data()["cells"].items() if c.get("characterise")]
+
+
+def run_netlists(corner: str, source: str = DEFAULT_SOURCE) -> dict[str, Path]:
+    """The netlists of one corner's run: Gethra's characterised cells, then the kit cells,
+    extracted at the corner's style (Gethra specification, 6.4)."""
+    from gethra.signoff import kitcells
+    out = {cell: netlist_for(cell, corner, source) for cell in lib_cells()}
+    kit = {cell: kitcells.out_dir(corner) / f"{cell}.spice" for cell in data()["kit_cells"]}
+    if not all(p.is_file() for p in kit.values()):
+        kit = kitcells.extract(corner)
+    return out | kit
+
+
 def make_lib(corner: str, out_dir: Path | None = None, source: str = DEFAULT_SOURCE,
-             run_dir: Path | None = None) -> Path:
-    """Characterise every cell marked `characterise` at one corner and write its Liberty file."""
-    from gethra import liberty
-    results = {}
-    for cell, c in data()["cells"].items():
-        if c.get("characterise"):
-            results[cell] = characterise(cell, corner, netlist_for(cell, corner, source), run_dir)
+             run_dir: Path | None = None, bench_dir: Path | None = None) -> Path:
+    """Characterise Gethra's cells and the kit cells at one corner in one ngspice session, measure
+    their FO4 delays, and write the Liberty file and the kit bench file, each with its run identity."""
+    from gethra import kitbench, liberty, runid
+    run_dir = Path(run_dir) if run_dir else paths.build("charz", corner)
+    netlists = run_netlists(corner, source)
+    ident = runid.identify(SOURCES, netlists)
+    results = characterise_many(netlists, corner, run_dir)
+    fo4 = measure_fo4(netlists, corner, run_dir / "fo4")
     path = lib_path(corner, out_dir)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.library_text(corner, results))
+    path.write_text(liberty.library_text(corner, {c: results[c] for c in lib_cells()}, ident))
+    kitbench.write(corner, results, fo4, ident, bench_dir or (out_dir and Path(out_dir)))
     return path
+
+
+def up_to_date(corner: str, source: str = DEFAULT_SOURCE) -> bool:
+    """The committed Liberty and kit bench files of a corner were made from today's inputs."""
+    from gethra import kitbench, runid
+    ident = runid.identify(SOURCES, run_netlists(corner, source))
+    try:
+        made = [runid.parse(lib_path(corner).read_text()), kitbench.read(corner)["run"]]
+    except (OSError, runid.IdentityError, kitbench.KitBenchError):
+        return False
+    return all(m["inputs"] == ident["inputs"] for m in made)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -264,12 +434,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help="corner of values.toml (default: every in_ci corner)")
     ap.add_argument("--source", default=DEFAULT_SOURCE, choices=["schematic", "pex"],
                     help="netlist under test: hand-written schematic or build/pex/<corner>/<cell>.spice")
-    ap.add_argument("--out", type=Path, help="folder of the .lib files (default views/lib)")
+    ap.add_argument("--out", type=Path, help="folder of the .lib and kit bench files (default views/lib "
+                    "and docs/kit_bench); given, the run is made whatever the committed files record")
+    ap.add_argument("--force", action="store_true", help="characterise even when the committed files "
+                    "record today's inputs")
     args = ap.parse_args(argv)
-    for corner in args.corner or corners_in_ci():
+    corners = args.corner or corners_in_ci()
+    for n, corner in enumerate(corners, 1):
         start = time.monotonic()
+        if not (args.out or args.force) and up_to_date(corner, args.source):
+            lib_path(corner).touch()
+            print(f"{lib_path(corner)}: {corner} up to date (its run identity records today's inputs); "
+                  f"not characterised [{n}/{len(corners)}]")
+            continue
         path = make_lib(corner, args.out, args.source)
-        print(f"{path}: {corner} characterised in {time.monotonic() - start:.1f} s")
+        print(f"{path}: {corner} characterised in {time.monotonic() - start:.1f} s [{n}/{len(corners)}]")
     return 0
 
 

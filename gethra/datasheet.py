@@ -1,17 +1,20 @@
 """Datasheets (Gethra specification, section 4.6) and the spine report (docs/spine.md).
 
 `python3 -m gethra.datasheet` writes docs/datasheets/<cell>.md for every cell and docs/spine.md,
-reading the committed Liberty files, the cells' geometry and the kit's Liberty of the same
-conditions. Every figure names the file and run it comes from.
+reading the committed Liberty files, the kit bench files (docs/kit_bench: the kit cells on Gethra's
+bench and the FO4 delays, written by the same run), the cells' geometry and the kit's Liberty of the
+same conditions. Three columns per corner: Gethra, the kit cell on Gethra's bench, the kit Liberty
+(Gethra specification, section 6.4). Every figure names the run that made it, as its Liberty file
+records it (gethra.runid), so writing the documents again changes nothing.
 """
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from gethra import cells, liberty, paths, tech
+from gethra import cells, charz, kitbench, liberty, paths, runid, tech
 
 DOCS = paths.ROOT / "docs"
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 UNITS = {"cell_rise": "ns", "cell_fall": "ns", "rise_transition": "ns", "fall_transition": "ns",
          "rise_power": "pJ", "fall_power": "pJ"}
@@ -75,78 +78,242 @@ def leakage_units(lib: liberty.Group) -> str:
     return " ".join(lib.attr("leakage_power_unit")).strip('"')
 
 
-def commit() -> str:
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
 def corners() -> list[str]:
-    return [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    """Every corner of values.toml whose Liberty file is committed (tt and ss always)."""
+    return [c for c, v in tech.values()["corners"].items()
+            if v["in_ci"] or (paths.VIEWS / "lib" / f"gethra_mt__{c}.lib").is_file()]
 
 
-def kit_lib(corner: str) -> Path:
+def kit_lib(corner: str) -> Path | None:
     name = tech.values()["corners"][corner]["kit_liberty"]
-    return paths.kit(f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{name}.lib")
+    return paths.kit(f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{name}.lib") if name else None
 
 
-def _fmt(x: float) -> str:
-    return f"{x:.5g}"
+def kit_cells() -> list[str]:
+    return list(charz.data()["kit_cells"])
 
 
-def comparison_table(kit_name: str) -> list[str]:
-    """Gethra's INV beside the kit cell at the compare point, per CI corner."""
+def kit_area(cell: str) -> float:
+    """The kit cell's area from its SIZE in the kit LEF (um^2)."""
+    text = paths.kit(KIT_LEF).read_text()
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M | re.S)
+    if not m:
+        raise liberty.LibertyError(f"{cell} has no SIZE in the kit LEF")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def energy_per_cycle(f: dict) -> float:
+    """Energy drawn from the supplies per input cycle at the compare point (pJ): the internal energy
+    of both edges plus the load's C V^2 (the energy an STA tool adds as switching energy)."""
+    s = tech.values()["characterisation"]
+    return f["rise_power"] + f["fall_power"] + s["compare_load_pf"] * f["vdd"] ** 2
+
+
+def with_totals(f: dict, vdd: float) -> dict:
+    out = dict(f, vdd=vdd)
+    out["internal_per_cycle"] = f["rise_power"] + f["fall_power"]
+    out["energy_per_cycle"] = energy_per_cycle(out)
+    return out
+
+
+def gethra_column(corner: str, cell: str = "gethra_mt__inv_1") -> dict:
+    """Gethra's cell: the committed Liberty file, and its FO4 from the kit bench file of the same run."""
+    lib = liberty.read(paths.VIEWS / "lib" / f"gethra_mt__{corner}.lib")
+    f = figures(lib.one("cell", cell), "Y", "A")
+    f.update({k: v for k, v in kitbench.cell(kitbench.read(corner), cell).items() if k.startswith("fo4")})
+    return with_totals(f, tech.values()["corners"][corner]["vdd"])
+
+
+def bench_column(corner: str, cell: str) -> dict:
+    """A kit cell characterised on Gethra's bench (docs/kit_bench), at the compare point."""
+    e = kitbench.cell(kitbench.read(corner), cell)
+    f = {k: kitbench.at_compare(e, k) for k in FIGURES}
+    f.update(capacitance=e["capacitance_pf"], area=kit_area(cell), cell_leakage_power=e["cell_leakage_power"])
+    f.update({k: v for k, v in e.items() if k.startswith("fo4")})
+    return with_totals(f, tech.values()["corners"][corner]["vdd"])
+
+
+def kit_column(corner: str, cell: str) -> dict | None:
+    """A kit cell's own Liberty figures at the compare point (None where the kit has no Liberty)."""
+    path = kit_lib(corner)
+    if path is None:
+        return None
+    return with_totals(figures(kit_cell(path, cell), "Y", "A"), tech.values()["corners"][corner]["vdd"])
+
+
+ROWS = [("area (um^2)", "area")] + [(f"{k} ({UNITS[k]})", k) for k in FIGURES] + [
+    ("internal energy per cycle, rise + fall (pJ)", "internal_per_cycle"),
+    ("supply energy per cycle, with the load's C V^2 (pJ)", "energy_per_cycle"),
+    ("input capacitance A (pF)", "capacitance"),
+    ("cell_leakage_power (nW)", "cell_leakage_power"),
+    ("FO4 delay, output rising (ns)", "fo4_rise_ns"),
+    ("FO4 delay, output falling (ns)", "fo4_fall_ns"),
+    ("FO4 delay, mean of the edges (ns)", "fo4_ns"),
+]
+
+
+def _fmt(x) -> str:
+    return "—" if x is None else f"{x:.4g}"
+
+
+def corner_table(corner: str) -> list[str]:
+    """Gethra's INV beside each kit cell, on Gethra's bench and in the kit Liberty, at one corner."""
+    c = tech.values()["corners"][corner]
+    cond = liberty.conditions_name(corner)
+    cols = [("Gethra gethra_mt__inv_1", gethra_column(corner))]
+    for cell in kit_cells():
+        short = cell.removeprefix("sky130_fd_sc_hd__")
+        cols.append((f"{short} on Gethra's bench", bench_column(corner, cell)))
+        cols.append((f"{short}, kit Liberty", kit_column(corner, cell)))
+    lines = [f"Corner {corner} ({cond}: models {c['models']}, {c['temperature']:g} C, {c['vdd']:.2f} V):", "",
+             "| figure | " + " | ".join(name for name, _ in cols) + " |",
+             "|---|" + "---|" * len(cols)]
+    for label, key in ROWS:
+        lines.append(f"| {label} | " + " | ".join(_fmt(f.get(key) if f else None) for _, f in cols) + " |")
+    return lines + [""]
+
+
+def comparison_tables() -> list[str]:
     v = tech.values()["characterisation"]
-    lines = [f"| figure | " + " | ".join(f"Gethra {c} | {kit_name} {c}" for c in corners()) + " |",
-             "|---|" + "---|---|" * len(corners())]
-    cols = []
-    for c in corners():
-        ours = figures(liberty.read(paths.VIEWS / "lib" / f"gethra_mt__{c}.lib").one("cell", "gethra_mt__inv_1"), "Y", "A")
-        theirs = figures(kit_cell(kit_lib(c), kit_name), "Y", "A")
-        cols.append((ours, theirs))
-    rows = [("area (um^2)", "area")] + [(f"{k} ({UNITS[k]})", k) for k in FIGURES] + \
-           [("input capacitance A (pF)", "capacitance"), ("cell_leakage_power (nW)", "cell_leakage_power")]
-    for label, key in rows:
-        lines.append(f"| {label} | " + " | ".join(f"{_fmt(o[key])} | {_fmt(t[key])}" for o, t in cols) + " |")
-    lines.append("")
-    lines.append(f"Compare point: input slew {v['compare_slew_ns']} ns, load {v['compare_load_pf']} pF "
-                 "(values.toml [characterisation]); kit values are read from the kit Liberty of the same "
-                 "conditions and interpolated bilinearly where the point is not on the kit's table indices "
-                 "(the kit ss tables use other indices).")
+    lines = []
+    for corner in corners():
+        lines += corner_table(corner)
+    lines += [f"Compare point: input slew {v['compare_slew_ns']} ns, load {v['compare_load_pf']} pF "
+              "(values.toml [characterisation]). Gethra's column is read from its committed Liberty file; "
+              "the kit cells on Gethra's bench from `docs/kit_bench/kit_bench__<corner>.json`, written by the "
+              "same run; the kit Liberty columns from the kit's files of the same conditions, interpolated "
+              "bilinearly where the point is not on the kit's table indices (the kit ss tables use other "
+              "indices). FO4 is not a Liberty figure: `—`. sf and fs have no kit Liberty.", ""]
     return lines
 
 
+def run_lines() -> list[str]:
+    """The run that made each corner's figures, as its Liberty file records it."""
+    lines = []
+    for corner in corners():
+        ident = runid.parse((paths.VIEWS / "lib" / f"gethra_mt__{corner}.lib").read_text())
+        lines.append(f"- {corner}: `views/lib/gethra_mt__{corner}.lib` and "
+                     f"`docs/kit_bench/kit_bench__{corner}.json`, run of {runid.name(ident)}.")
+    return lines
+
+
+RATIOS = [("cell_rise at the compare point", "cell_rise"), ("cell_fall at the compare point", "cell_fall"),
+          ("FO4 delay, mean of the edges", "fo4_ns"), ("input capacitance A", "capacitance"),
+          ("supply energy per cycle (with the load's C V^2)", "energy_per_cycle"),
+          ("internal energy per cycle (rise_power + fall_power)", "internal_per_cycle")]
+
+
+def ratio_table() -> list[str]:
+    """Gethra / the kit cell on the same bench, per CI corner, beside the independent bench's ratios."""
+    ref = charz.data()["kit_bench_reference"]
+    ci = [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    lines = [f"| Gethra / {ref['kit_cell'].removeprefix('sky130_fd_sc_hd__')}, same bench | "
+             + " | ".join(ci) + f" | independent bench, {ref['corner']} | off by |",
+             "|---|" + "---|" * (len(ci) + 2)]
+    cols = {c: (gethra_column(c), bench_column(c, ref["kit_cell"])) for c in ci}
+    for label, key in RATIOS:
+        ours = {c: g[key] / k[key] for c, (g, k) in cols.items()}
+        if key in ref:
+            off = ours[ref["corner"]] / ref[key] - 1
+            flag = " (more than {:.0%}: see below)".format(ref["explain_above"]) if abs(off) > ref["explain_above"] else ""
+            tail = f"{ref[key]:.2f} | {off:+.1%}{flag}"
+        else:
+            tail = "— | —"
+        lines.append(f"| {label} | " + " | ".join(f"{ours[c]:.3f}" for c in ci) + f" | {tail} |")
+    return lines + [""]
+
+
+def liberty_vs_bench(corner: str, cell: str, kind: str) -> tuple[float, float] | None:
+    """Least and greatest ratio kit Liberty / kit cell on Gethra's bench of one table over the
+    points of Gethra's grid that lie inside the kit table's indices (None without a kit Liberty)."""
+    path = kit_lib(corner)
+    if path is None:
+        return None
+    pin = kit_cell(path, cell).one("pin", "Y")
+    timing = [t for t in pin.find("timing") if t.attr("related_pin") in (["A"], ['"A"'])][0]
+    tbl = timing.one(kind)
+    i1, i2 = liberty.numbers(tbl.attr("index_1")), liberty.numbers(tbl.attr("index_2"))
+    doc = kitbench.read(corner)
+    e = kitbench.cell(doc, cell)
+    least = charz.data()["kit_bench_reference"]["spread_min_delay_ns"]
+    ratios = [interpolate(tbl, s, c) / e[kind][i][j]
+              for i, s in enumerate(doc["slew_index_ns"]) for j, c in enumerate(doc["load_index_pf"])
+              if i1[0] <= s <= i1[-1] and i2[0] <= c <= i2[-1] and e[kind][i][j] >= least]
+    return spread(ratios)
+
+
+def spread(ratios: list[float]) -> tuple[float, float]:
+    """The least and the greatest of the ratios."""
+    if not ratios:
+        raise ValueError("no table point to compare")
+    return min(ratios), max(ratios)
+
+
+def spread_lines() -> list[str]:
+    lines = ["| kit Liberty / kit cell on Gethra's bench, over the table | "
+             + " | ".join(corners()) + " |", "|---|" + "---|" * len(corners())]
+    for cell in kit_cells():
+        for kind in ("cell_rise", "cell_fall"):
+            cells_ = []
+            for corner in corners():
+                r = liberty_vs_bench(corner, cell, kind)
+                cells_.append("—" if r is None else f"{r[0]:.2f} to {r[1]:.2f}")
+            lines.append(f"| {cell.removeprefix('sky130_fd_sc_hd__')} {kind} | " + " | ".join(cells_) + " |")
+    return lines + [""]
+
+
 def spine_report() -> str:
-    kit_names = [c for c in corners()]
-    lib_names = ", ".join(f"`views/lib/gethra_mt__{c}.lib`" for c in corners())
-    kits = ", ".join(f"`{tech.values()['corners'][c]['kit_liberty']}.lib`" for c in kit_names)
     lines = [
-        "# Spine report: gethra_mt__inv_1 beside sky130_fd_sc_hd__inv_1",
+        "# Spine report: gethra_mt__inv_1 beside the kit's inverters",
         "",
-        f"Made by `python3 -m gethra.datasheet` at commit {commit()}, from {lib_names} (written by "
-        "`make lib`: `python3 -m gethra.charz lib`, ngspice on the Magic extraction with parasitic "
-        "capacitance at each corner's style, tt `ngspice()` and ss `ngspice(hrhc)`) and from the kit "
-        f"Liberty files {kits} under `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`.",
+        "Made by `python3 -m gethra.datasheet` from the committed Liberty files `views/lib/gethra_mt__<corner>.lib` "
+        "and kit bench files `docs/kit_bench/kit_bench__<corner>.json`, both written by `make lib` (tt, ss) "
+        "and `make corners` (ff, sf, fs): `python3 -m gethra.charz lib`, one ngspice session per corner on "
+        "the Magic extraction with parasitic capacitance at the corner's style, in which Gethra's INV and "
+        "the kit cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__lpflow_clkinvkapwr_1` (extracted from "
+        "the kit GDS at run time, their devices checked against the kit's netlist, never committed) are "
+        "characterised by the same code; the FO4 delays (Gethra specification, section 6.4.1) in a second "
+        "session of the same run. The kit Liberty columns come from the kit's files under "
+        "`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/`. The runs:",
         "",
     ]
-    lines += comparison_table("sky130_fd_sc_hd__inv_1")
+    lines += run_lines() + [""]
+    lines += comparison_tables()
+    lines += ["## Gethra beside the kit inverter on one bench", ""]
+    lines += ratio_table()
     lines += [
+        "The independent bench's \"energy per cycle\" is the energy drawn from the supply per input cycle",
+        "with the load's C V^2 included (the supply energy row); Gethra's internal energy alone (the Liberty",
+        "convention, rise_power + fall_power) leaves out the equal C V^2 of both cells and so shows a",
+        "larger ratio. Its FO4 bench loads each of the four copies with four more copies here (section",
+        "6.4.1, \"each loaded as in a chain\"); a bench that loads them otherwise gives another FO4 ratio.",
+        "Gethra's INV is faster into the compare load but slower in FO4: its input capacitance is about",
+        "1.5 times the kit cell's, because `pfet_01v8_lvt` needs L = 0.35 um where the kit cell's",
+        "`pfet_01v8_hvt` has 0.15 um (Gethra specification, section 4.4.1).",
         "",
+        "## The kit Liberty against the kit cell on Gethra's bench",
+        "",
+        "Least and greatest ratio of the kit Liberty's delay to the same kit cell's delay on Gethra's",
+        "bench, over the points of Gethra's 7 x 7 grid inside the kit table's indices where the bench",
+        f"delay is at least {charz.data()['kit_bench_reference']['spread_min_delay_ns']} ns (gethra/charz.toml "
+        "[kit_bench_reference]):",
+        "",
+    ]
+    lines += spread_lines()
+    lines += [
+        "Section 6.4.1 quotes an independent bench that found the kit Liberty 1.5 to 4.7 times off at ss",
+        "across its table; the points and the figure (delay or transition) of that bench are not known",
+        "here, so a range of this run that differs from it was not traced further.",
+        "",
+    ]
+    lines += [
         "Energy: Liberty internal energy per output edge (the kit's convention: supply energy less the",
-        "energy of the load's charge). Leakage: mean of the two input states, the states themselves are",
-        "in the Liberty file. Both cells are 3 sites (1.38 x 2.72 um).",
+        "energy of the load's charge). Leakage: mean of the two input states; the states themselves are",
+        "in the Liberty file. All three cells are 3 sites (1.38 x 2.72 um). Gethra's bench extracts",
+        "capacitance only (no wire resistance) and no LOD parameters.",
         "",
-        "The two columns come from different benches: Gethra's from its own ngspice runs on an",
-        "extraction with capacitance only (no wire resistance), the kit's from the kit's own",
-        "characterisation. An ngspice bench of this kind was seen 12 to 33 % off the kit Liberty on kit",
-        "cells (the tool facts measured on this kind of machine), so a smaller difference says little.",
-        "",
-        "Not measured here: the kit cell on Gethra's own bench from a Magic extraction of its layout",
-        "(Gethra specification, section 6.4, second column), the speed penalty against an unswitched row",
-        "and sleep current; these stay on the unmet list. The Gethra pFET is pfet_01v8_lvt at its",
-        "0.35 um minimum length, where the kit cell uses pfet_01v8_hvt at 0.15 um.",
+        "Not measured here: the speed penalty against an unswitched row and sleep current (Gethra",
+        "specification, section 6.3); they stay on the unmet list.",
         "",
     ]
     return "\n".join(lines)
@@ -161,11 +328,12 @@ def datasheet(cell) -> str:
     for lab in cell.ports():
         lines.append(f"| {lab.text} | {lab.port.use} | {lab.port.direction} | {lab.rect.layer} |")
     lines.append("")
-    if cell.name == "gethra_mt__inv_1":
-        lines += [f"Figures at the compare point, read from the committed Liberty files (made by "
-                  f"`make lib` from the extracted netlist; datasheet written by `python3 -m gethra.datasheet` "
-                  f"at commit {commit()}):", ""]
-        lines += comparison_table("sky130_fd_sc_hd__inv_1")
+    if cell.name in charz.lib_cells():
+        lines += ["Figures at the compare point, from `make lib` (tt, ss) and `make corners` (ff, sf, fs): "
+                  "`python3 -m gethra.charz lib` on the extracted netlists, Gethra's cell and the kit cells on "
+                  "the same bench in the same run. The runs:", ""]
+        lines += run_lines() + [""]
+        lines += comparison_tables()
     else:
         lines += ["No logic: the Liberty files carry its area and power pins only. Its ties are checked by "
                   "the LVS of the row `gethra_drc__inv_1` (rail tie, tap, INV, tap, rail tie) and by the "

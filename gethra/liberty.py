@@ -1,6 +1,6 @@
 """Liberty writer, reader and regeneration comparator of Gethra (Gethra specification, 4.6 and 7.5).
 
-`library_text(corner, results)` writes the library `gethra_mt` of one corner from the figures that
+`library_text(corner, results, ident)` writes the library `gethra_mt__<conditions>` of one corner from the figures that
 gethra.charz measured. `parse(text)` reads a Liberty file into groups and attributes; `compare`
 checks every figure of a committed file against a regenerated one within values.toml's
 [gates] liberty_regen_rel, or liberty_regen_abs_ns for figures in ns, whichever is larger.
@@ -180,16 +180,25 @@ def relative(path: str) -> str:
         return Path(path).name
 
 
-def library_text(corner: str, results: dict) -> str:
-    """The Liberty text of library gethra_mt at one corner; results: cell name -> charz figures."""
+def library_name(corner: str) -> str:
+    """The library of one corner, named after its conditions as the kit names its libraries
+    (Gethra specification, section 10.1): gethra_mt__tt_025C_1v80."""
+    return f"{LIBRARY}__{conditions_name(corner)}"
+
+
+def library_text(corner: str, results: dict, ident: dict | None = None) -> str:
+    """The Liberty text of library gethra_mt at one corner; results: cell name -> charz figures;
+    ident: the run identity of gethra.runid (written into the comment block)."""
+    from gethra import runid
     c = tech.values()["corners"][corner]
     sources = ", ".join(f"{cell} from {relative(r['netlist'])}" for cell, r in results.items())
     lines = [f"/* {LIBRARY} at corner {corner} (models {c['models']}, {c['temperature']} C, {c['vdd']} V).",
              "   Written by `python3 -m gethra.charz lib` from one ngspice session per corner:",
-             f"   {sources}.",
-             "   Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the",
-             "   edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */",
-             f"library ({LIBRARY}) {{"]
+             f"   {sources}."]
+    lines += runid.lines(ident) if ident else ["   Run: not recorded (a test's library)."]
+    lines += ["   Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the",
+              "   edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */",
+              f"library ({library_name(corner)}) {{"]
     lines += header(corner)
     for cell in charz.data()["cells"]:
         lines += cell_lines(cell, results.get(cell))
@@ -428,6 +437,12 @@ def _numbers_or_error(values: list[str]) -> tuple[list[float], str]:
         return [], str(e)
 
 
+def lib_name_of(path: Path) -> str:
+    """The library name a Liberty file declares ('' when it declares none)."""
+    m = re.search(r"^\s*library\s*\(\s*\"?([^\s)\"]+)", Path(path).read_text(), re.M)
+    return m.group(1) if m else ""
+
+
 # ---- OpenSTA reads the file ------------------------------------------------------------------
 
 STA_TCL = Path(__file__).resolve().parent / "liberty_sta.tcl"
@@ -457,7 +472,7 @@ def sta_check(lib: Path, netlist: Path | None = None, top: str = "", slew_ns: fl
     if not lib.is_file():
         return StaResult([f"Liberty file missing: {lib}"], "", {})
     cells = list(charz.data()["cells"])
-    env = dict(os.environ, GETHRA_LIB=str(lib.resolve()), GETHRA_LIBNAME=LIBRARY, GETHRA_CELLS=" ".join(cells))
+    env = dict(os.environ, GETHRA_LIB=str(lib.resolve()), GETHRA_LIBNAME=lib_name_of(lib), GETHRA_CELLS=" ".join(cells))
     if netlist:
         env.update(GETHRA_NETLIST=str(Path(netlist).resolve()), GETHRA_TOP=top,
                    GETHRA_SLEW=repr(slew_ns), GETHRA_LOAD=repr(load_pf))

@@ -7,6 +7,8 @@ collects the `proves` and `listed_miss` markers, and prints the unmet list at th
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = str(Path(__file__).resolve().parent.parent)
 if ROOT not in sys.path:            # so that `pytest tests` finds the package without PYTHONPATH
     sys.path.insert(0, ROOT)
@@ -28,3 +30,13 @@ def pytest_terminal_summary(terminalreporter) -> None:
     terminalreporter.section("time per gate (test module, setup + call + teardown)")
     for module, seconds in sorted(_MODULE_TIME.items(), key=lambda kv: -kv[1]):
         terminalreporter.line(f"{seconds:8.1f} s  {module}")
+
+
+@pytest.fixture(scope="session")
+def regenerated() -> dict[str, Path]:
+    """One fresh characterisation run per CI corner (gethra.charz.make_lib: Gethra's cells and the
+    kit cells in one ngspice session, then the FO4 session), shared by every test that compares
+    committed views with it: the Liberty file and the kit bench file of each corner, in
+    build/charz/<corner>/."""
+    from gethra import charz, paths
+    return {c: charz.make_lib(c, out_dir=paths.build("charz", c)) for c in ("tt", "ss")}

@@ -1,6 +1,7 @@
-"""Datasheets and the spine report (Gethra specification, section 4.6; issue 2's docs/spine.md):
-one per cell, each equal to what the committed Liberty files and the cell generators give now,
-each naming the run that made its figures."""
+"""Datasheets and the spine report (Gethra specification, sections 4.6 and 6.4): one per cell, each
+equal to what the committed Liberty files, kit bench files and cell generators give now (byte for
+byte: the run they name is the one their Liberty files record, so writing them again changes
+nothing), with three columns per corner and the FO4 delays."""
 import re
 
 import pytest
@@ -10,13 +11,8 @@ from gethra import cells, datasheet, paths
 pytestmark = pytest.mark.proves("view.datasheet")
 
 
-def normalise(text: str) -> str:
-    """The commit a document was made at is the one before it was committed: compare without it."""
-    return re.sub(r"commit (?:[0-9a-f]{7,40}|unknown)", "commit <made at>", text.replace("\r\n", "\n"))
-
-
 def same(committed: str, regenerated: str) -> bool:
-    return normalise(committed) == normalise(regenerated)
+    return committed.replace("\r\n", "\n") == regenerated
 
 
 @pytest.mark.parametrize("cell", cells.all_cells(), ids=lambda c: c.name)
@@ -35,9 +31,28 @@ def test_spine_report_as_regenerated():
 def test_figures_name_their_run():
     for path in [paths.ROOT / "docs" / "spine.md", paths.ROOT / "docs" / "datasheets" / "gethra_mt__inv_1.md"]:
         text = path.read_text()
-        assert re.search(r"commit [0-9a-f]{7,}", text), path.name
+        assert re.search(r"run of commit [0-9a-f]{12}, \d{4}-\d\d-\d\d", text), path.name
         assert "python3 -m gethra.charz lib" in text or "`make lib`" in text, path.name
         assert "compare point" in text.lower(), path.name
+
+
+def test_three_columns_per_corner_and_fo4():
+    text = (paths.ROOT / "docs" / "spine.md").read_text()
+    for corner in datasheet.corners():
+        assert f"Corner {corner} (" in text, corner
+    head = next(l for l in text.splitlines() if l.startswith("| figure | Gethra"))
+    for kit in ("inv_1", "lpflow_clkinvkapwr_1"):
+        assert f"{kit} on Gethra's bench" in head and f"{kit}, kit Liberty" in head
+    assert "| FO4 delay, mean of the edges (ns) |" in text
+    assert "seen 12 to 33" not in text
+
+
+@pytest.mark.parametrize("a,b", [(0.1, 0.3), (0.3, 0.1)])
+def test_fo4_mean_and_energy_totals_in_both_orders(a, b):
+    f = datasheet.with_totals({"rise_power": a, "fall_power": -b}, 1.5)
+    load = datasheet.tech.values()["characterisation"]["compare_load_pf"]
+    assert f["internal_per_cycle"] == pytest.approx(a - b)
+    assert f["energy_per_cycle"] == pytest.approx(a - b + load * 1.5 ** 2)
 
 
 def test_a_changed_figure_or_a_missing_row_is_caught():
@@ -56,3 +71,18 @@ def test_interpolation_is_exact_on_points_and_linear_between():
     assert datasheet.interpolate(tbl, 1, 10) == 1 and datasheet.interpolate(tbl, 2, 20) == 7
     assert datasheet.interpolate(tbl, 1.5, 15) == pytest.approx(4.0)
     assert datasheet.interpolate(tbl, 2, 10) == 5 and datasheet.interpolate(tbl, 1, 20) == 3
+
+
+@pytest.mark.parametrize("ratios", [[1.0, 3.0, 2.0], [3.0, 1.0, 2.0], [2.0, 3.0, 1.0]])
+def test_spread_is_least_and_greatest_in_any_order(ratios):
+    assert datasheet.spread(ratios) == (1.0, 3.0)
+
+
+def test_the_reports_claims_hold():
+    """docs/spine.md says Gethra's INV is faster into the compare load, slower in FO4, with about
+    1.5 times the input capacitance of the kit inverter on the same bench, at tt and ss."""
+    for corner in ("tt", "ss"):
+        g, k = datasheet.gethra_column(corner), datasheet.bench_column(corner, "sky130_fd_sc_hd__inv_1")
+        assert g["cell_rise"] < k["cell_rise"] and g["cell_fall"] < k["cell_fall"], corner
+        assert g["fo4_ns"] > k["fo4_ns"], corner
+        assert 1.35 < g["capacitance"] / k["capacitance"] < 1.65, corner

@@ -22,9 +22,7 @@ CORNERS = ["tt", "ss"]
 INV = "gethra_mt__inv_1"
 
 
-@pytest.fixture(scope="session")
-def regenerated() -> dict[str, Path]:
-    return {c: charz.make_lib(c, out_dir=paths.build("charz", c)) for c in CORNERS}
+# The `regenerated` fixture (one run per CI corner, shared with the kit bench tests) is in conftest.py.
 
 
 def committed(corner: str) -> Path:
@@ -56,7 +54,7 @@ def test_regenerated_header_follows_values(regenerated):
     for corner in CORNERS:
         lib = liberty.read(regenerated[corner])
         c, s = v["corners"][corner], v["characterisation"]
-        assert lib.args == ["gethra_mt"]
+        assert lib.args == [f"gethra_mt__{liberty.conditions_name(corner)}"]
         assert float(lib.attr("nom_voltage")[0]) == c["vdd"]
         assert float(lib.attr("nom_temperature")[0]) == c["temperature"]
         for edge in ("rise", "fall"):

@@ -1,9 +1,14 @@
 /* gethra_mt at corner fs (models fs, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/fs/gethra_mt__inv_1.spice.
+   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:08 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 01623b8c8d95d196a5ad3bebb4169422d3481d64d2a9eedb2070f1ed9f34f7ff (sources, netlists and tool versions).
+   Netlist gethra_mt__inv_1: build/pex/fs/gethra_mt__inv_1.spice sha256 a1387cdae880e50bd93fea0cc699d64606b531862b2709c68f71db7343866d53.
+   Netlist sky130_fd_sc_hd__inv_1: build/pex/fs/kit/sky130_fd_sc_hd__inv_1.spice sha256 07058950fd6a50cf662acfbd5c3522b1c966e0e2e55f2b04732a2ba9fa77ee15.
+   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/fs/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 4c57a82f4eb67f9f02e84b4fddb71de1c50c5630026d0359f5d4307c97aa9681.
    Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the
    edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */
-library (gethra_mt) {
+library (gethra_mt__fs_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -60,7 +65,7 @@ library (gethra_mt) {
     cell_leakage_power : 143.2527;
     leakage_power () {
       when : "!A";
-      value : 0.0003241829;
+      value : 0.0003241719;
     }
     leakage_power () {
       when : "A";
@@ -102,9 +107,9 @@ library (gethra_mt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003854638;
-      rise_capacitance : 0.003852622;
-      fall_capacitance : 0.003856654;
+      capacitance : 0.003854651;
+      rise_capacitance : 0.00385262;
+      fall_capacitance : 0.003856682;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -123,49 +128,49 @@ library (gethra_mt) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01931967, 0.0242061, 0.03651224, 0.06780969, 0.1498247, 0.3679298, 0.94994", \
-            "0.02311209, 0.02768122, 0.03974221, 0.07112733, 0.1533613, 0.3716082, 0.9536823", \
-            "0.02843742, 0.03520776, 0.04880656, 0.07969251, 0.1618543, 0.3802026, 0.9623536", \
-            "0.03219974, 0.04189832, 0.062511, 0.1013109, 0.1826331, 0.4005234, 0.9825399", \
-            "0.03534669, 0.04763291, 0.07545932, 0.1320392, 0.2332136, 0.4492841, 1.029951", \
-            "0.03570254, 0.05173555, 0.08720827, 0.1623022, 0.3097845, 0.5665289, 1.142791", \
-            "0.02364229, 0.0454003, 0.09303999, 0.1902185, 0.3868019, 0.7627927, 1.412909");
+            "0.01931967, 0.0242061, 0.03651224, 0.06780969, 0.1498246, 0.3679298, 0.94994", \
+            "0.02311209, 0.02768122, 0.03974221, 0.07112733, 0.1533613, 0.3716081, 0.9536824", \
+            "0.02843742, 0.03520776, 0.04880656, 0.07969251, 0.1618543, 0.3802026, 0.9623535", \
+            "0.03219974, 0.04189832, 0.062511, 0.1013109, 0.1826331, 0.4005234, 0.9825398", \
+            "0.03534669, 0.04763291, 0.07545932, 0.1320391, 0.2332135, 0.449284, 1.029951", \
+            "0.03570254, 0.05173555, 0.08720827, 0.1623022, 0.3097845, 0.5665288, 1.142791", \
+            "0.02364229, 0.0454003, 0.09303999, 0.1902185, 0.3868019, 0.7627926, 1.412909");
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01576898, 0.01869758, 0.026014, 0.04451199, 0.09285638, 0.2213409, 0.5641661", \
-            "0.01987765, 0.02279649, 0.03021178, 0.0489299, 0.09746334, 0.2260469, 0.5689143", \
-            "0.02676238, 0.03125788, 0.04055025, 0.05953785, 0.1082332, 0.2369455, 0.579876", \
-            "0.03563888, 0.04238479, 0.05663369, 0.08343861, 0.1336812, 0.2623234, 0.6052484", \
-            "0.04812946, 0.05800363, 0.07896716, 0.1191217, 0.190049, 0.3218607, 0.6641871", \
-            "0.06701026, 0.08100473, 0.1110954, 0.1697486, 0.2753634, 0.4562422, 0.8020088", \
-            "0.09980741, 0.1185935, 0.1600178, 0.2431302, 0.397161, 0.6661052, 1.120776");
+            "0.01576898, 0.01869758, 0.026014, 0.04451198, 0.09285637, 0.2213409, 0.5641661", \
+            "0.01987763, 0.02279649, 0.03021175, 0.0489299, 0.09746334, 0.2260469, 0.5689143", \
+            "0.02676203, 0.03125769, 0.04055023, 0.05953785, 0.1082332, 0.2369455, 0.579876", \
+            "0.03563884, 0.04238479, 0.05663369, 0.08343861, 0.1336812, 0.2623234, 0.6052484", \
+            "0.04812945, 0.05800362, 0.07896716, 0.1191217, 0.190049, 0.3218602, 0.6641864", \
+            "0.06701026, 0.08100473, 0.1110954, 0.1697486, 0.2753631, 0.4562413, 0.8020071", \
+            "0.09980741, 0.1185935, 0.1600178, 0.2431301, 0.3971604, 0.6661039, 1.120775");
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01811163, 0.02473876, 0.04242829, 0.08961899, 0.2155941, 0.5519581, 1.450139", \
-            "0.01915034, 0.02484451, 0.04242876, 0.08962466, 0.2155962, 0.5519584, 1.450138", \
-            "0.03002729, 0.03340077, 0.04647231, 0.08963955, 0.2156021, 0.551962, 1.450139", \
-            "0.04031696, 0.0492429, 0.06704466, 0.1014418, 0.216006, 0.5519625, 1.450139", \
-            "0.05465044, 0.06670234, 0.09387214, 0.1443451, 0.241622, 0.5522412, 1.450139", \
-            "0.08674155, 0.1000904, 0.1327624, 0.205991, 0.3380224, 0.6031769, 1.450139", \
-            "0.1574139, 0.1723869, 0.2099599, 0.2972883, 0.4878926, 0.8215976, 1.543435");
+            "0.01811163, 0.02473876, 0.04242829, 0.08962393, 0.2156, 0.5519586, 1.450139", \
+            "0.01915034, 0.02484451, 0.04242876, 0.08962466, 0.2156003, 0.5519612, 1.450138", \
+            "0.03002794, 0.03340082, 0.04647231, 0.08963955, 0.2156021, 0.5519637, 1.450141", \
+            "0.04031696, 0.0492429, 0.06704466, 0.1014418, 0.216006, 0.5519632, 1.450142", \
+            "0.05465044, 0.06670234, 0.09387214, 0.1443453, 0.2416221, 0.5522419, 1.450142", \
+            "0.08674155, 0.1000904, 0.1327624, 0.205991, 0.3380225, 0.6031777, 1.450142", \
+            "0.1574139, 0.1723869, 0.2099599, 0.2972883, 0.4878926, 0.8215976, 1.543437");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.007100935, 0.01042262, 0.0192983, 0.04301268, 0.1063484, 0.275477, 0.7271054", \
-            "0.007596632, 0.01057876, 0.01930278, 0.0430149, 0.1063493, 0.2754776, 0.7271057", \
-            "0.01297539, 0.01606109, 0.02269882, 0.04348712, 0.1063539, 0.27548, 0.7271073", \
-            "0.02271557, 0.02742079, 0.0370202, 0.05528449, 0.1084847, 0.2754803, 0.7271076", \
-            "0.04181845, 0.04884386, 0.063003, 0.08922479, 0.1372982, 0.2799708, 0.7271075", \
-            "0.08145328, 0.09166675, 0.1123913, 0.1505072, 0.2181383, 0.3430333, 0.7335041", \
-            "0.165742, 0.1802008, 0.2103926, 0.2663161, 0.3641122, 0.5353185, 0.8637298");
+            "0.007100935, 0.01042262, 0.0192983, 0.04301268, 0.1063484, 0.2754772, 0.7271054", \
+            "0.007596637, 0.01057876, 0.01930278, 0.0430149, 0.1063493, 0.2754776, 0.7271058", \
+            "0.01297554, 0.01606119, 0.02269883, 0.04348712, 0.1063539, 0.27548, 0.7271073", \
+            "0.02271558, 0.02742079, 0.0370202, 0.05528449, 0.1084847, 0.2754803, 0.7271076", \
+            "0.04181846, 0.04884386, 0.063003, 0.08922479, 0.1372982, 0.2799709, 0.7271075", \
+            "0.08145328, 0.09166675, 0.1123913, 0.1505072, 0.2181386, 0.3430341, 0.7335044", \
+            "0.165742, 0.1802008, 0.2103926, 0.2663163, 0.3641132, 0.5353199, 0.8637307");
         }
       }
       internal_power () {
@@ -174,25 +179,25 @@ library (gethra_mt) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01211176, 0.01365781, 0.01754347, 0.02741717, 0.05329648, 0.1221268, 0.3058051", \
-            "0.0120411, 0.01349885, 0.01732497, 0.02724781, 0.05321034, 0.1220925, 0.3057936", \
-            "0.01237722, 0.01372888, 0.01737849, 0.02716515, 0.05312469, 0.1220498, 0.3057805", \
-            "0.01357941, 0.01482371, 0.01824969, 0.02767866, 0.05332009, 0.1221086, 0.3058042", \
-            "0.01687297, 0.01796048, 0.02109629, 0.0300057, 0.0548571, 0.1228922, 0.3061475", \
-            "0.02521227, 0.02603213, 0.02865328, 0.03678506, 0.06040613, 0.1266303, 0.3081376", \
-            "0.04535003, 0.0458689, 0.04772228, 0.05440121, 0.07605141, 0.139302, 0.3165742");
+            "0.01211181, 0.01365802, 0.01754422, 0.02741836, 0.05329739, 0.122127, 0.3058051", \
+            "0.01204112, 0.01349895, 0.01732529, 0.02724838, 0.0532112, 0.1220929, 0.3057937", \
+            "0.01237732, 0.01372892, 0.01737856, 0.0271653, 0.05312499, 0.1220503, 0.305781", \
+            "0.01357942, 0.01482373, 0.01824981, 0.02767881, 0.05332034, 0.122109, 0.3058046", \
+            "0.01687299, 0.01796048, 0.0210963, 0.0300061, 0.05485749, 0.122893, 0.3061484", \
+            "0.02521244, 0.02603235, 0.02865371, 0.0367856, 0.06040701, 0.1266314, 0.3081388", \
+            "0.04535022, 0.04586915, 0.04772276, 0.05440178, 0.07605198, 0.1393028, 0.3165753");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "-0.004639895, -0.005773692, -0.009066172, -0.01838207, -0.04376153, -0.111808, -0.2936329", \
-            "-0.005080698, -0.006208413, -0.009412814, -0.01858973, -0.04385548, -0.1118456, -0.2936468", \
-            "-0.005249231, -0.006450625, -0.009738466, -0.01885063, -0.04399779, -0.1119055, -0.2936666", \
-            "-0.004425718, -0.005825642, -0.009436474, -0.01883678, -0.04404915, -0.1119338, -0.2936757", \
-            "-0.001300569, -0.002938736, -0.007054267, -0.01727939, -0.04324363, -0.1115342, -0.2934823", \
-            "0.00702007, 0.005128522, 0.0004073267, -0.01106882, -0.03896315, -0.1090535, -0.2921796", \
-            "0.02719629, 0.02505474, 0.01968519, 0.006666366, -0.02429473, -0.09888535, -0.2861812");
+            "-0.004639896, -0.005773699, -0.009066178, -0.01838209, -0.04376157, -0.1118081, -0.2936329", \
+            "-0.005080697, -0.006208415, -0.009412822, -0.01858974, -0.04385551, -0.1118456, -0.2936469", \
+            "-0.005249255, -0.006450638, -0.009738468, -0.01885063, -0.0439978, -0.1119055, -0.2936666", \
+            "-0.004425719, -0.005825641, -0.009436475, -0.01883678, -0.04404915, -0.1119338, -0.2936757", \
+            "-0.001300569, -0.002938736, -0.007054267, -0.01727939, -0.04324364, -0.1115342, -0.2934822", \
+            "0.007020189, 0.005128685, 0.0004075171, -0.01106882, -0.03896309, -0.1090534, -0.2921794", \
+            "0.02719644, 0.02505499, 0.0196857, 0.006666979, -0.02429425, -0.09888515, -0.2861811");
         }
       }
     }

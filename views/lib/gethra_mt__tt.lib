@@ -1,9 +1,14 @@
 /* gethra_mt at corner tt (models tt, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/tt/gethra_mt__inv_1.spice.
+   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:05 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 ccf9f406d8463d832b7c47021b58572ac5b8d3d0743644823adf579c0482dc31 (sources, netlists and tool versions).
+   Netlist gethra_mt__inv_1: build/pex/tt/gethra_mt__inv_1.spice sha256 1d14bcec86dff7fb11903fa79c1ba1b17fb256491fd84cac99e6847b68645cd3.
+   Netlist sky130_fd_sc_hd__inv_1: build/pex/tt/kit/sky130_fd_sc_hd__inv_1.spice sha256 e4c035f6d408b95c67108f7f5d19c9cec8c00a3d2f596a50b095338c9cdc2740.
+   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/tt/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 d59081fddd2b5ace5fab5da2a3ad10b5cd4d9eac62a8b0e06062cc5b046656f7.
    Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the
    edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */
-library (gethra_mt) {
+library (gethra_mt__tt_025C_1v80) {
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -102,9 +107,9 @@ library (gethra_mt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003644808;
+      capacitance : 0.003644827;
       rise_capacitance : 0.00364314;
-      fall_capacitance : 0.003646476;
+      fall_capacitance : 0.003646513;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -123,9 +128,9 @@ library (gethra_mt) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.02181423, 0.02768649, 0.0424932, 0.0801884, 0.1789699, 0.4416357, 1.142538", \
-            "0.02580532, 0.03132247, 0.04584475, 0.08364861, 0.1827091, 0.4455614, 1.146549", \
-            "0.03381499, 0.040983, 0.05547224, 0.09270171, 0.1917154, 0.4547322, 1.155839", \
+            "0.02181423, 0.02768648, 0.0424932, 0.0801884, 0.1789696, 0.4416357, 1.142538", \
+            "0.02580532, 0.03132247, 0.04584475, 0.08364861, 0.1827093, 0.4455614, 1.146549", \
+            "0.03381499, 0.040983, 0.05547224, 0.09270171, 0.1917153, 0.4547324, 1.155839", \
             "0.04359492, 0.05362101, 0.07501821, 0.1159729, 0.2138429, 0.4764166, 1.177454", \
             "0.06076841, 0.07344457, 0.102145, 0.1605896, 0.2683873, 0.5284991, 1.228181", \
             "0.09362191, 0.1100446, 0.1464704, 0.2238012, 0.3760206, 0.6547166, 1.348866", \
@@ -135,37 +140,37 @@ library (gethra_mt) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01376994, 0.01636259, 0.02288417, 0.03949697, 0.08306844, 0.1989684, 0.5082594", \
-            "0.01735198, 0.02013734, 0.02674028, 0.04352267, 0.08723561, 0.2032083, 0.5125305", \
-            "0.02168497, 0.0261232, 0.0353222, 0.05313298, 0.09695924, 0.2130223, 0.5223889", \
-            "0.02466968, 0.03144471, 0.0456508, 0.07221458, 0.1198707, 0.2358503, 0.545198", \
-            "0.02347333, 0.03344712, 0.05450057, 0.09456043, 0.1649857, 0.28932, 0.5981414", \
-            "0.01069132, 0.02492031, 0.05532136, 0.1141449, 0.2194191, 0.3991716, 0.7218024", \
-            "-0.03021312, -0.010867, 0.03143604, 0.1154542, 0.2697638, 0.5376503, 0.9896311");
+            "0.01376994, 0.01636259, 0.02288417, 0.03949697, 0.08306846, 0.1989683, 0.5082594", \
+            "0.01735189, 0.02013734, 0.02674028, 0.04352266, 0.08723561, 0.2032083, 0.5125305", \
+            "0.02168459, 0.02612257, 0.03532219, 0.05313298, 0.09695924, 0.2130223, 0.5223889", \
+            "0.02466968, 0.0314447, 0.0456508, 0.07221456, 0.1198707, 0.2358503, 0.545198", \
+            "0.02347329, 0.03344712, 0.05450057, 0.09456043, 0.1649857, 0.2893194, 0.598141", \
+            "0.01069132, 0.02492031, 0.05532136, 0.1141449, 0.2194188, 0.3991707, 0.7218015", \
+            "-0.03021312, -0.010867, 0.03143604, 0.1154542, 0.269763, 0.5376489, 0.98963");
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01992097, 0.02769792, 0.0484474, 0.1037992, 0.2515452, 0.6460418, 1.699454", \
-            "0.02009125, 0.02770152, 0.04844868, 0.1038021, 0.2515481, 0.6460423, 1.699453", \
-            "0.0288788, 0.03387481, 0.05068315, 0.1038042, 0.2515511, 0.646047, 1.699454", \
-            "0.03966929, 0.04920522, 0.06741245, 0.1109957, 0.251551, 0.6460475, 1.699454", \
-            "0.05359054, 0.06596306, 0.09400417, 0.1478017, 0.2669194, 0.6460481, 1.699454", \
-            "0.08452232, 0.09841432, 0.1320997, 0.2072091, 0.346827, 0.6741206, 1.699454", \
+            "0.01992097, 0.02769792, 0.0484474, 0.1038017, 0.2515501, 0.6460419, 1.699454", \
+            "0.02009125, 0.02770152, 0.04844868, 0.1038021, 0.2515509, 0.646044, 1.699453", \
+            "0.02887892, 0.03387481, 0.05068315, 0.1038042, 0.2515511, 0.6460477, 1.699455", \
+            "0.03966929, 0.04920522, 0.06741264, 0.1109957, 0.251551, 0.6460475, 1.699456", \
+            "0.05359054, 0.06596306, 0.09400417, 0.1478017, 0.2669194, 0.6460481, 1.699456", \
+            "0.08452232, 0.09841432, 0.1320997, 0.2072091, 0.3468271, 0.6741206, 1.699456", \
             "0.1515535, 0.1677806, 0.2070149, 0.2969664, 0.4922274, 0.8470989, 1.744884");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.006406935, 0.009394953, 0.01739642, 0.03877834, 0.09588609, 0.2483886, 0.6556202", \
-            "0.007469836, 0.009993262, 0.01744161, 0.03877996, 0.09588648, 0.248389, 0.6556205", \
-            "0.012746, 0.01581214, 0.02232145, 0.0401282, 0.09589296, 0.2483908, 0.6556224", \
-            "0.02244697, 0.02709975, 0.03650309, 0.05462176, 0.1003089, 0.2483912, 0.6556226", \
-            "0.04108764, 0.04804339, 0.06203422, 0.08791874, 0.1353535, 0.2578382, 0.6556224", \
-            "0.07909991, 0.08926263, 0.1098803, 0.1477457, 0.2148097, 0.3359782, 0.6715858", \
-            "0.1585611, 0.1731045, 0.2034333, 0.2594695, 0.3570158, 0.5271853, 0.8371554");
+            "0.006406935, 0.009394953, 0.01739642, 0.03877834, 0.09588609, 0.2483888, 0.6556202", \
+            "0.007469878, 0.009993262, 0.01744161, 0.03877996, 0.09588648, 0.248389, 0.655621", \
+            "0.01274624, 0.01581256, 0.02232146, 0.04012821, 0.09589296, 0.2483908, 0.6556224", \
+            "0.02244697, 0.02709975, 0.03650309, 0.05462177, 0.1003089, 0.2483912, 0.6556226", \
+            "0.0410877, 0.04804339, 0.06203422, 0.08791874, 0.1353535, 0.2578384, 0.6556224", \
+            "0.07909991, 0.08926263, 0.1098803, 0.1477457, 0.21481, 0.3359791, 0.671586", \
+            "0.1585611, 0.1731045, 0.2034333, 0.2594695, 0.3570169, 0.5271867, 0.8371563");
         }
       }
       internal_power () {
@@ -174,25 +179,25 @@ library (gethra_mt) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01122606, 0.01276952, 0.01665354, 0.02653289, 0.05242287, 0.1212713, 0.3049916", \
-            "0.01114693, 0.01260392, 0.01642661, 0.02635185, 0.05232775, 0.1212316, 0.3049766", \
-            "0.01142291, 0.01277982, 0.01643752, 0.02623387, 0.05221436, 0.1211717, 0.3049533", \
-            "0.01245402, 0.01370764, 0.0171543, 0.0266209, 0.05231552, 0.1211704, 0.304943", \
-            "0.0153272, 0.0164304, 0.01959892, 0.02857269, 0.05354048, 0.1217363, 0.3051598", \
-            "0.02266809, 0.02350861, 0.02618317, 0.0344152, 0.0582138, 0.1247538, 0.3066721", \
-            "0.0404905, 0.04102608, 0.04293859, 0.04977538, 0.07169802, 0.1354151, 0.3134957");
+            "0.01122615, 0.01276982, 0.01665454, 0.02653387, 0.05242354, 0.1212713, 0.3049916", \
+            "0.01114698, 0.01260405, 0.01642705, 0.02635255, 0.05232847, 0.1212318, 0.3049767", \
+            "0.01142294, 0.01277985, 0.01643763, 0.02623407, 0.0522147, 0.1211723, 0.3049536", \
+            "0.01245403, 0.01370769, 0.01715441, 0.02662106, 0.05231581, 0.1211709, 0.3049432", \
+            "0.0153272, 0.01643039, 0.01959901, 0.02857287, 0.0535408, 0.1217368, 0.3051602", \
+            "0.02266819, 0.02350876, 0.02618344, 0.03441535, 0.05821444, 0.1247548, 0.3066731", \
+            "0.04049063, 0.04102626, 0.04293902, 0.04977581, 0.0716985, 0.1354161, 0.3134965");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "-0.004178326, -0.005358009, -0.008733109, -0.01818575, -0.0438442, -0.1125831, -0.2962337", \
-            "-0.004565214, -0.005732538, -0.009027324, -0.01836015, -0.04392397, -0.1126163, -0.2962474", \
-            "-0.004754688, -0.005972157, -0.009323306, -0.01858414, -0.04404434, -0.1126684, -0.2962665", \
-            "-0.004088364, -0.005491372, -0.00911424, -0.01860191, -0.04410226, -0.1127013, -0.2962826", \
-            "-0.001372176, -0.003006616, -0.007114588, -0.01734494, -0.04346772, -0.1123967, -0.2961447", \
-            "0.00596748, 0.004085565, -0.0006108397, -0.01204391, -0.03992914, -0.1103906, -0.2951221", \
-            "0.02384186, 0.02171279, 0.01638083, 0.003450886, -0.02737372, -0.101941, -0.2902512");
+            "-0.00417833, -0.005358017, -0.00873312, -0.01818578, -0.04384424, -0.1125832, -0.2962337", \
+            "-0.004565199, -0.005732542, -0.009027333, -0.01836017, -0.04392401, -0.1126164, -0.2962474", \
+            "-0.004754703, -0.005972218, -0.009323308, -0.01858414, -0.04404435, -0.1126684, -0.2962665", \
+            "-0.004088365, -0.005491373, -0.009114241, -0.01860192, -0.04410226, -0.1127014, -0.2962827", \
+            "-0.001372176, -0.003006616, -0.007114588, -0.01734494, -0.04346773, -0.1123967, -0.2961446", \
+            "0.00596748, 0.004085598, -0.0006108397, -0.01204391, -0.03992908, -0.1103906, -0.295122", \
+            "0.02384195, 0.02171292, 0.0163811, 0.003451202, -0.02737348, -0.1019408, -0.2902511");
         }
       }
     }

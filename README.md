@@ -32,11 +32,17 @@ from the registries here, so none is replaced.
 | `make lvs` | Magic extraction and netgen against the hand-written schematics in `schematics/` |
 | `make pex` | extraction with parasitic capacitance at the CI corners (tt `ngspice()`, ss `ngspice(hrhc)`) |
 | `make pexsim` | the extracted INV against its Verilog model, and the stated DC test of the INV row, at tt and ss |
-| `make lib` | characterisation in ngspice of the extracted cells, one session per corner: `views/lib/gethra_mt__<corner>.lib` |
+| `make lib` | one characterisation run per CI corner: Gethra's extracted cells and the kit cells `sky130_fd_sc_hd__inv_1` and `lpflow_clkinvkapwr_1` (extracted from the kit GDS at run time, devices checked against the kit netlist) in one ngspice session, then the FO4 delays: `views/lib/gethra_mt__<corner>.lib` and `docs/kit_bench/kit_bench__<corner>.json`, each recording its run (commit, date, tool versions, netlist hashes) |
 | `make verilog` | `views/verilog/gethra_mt.v`, specify delays from the Liberty file |
-| `make datasheets` | `docs/datasheets/<cell>.md` and `docs/spine.md` |
+| `make datasheets` | `docs/datasheets/<cell>.md` and `docs/spine.md`: per corner, Gethra beside each kit cell on Gethra's bench and in the kit Liberty, with FO4; each names the run its Liberty file records |
 | `make pnr` | the routed block: OpenROAD place and route, OpenSTA at tt and ss, Magic merged GDS, DRC and LVS |
-| `make corners` | Liberty at ff, sf and fs (`views/lib`; CI re-characterises them to compare, it does not run the target) |
+| `make corners` | the same run at ff, sf and fs (`views/lib`, `docs/kit_bench`), then the datasheets (CI re-characterises them to compare, it does not run the target) |
+
+Every output is a file made from the sources it depends on: a second `make` with nothing changed
+runs nothing. A Liberty file records a hash of the inputs of the run that made it; when `make`
+finds it older than its sources (a fresh clone) but made from the same inputs, it touches it and
+characterises nothing, so `make` on an unchanged checkout rewrites no committed file. `python3 -m
+gethra.charz lib --force` characterises regardless.
 
 ## Layout of the repository
 
@@ -47,7 +53,9 @@ from the registries here, so none is replaced.
 - `gethra/writers/`: `.mag`, GDS (through gdstk) and LEF writers.
 - `gethra/pcells.py`: contacts, via stacks, the fingered FET, taps. `gethra/cells.py`: the cells.
 - `gethra/signoff/`: the DRC, LVS and extraction runners with their Tcl.
-- `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views.
+- `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views;
+  `gethra/kitbench.py`: the kit cells on Gethra's bench (`docs/kit_bench/`); `gethra/runid.py`: the
+  identity of a characterisation run; `gethra/signoff/kitcells.py`: extraction of the kit cells.
 - `schematics/`: hand-written SPICE schematics. `tests/`: pytest; `tests/cases/` inputs written here.
 
 Build output (GDS, tool-written files, extraction, logs) goes under `build/` and is never committed.

@@ -22,6 +22,9 @@ CELL = "gethra_mt__inv_1"
 HERE = Path(__file__).resolve().parent
 # How the bench connects each port of the INV (the cell interface contract): a level, or a role.
 LEVELS = {"VDDV": "vdd", "GNDV": "0", "VDD": "vdd", "GND": "0", "SL": "0", "VPB": "vdd", "VNB": "0"}
+# Signal pins that only pass over the slice (the SL track, Gethra specification, sections 3.1 and 4):
+# held at their level for every other run, and swung once each way to measure their capacitance.
+FEEDTHROUGH = ("SL",)
 
 
 class BenchError(RuntimeError):
@@ -52,8 +55,9 @@ def point(i: int, j: int) -> dict:
     full = slew / (ch["slew_upper_threshold"] - ch["slew_lower_threshold"])
     lim = limits()
     start = 0.1
-    return {"i": i, "j": j, "slew": slew, "load": load, "start": start, "full": full,
-            "stop": start + full + lim["settle_ns"] + lim["settle_ns_per_pf"] * load}
+    stop = start + full + lim["settle_ns"] + lim["settle_ns_per_pf"] * load
+    return {"i": i, "j": j, "slew": slew, "load": load, "start": start, "full": full, "stop": stop,
+            "step": max(lim["step_ns"], stop / lim["steps_per_run"])}
 
 
 def write_deck(corner: str, netlist: Path, run_dir: Path) -> tuple[str, list]:
@@ -68,7 +72,8 @@ def write_deck(corner: str, netlist: Path, run_dir: Path) -> tuple[str, list]:
              f".temp {c['temperature']}",
              "xcell " + " ".join(net[p] for p in ports) + f" {CELL}"]
     for p in rails:
-        lines.append(f"vr{p.lower()} {net[p]} 0 {vdd if LEVELS[p] == 'vdd' else 0}")
+        level = vdd if LEVELS[p] == "vdd" else 0
+        lines.append(f"vr{p.lower()} {net[p]} 0 " + (f"PWL(0 {level} 1 {level})" if p in FEEDTHROUGH else f"{level}"))
     lines += ["vdrive ba 0 PWL(0 0 1 0)", "cout by 0 1f", ".control",
               "set wr_singlescale", "set wr_vecnames"]
     saved = " ".join(["v(ba)", "v(by)", "i(vdrive)"] + [f"i(vr{p.lower()})" for p in rails])
@@ -80,9 +85,10 @@ def write_deck(corner: str, netlist: Path, run_dir: Path) -> tuple[str, list]:
             t0, t1 = pt["start"], pt["start"] + pt["full"]
             lines += [f"alter cout = {pt['load']}p",
                       f"alter @vdrive[pwl] = [ 0 {v0} {t0}n {v0} {t1:.9g}n {v1} ]",
-                      f"tran {limits()['step_ns']}n {pt['stop']:.9g}n",
+                      f"tran {pt['step']:.6g}n {pt['stop']:.9g}n",
                       f"wrdata {name}.txt {saved}", "destroy all"]
             runs.append((name, edge, pt))
+    lines += feedthrough_control([p for p in FEEDTHROUGH if p in rails], vdd, saved, runs)
     lines.append(f"option gmin={tech.values()['characterisation']['gmin_leakage']}")
     for state, level in (("A0", 0), ("A1", vdd)):
         lines += [f"alter @vdrive[pwl] = [ 0 {level} 1 {level} ]", "op",
@@ -90,6 +96,24 @@ def write_deck(corner: str, netlist: Path, run_dir: Path) -> tuple[str, list]:
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), runs
+
+
+def feedthrough_control(pins: list[str], vdd: float, saved: str, runs: list) -> list[str]:
+    """Each feedthrough pin's source swung 0 -> vdd and back at the compare point's slew, A held at 0
+    and Y loaded as at the compare point: the charge it draws over vdd is the pin's capacitance."""
+    pt = point(*limits()["points"][0])
+    t0, t1 = pt["start"], pt["start"] + pt["full"]
+    stop = t1 + limits()["settle_ns"]
+    lines = ["alter @vdrive[pwl] = [ 0 0 1 0 ]", f"alter cout = {pt['load']}p"]
+    for p in pins:
+        level = vdd if LEVELS[p] == "vdd" else 0
+        for edge, (v0, v1) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+            name = f"f_{p}_{edge}"
+            lines += [f"alter @vr{p.lower()}[pwl] = [ 0 {v0} {t0}n {v0} {t1:.9g}n {v1} ]",
+                      f"tran {limits()['step_ns']}n {stop:.9g}n", f"wrdata {name}.txt {saved}", "destroy all"]
+            runs.append((name, f"{p}_{edge}", pt))
+        lines.append(f"alter @vr{p.lower()}[pwl] = [ 0 {level} 1 {level} ]")
+    return lines
 
 
 def run_ngspice(text: str, run_dir: Path) -> None:
@@ -158,6 +182,20 @@ def edge_figures(w: dict, edge: str, pt: dict, corner: str) -> dict:
             "charge_sign_ok": (charge > 0) == out_rises}
 
 
+def feedthrough_figure(w: dict, pin: str, way: str, corner: str) -> float:
+    """Capacitance (pF) of a feedthrough pin: the charge through its source over vdd. The charge
+    must have the sign of the edge (drawn out of the source on a rise) and the current must have
+    died away by the end of the run, else the run is no measurement."""
+    vdd = conditions(corner)["vdd"]
+    t, i = w["time"], w[f"i(vr{pin.lower()})"]
+    charge = integrate(i, t)
+    if (charge < 0) != (way == "rise"):
+        raise BenchError(f"{corner} {pin} {way}: charge {charge:.4g} C has the wrong sign")
+    if abs(i[-1]) * (t[-1] - t[0]) > 1e-3 * abs(charge):
+        raise BenchError(f"{corner} {pin} {way}: current {i[-1]:.3g} A still flows at the end of the run")
+    return abs(charge) / vdd * 1e12
+
+
 @functools.cache
 def measure(corner: str, netlist: str | None = None) -> dict:
     """Bench figures at the points of limits.toml, and leakage by state, for one corner."""
@@ -167,7 +205,13 @@ def measure(corner: str, netlist: str | None = None) -> dict:
     run_ngspice(text, run_dir)
     vdd = conditions(corner)["vdd"]
     result = {"points": {}, "leakage_nW": {}, "dc_out": {}}
+    result["feedthrough_pf"] = {}
     for name, edge, pt in runs:
+        if name.startswith("f_"):
+            pin, way = edge.rsplit("_", 1)
+            result["feedthrough_pf"].setdefault(pin, {})[way] = feedthrough_figure(
+                load(run_dir / f"{name}.txt"), pin, way, corner)
+            continue
         figs = edge_figures(load(run_dir / f"{name}.txt"), edge, pt, corner)
         result["points"].setdefault((pt["i"], pt["j"]), {}).update(figs)
     for state, when in (("A0", "!A"), ("A1", "A")):
@@ -186,13 +230,12 @@ def block(text: str, head: str) -> str:
     m = re.search(head + r"\s*\{", text)
     if not m:
         raise BenchError(f"Liberty group {head!r} not found")
-    depth, k = 1, m.end()
-    while depth:
-        if k >= len(text):
-            raise BenchError(f"Liberty group {head!r} not closed")
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        k += 1
-    return text[m.end():k - 1]
+    depth = 1
+    for brace in re.finditer(r"[{}]", text[m.end():]):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            return text[m.end():m.end() + brace.start()]
+    raise BenchError(f"Liberty group {head!r} not closed")
 
 
 def floats(s: str) -> list[float]:
@@ -209,7 +252,9 @@ def attr(body: str, name: str) -> str:
     return found[0].strip().strip('"')
 
 
+@functools.lru_cache(maxsize=64)
 def lib_table(text: str, kind: str) -> tuple[list, list, list]:
+    """Indices and rows of the INV's table `kind` (read once per text; callers do not change them)."""
     cell = block(text, rf"cell\s*\(\s*\"?{CELL}\"?\s*\)")
     pin = block(cell, r"pin\s*\(\s*\"?Y\"?\s*\)")
     tbl = block(pin, rf"\b{kind}\s*\(\s*\w*\s*\)")
@@ -253,16 +298,26 @@ def timing_attr(text: str, name: str) -> str:
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def past(table: float, sim: float, rel: float, absolute: float = 0.0) -> bool:
+    """True when a Liberty entry lies past its limit from the bench value: rel of the TABLE value
+    (the Liberty entry), or `absolute`, whichever is larger (Gethra specification, section 7.5:
+    "within 5 % or 2 ps of its table"; the bench's own limits of limits.toml take the same base).
+    A figure that is not a finite number is always past."""
+    if not (math.isfinite(table) and math.isfinite(sim)):
+        return True
+    return abs(table - sim) > max(rel * abs(table), absolute)
+
+
 def arc_problems(lib_text: str, corner: str, bench: dict, kinds=("cell_rise", "cell_fall")) -> list[str]:
-    """The A->Y arc at the compare point against the table: 5 % or 2 ps, whichever is larger."""
+    """The A->Y arc at the compare point against the table: 5 % of the table value or 2 ps,
+    whichever is larger."""
     g = tech.values()["gates"]
     i, j = limits()["points"][0]
     out = []
     for kind in kinds:
         table, sim = lib_entry(lib_text, kind, i, j), bench["points"][(i, j)][kind]
-        limit = max(g["arc_resim_rel"] * abs(sim), g["arc_resim_abs_ns"])
-        if abs(table - sim) > limit:
-            out.append(f"{corner} {kind}[{i}][{j}]: table {table:.5g} ns, bench {sim:.5g} ns (limit {limit:.3g})")
+        if past(table, sim, g["arc_resim_rel"], g["arc_resim_abs_ns"]):
+            out.append(f"{corner} {kind}[{i}][{j}]: table {table:.5g} ns, bench {sim:.5g} ns")
     return out
 
 
@@ -274,13 +329,11 @@ def all_problems(lib_text: str, corner: str, bench: dict) -> list[str]:
         for (i, j), sim in bench["points"].items():
             for kind in TIMING:
                 table = lib_entry(lib_text, kind, i, j)
-                limit = max(g["arc_resim_rel"] * abs(sim[kind]), g["arc_resim_abs_ns"])
-                if abs(table - sim[kind]) > limit:
+                if past(table, sim[kind], g["arc_resim_rel"], g["arc_resim_abs_ns"]):
                     out.append(f"{corner} {kind}[{i}][{j}]: table {table:.5g}, bench {sim[kind]:.5g}")
             for kind in ("rise_power", "fall_power"):
                 table = lib_entry(lib_text, kind, i, j)
-                limit = max(lim["energy_rel"] * abs(sim[kind]), lim["energy_abs_pj"])
-                if abs(table - sim[kind]) > limit:
+                if past(table, sim[kind], lim["energy_rel"], lim["energy_abs_pj"]):
                     out.append(f"{corner} {kind}[{i}][{j}]: table {table:.5g} pJ, bench {sim[kind]:.5g} pJ")
         ic, jc = lim["points"][0]
         sim = bench["points"][(ic, jc)]
@@ -288,20 +341,37 @@ def all_problems(lib_text: str, corner: str, bench: dict) -> list[str]:
                 "capacitance": (sim["rise_capacitance"] + sim["fall_capacitance"]) / 2}
         for name, value in caps.items():
             table = floats(lib_pin_attr(lib_text, "A", name))[0]
-            if abs(table - value) > lim["capacitance_rel"] * value:
+            if past(table, value, lim["capacitance_rel"]):
                 out.append(f"{corner} A {name}: Liberty {table:.5g} pF, bench {value:.5g} pF")
         states, mean = lib_leakage(lib_text)
         if set(states) != set(bench["leakage_nW"]):
             out.append(f"{corner} leakage states {sorted(states)}, bench {sorted(bench['leakage_nW'])}")
         for when, value in bench["leakage_nW"].items():
-            if abs(states.get(when, math.inf) - value) > lim["leakage_rel"] * value:
+            if when not in states or past(states[when], value, lim["leakage_rel"]):
                 out.append(f"{corner} leakage when {when}: Liberty {states.get(when)}, bench {value:.5g} nW")
         bench_mean = sum(bench["leakage_nW"].values()) / len(bench["leakage_nW"])
-        if abs(mean - bench_mean) > lim["leakage_rel"] * bench_mean:
+        if past(mean, bench_mean, lim["leakage_rel"]):
             out.append(f"{corner} cell_leakage_power {mean:.5g} nW, bench mean of states {bench_mean:.5g} nW")
         out += sense_problems(lib_text, corner, bench)
     except BenchError as e:
         out.append(f"{corner}: {e}")
+    return out
+
+
+def feedthrough_problems(lib_text: str, corner: str, bench: dict) -> list[str]:
+    """The capacitance that the Liberty states for each feedthrough pin (SL) against the bench's
+    (the mean of its rise and fall), within capacitance_rel of limits.toml, as for pin A."""
+    lim, out = limits(), []
+    try:
+        for pin, sim in bench["feedthrough_pf"].items():
+            value = (sim["rise"] + sim["fall"]) / 2
+            table = floats(lib_pin_attr(lib_text, pin, "capacitance"))[0]
+            if past(table, value, lim["capacitance_rel"]):
+                out.append(f"{corner} {pin} capacitance: Liberty {table:.5g} pF, bench {value:.5g} pF")
+    except BenchError as e:
+        out.append(f"{corner}: {e}")
+    if set(bench["feedthrough_pf"]) != set(FEEDTHROUGH):
+        out.append(f"{corner}: feedthrough pins measured {sorted(bench['feedthrough_pf'])}, expected {list(FEEDTHROUGH)}")
     return out
 
 

@@ -367,7 +367,7 @@ def _on_index(index: list[float], x: float, what: str) -> int:
 def compare(committed: Path, regenerated: Path, rel: float | None = None, abs_ns: float | None = None) -> list[str]:
     """Every difference between two Liberty files past the limit; [] when all figures agree.
 
-    Strings and the structure must be equal. Each number may differ by rel of the committed value,
+    Strings and the structure must be equal. Each number may differ by rel of the regenerated value,
     or by abs_ns for a figure in ns (delay and transition tables), whichever is larger.
     """
     g = tech.values()["gates"]
@@ -415,8 +415,8 @@ def _compare_attr(where: str, va: list[str], vb: list[str], rel: float, abs_lim:
         out.append(f"{where}: {len(na)} numbers against {len(nb)}")
         return
     for k, (x, y) in enumerate(zip(na, nb)):
-        limit = max(rel * abs(x), abs_lim)
-        if abs(y - x) > limit:
+        limit = max(rel * abs(y), abs_lim)  # rel of the regenerated value (section 7.5)
+        if not abs(y - x) <= limit < float("inf"):  # so that a nan or an infinity fails
             out.append(f"{where}[{k}]: committed {x:.7g}, regenerated {y:.7g} "
                        f"(differ by {abs(y - x):.3g}, limit {limit:.3g})")
 

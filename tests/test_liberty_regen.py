@@ -159,3 +159,75 @@ def test_garbled_text_and_missing_file_fail(regenerated, tmp_path):
 def test_changed_string_fails(regenerated, tmp_path):
     libs = planted(tmp_path, "tt", lambda t: t.replace("negative_unate", "positive_unate"))
     assert gate(libs, regenerated)["tt"]
+
+
+# ---- the limit's base: 1 % of the REGENERATED value, just past on each side, every kind of figure ---
+
+INV_CELL = rf"cell \({INV}\)"
+REGEN_FIGURES = {
+    # name: (read the figure from a Liberty text, write it into one)
+    "cell_rise[6][6]": (lambda t: libedit.rows(t, "cell_rise")[6][6],
+                        lambda t, v: libedit.edit_entry(t, "cell_rise", 6, 6, lambda x: v)),
+    "rise_power[6][6]": (lambda t: libedit.rows(t, "rise_power")[6][6],
+                         lambda t, v: libedit.edit_entry(t, "rise_power", 6, 6, lambda x: v)),
+    "fall_power[6][6]": (lambda t: libedit.rows(t, "fall_power")[6][6],
+                         lambda t, v: libedit.edit_entry(t, "fall_power", 6, 6, lambda x: v)),
+    "rise_power[2][2]": (lambda t: libedit.rows(t, "rise_power")[2][2],
+                         lambda t, v: libedit.edit_entry(t, "rise_power", 2, 2, lambda x: v)),
+    "fall_power[2][2]": (lambda t: libedit.rows(t, "fall_power")[2][2],
+                         lambda t, v: libedit.edit_entry(t, "fall_power", 2, 2, lambda x: v)),
+    **{f"A {name}": ((lambda n: lambda t: float(libedit.attr(t, n, r"pin \(A\)")))(name),
+                     (lambda n: lambda t, v: libedit.set_attr(t, n, f"{v:.7g}", r"pin \(A\)"))(name))
+       for name in ("capacitance", "rise_capacitance", "fall_capacitance")},
+    **{f"leakage {when}": ((lambda w: lambda t: float(libedit.attr(t, "value", f'when : "{w}";')))(when),
+                           (lambda w: lambda t, v: libedit.set_attr(t, "value", f"{v:.7g}", f'when : "{w}";'))(when))
+       for when in ("!A", "A")},
+    "cell_leakage_power": (lambda t: float(libedit.attr(t, "cell_leakage_power", INV_CELL)),
+                           lambda t, v: libedit.set_attr(t, "cell_leakage_power", f"{v:.7g}", INV_CELL)),
+    "area": (lambda t: float(libedit.attr(t, "area", INV_CELL)),
+             lambda t, v: libedit.set_attr(t, "area", f"{v:.7g}", INV_CELL)),
+}
+
+
+# committed = factor x regenerated: (factor, verdict, verdict with the base on the committed side)
+BASE_CASES = {
+    "1.0101x": (1.0101, "fail", "pass"),
+    "1.0099x": (1.0099, "pass", "pass"),
+    "0.9899x": (0.9899, "fail", "fail"),
+    "0.9901x": (0.9901, "pass", "pass"),
+    "1/1.0101x": (1 / 1.0101, "pass", "fail"),   # the regenerated figure 1.0101x the committed one
+}
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("figure", sorted(REGEN_FIGURES))
+@pytest.mark.parametrize("case", sorted(BASE_CASES))
+def test_limit_is_taken_of_the_regenerated_value(regenerated, tmp_path, corner, figure, case):
+    """Gethra specification, 7.5: each committed figure lies within 1 % of the REGENERATED one.
+    The committed figure set to 1.0101x or 0.9899x of the regenerated one fails, 1.0099x or 0.9901x
+    passes, in the power tables, a delay table and the non-time figures (pin capacitance, leakage,
+    area). The same two files judged with the base on the committed side (compare with its
+    arguments swapped) give the other verdict at 1.0101x above and at 1/1.0101x below."""
+    factor, verdict, on_committed_side = BASE_CASES[case]
+    read, write = REGEN_FIGURES[figure]
+    base = read(regenerated[corner].read_text())
+    value = base * factor
+    if figure.startswith("cell_rise"):   # the 1 % is above the 0.5 ps floor of a time figure
+        assert 0.0099 * abs(base) > tech.values()["gates"]["liberty_regen_abs_ns"]
+    libs = planted(tmp_path, corner, lambda t: write(t, value))
+    assert read(libs[corner].read_text()) == pytest.approx(value, rel=1e-6)
+    result = gate(libs, regenerated)
+    assert len(result[corner]) == (verdict == "fail"), result[corner]
+    other = [c for c in CORNERS if c != corner][0]
+    assert result[other] == []
+    swapped = liberty.compare(regenerated[corner], libs[corner])
+    assert bool(swapped) == (on_committed_side == "fail"), swapped
+
+
+@pytest.mark.proves("gate.liberty_regen")
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_figure_that_is_not_finite_fails(regenerated, tmp_path, value):
+    libs = planted(tmp_path, "tt", lambda t: libedit.set_attr(t, "value", value, r'when : "A";'))
+    assert gate(libs, regenerated)["tt"]
+    assert liberty.compare(regenerated["tt"], libs["tt"])   # on the regenerated side as well

@@ -1,5 +1,9 @@
 """Unit checks of the characteriser (gethra.charz, gethra.ngspice): deck, conventions, failures."""
+import importlib.util
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -153,3 +157,70 @@ def test_unsettled_output_fails_figures():
     raw["y1_6_6"] = 0.1
     with pytest.raises(ngspice.SpiceError, match="not settled"):
         charz.figures(CELL, "tt", raw, ports, 1.8)
+
+
+# ---- the transient step's clamp (charz.toml [bench]) -------------------------------------------
+
+FAULTS = Path(__file__).resolve().parent / "cases" / "faults"
+
+
+def clamp_cases() -> dict:
+    """(slew, load, step wanted) below step_min_ns, above step_max_ns and between, from charz.toml:
+    the step is step_fraction of the ramp (shorter than its window), clamped to [step_min, step_max]."""
+    b, s = charz.data()["bench"], tech.values()["characterisation"]
+    span = s["slew_upper_threshold"] - s["slew_lower_threshold"]
+    f, lo, hi = b["step_fraction"], b["step_min_ns"], b["step_max_ns"]
+    load = s["load_index_pf_drive1"][0]
+    below, above, inside = 0.5 * lo / f * span, 2 * hi / f * span, 0.5 * (lo + hi) / f * span
+    assert f * (below / span) < lo and f * (above / span) > hi and lo < f * (inside / span) < hi
+    return {"below": (below, load, lo), "above": (above, load, hi), "inside": (inside, load, f * (inside / span))}
+
+
+@pytest.mark.parametrize("case", ["below", "above", "inside"])
+def test_step_clamp_each_end_and_between(case):
+    slew, load, want = clamp_cases()[case]
+    assert charz.step_ns(slew, load) == want
+
+
+def test_table_runs_use_both_clamps_and_the_span_between():
+    """The 49 runs of the table: each step as clamp_cases computes it, and some at each clamp and
+    some between, so the clamp shapes the characterisation's own runs."""
+    b, s = charz.data()["bench"], tech.values()["characterisation"]
+    span = s["slew_upper_threshold"] - s["slew_lower_threshold"]
+    where = set()
+    for slew in s["slew_index_ns"]:
+        for load in s["load_index_pf_drive1"]:
+            raw = b["step_fraction"] * (slew / span)
+            want = min(max(raw, b["step_min_ns"]), b["step_max_ns"])
+            assert charz.step_ns(slew, load) == want
+            where.add("below" if raw < b["step_min_ns"] else "above" if raw > b["step_max_ns"] else "inside")
+    assert where == {"below", "above", "inside"}
+    slew, load = s["slew_index_ns"][0], s["load_index_pf_drive1"][0]
+    control = charz.point_control(CELL, 0, 0, 1.8, ["A", "Y", "VDDV", "GNDV"])[0]
+    assert f"tran {charz.g(charz.step_ns(slew, load))}n " in "\n".join(control)
+
+
+def planted_charz(tmp_path: Path, patch: Path):
+    """A copy of gethra/charz.py (with its charz.toml) with `patch` applied, loaded as a module."""
+    copy = tmp_path / "gethra"
+    copy.mkdir()
+    for name in ("charz.py", "charz.toml"):
+        shutil.copy(Path(charz.__file__).with_name(name), copy / name)
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("charz_planted", copy / "charz.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("patch", ["charz_step_clamp_min.patch", "charz_step_clamp_swapped.patch"])
+def test_clamp_fault_is_caught(tmp_path, patch):
+    """The planted clamp faults (deliberate test bugs, applied to a copy) change the step in at
+    least one of the three cases of test_step_clamp_each_end_and_between."""
+    text = (FAULTS / patch).read_text()
+    assert text.startswith("Deliberate test bug")
+    planted = planted_charz(tmp_path, FAULTS / patch)
+    assert planted.step_ns is not charz.step_ns
+    wrong = [case for case, (slew, load, want) in clamp_cases().items() if planted.step_ns(slew, load) != want]
+    assert wrong, patch

@@ -11,7 +11,7 @@ import pytest
 
 from gethra import cells, paths
 from gethra.paths import MissingInput
-from gethra.signoff import lefcheck
+from gethra.signoff import lefcheck, lvs
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: every case of the spine cells' LEF proves them too (the macro's listed miss does not).
@@ -253,6 +253,47 @@ def test_pin_missing_from_lef_fails():
     block = re.search(r"^  PIN SL\n.*?^  END SL\n", text, re.M | re.S).group(0)
     found = lefcheck.pins_on_shapes(CELLS[INV], lefcheck.parse_lef(text.replace(block, "")))
     assert found == ["PIN SL missing or without a RECT"]
+
+
+# --- port order: the committed LEF against the hand-written schematic -----------------------------
+
+def pin_order_problems(lef_text: str, schematic_text: str, name: str) -> list[str]:
+    """The PINs of a LEF in the order of the schematic's .subckt line (the cell contract of
+    gethra/cells.py); [] when they agree."""
+    pins = re.findall(r"^  PIN (\S+)$", lef_text, re.M)
+    ports = lvs.subckt_ports(schematic_text, name)
+    return [] if pins == ports else [f"{name}: LEF pins {pins}, schematic ports {ports}"]
+
+
+def schematic(name: str) -> str:
+    return (paths.SCHEMATICS / f"{name}.spice").read_text()
+
+
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_committed_lef_pins_in_the_schematic_port_order(name):
+    """A second catch of a cell's port order, beside tests/test_core.py (the generator's port
+    indices against the schematic): the committed view against the schematic, no generator run."""
+    assert pin_order_problems(committed(name), schematic(name), name) == []
+
+
+@pytest.mark.proves("view.lef", *CELL_ITEMS)
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_two_ports_swapped_fail_the_pin_order(name):
+    """Two ports swapped in a copy of the schematic's .subckt line (VDD and GND; for the INV also
+    A and Y), or two PIN blocks swapped in a copy of the LEF, fail."""
+    sch, lef = schematic(name), committed(name)
+    pairs = [("VDD", "GND")] + ([("A", "Y")] if name == INV else [])
+    for a, b in pairs:
+        head = re.search(rf"^\.subckt {name} .*$", sch, re.M).group(0)
+        swapped = re.sub(rf"\b{a}\b|\b{b}\b", lambda m: b if m.group(0) == a else a, head)
+        assert swapped != head
+        assert pin_order_problems(lef, sch.replace(head, swapped), name)
+        block_a = re.search(rf"^  PIN {a}\n.*?^  END {a}\n", lef, re.M | re.S).group(0)
+        block_b = re.search(rf"^  PIN {b}\n.*?^  END {b}\n", lef, re.M | re.S).group(0)
+        lef_swapped = lef.replace(block_a, "\0").replace(block_b, block_a).replace("\0", block_b)
+        assert lef_swapped != lef
+        assert pin_order_problems(lef_swapped, sch, name)
 
 
 def test_uncovered_exact_on_unequal_inputs_in_both_orders():

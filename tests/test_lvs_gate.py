@@ -16,7 +16,7 @@ import pytest
 
 from gethra import arrays, paths
 from gethra.paths import MissingInput
-from gethra.signoff import lvs
+from gethra.signoff import lvs, pex
 from gethra.signoff.lvs import Undecided
 from gethra.writers import mag
 from tests.helpers import path_without, show_times
@@ -105,6 +105,20 @@ def test_lvs_entry_point_on_the_inv(ext, run_dir):
 def test_deviceless_cell_is_not_checked_and_fails(ext, run_dir, cell):
     res = compare(cell, ext.netlist(cell), SCHEMATIC[cell], run_dir)
     assert not res.clean and "not checked" in res.errors
+
+
+@pytest.mark.proves("gate.pex_sim")
+def test_lvs_netlist_without_parasitics_fails_the_pex_netlist_check(ext):
+    """A second catch of the parasitic-capacitor check (gethra/signoff/pex.py check_netlist; the
+    first is tests/test_pex.py on a copy with its C lines deleted): the INV's LVS extraction, a real
+    Magic netlist with its .subckt and .ends but no capacitor (ext2spice lvs), is refused as a
+    netlist with parasitics."""
+    netlist = ext.netlist(INV)
+    text = netlist.read_text()
+    assert lvs.subckt_ports(text, INV) and re.search(r"^\.ends\b", text, re.M)
+    assert not re.search(r"^C", text, re.M | re.I)
+    with pytest.raises(Undecided, match="no parasitic capacitor"):
+        pex.check_netlist(netlist, INV)
 
 
 # --- garbled or missing input fails ---------------------------------------------------------------

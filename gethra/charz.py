@@ -111,7 +111,11 @@ def circuit(cell: str, netlist: Path, vdd: float, tag: str = "") -> tuple[list[s
     lines = [ngspice.netlist_body(netlist), ""]
     lines.append(f"x{tag}_dut " + " ".join(f"n{tag}_{p.lower()}" for p in ports) + f" {cell}")
     for p in supplies(ports):
-        lines.append(f"v{tag}_{p.lower()} n{tag}_{p.lower()} 0 {port_volts(roles[p], vdd)}")
+        if p in c.get("feedthrough", []):          # held at its level, pulsed once for its capacitance
+            level = port_volts(roles[p], vdd)
+            lines.append(f"v{tag}_{p.lower()} n{tag}_{p.lower()} 0 PULSE({level} {level} 0 1n 1n 1n 10n)")
+        else:
+            lines.append(f"v{tag}_{p.lower()} n{tag}_{p.lower()} 0 {port_volts(roles[p], vdd)}")
     lines.append(f"v{tag}_{c['input'].lower()} n{tag}_{c['input'].lower()} 0 PULSE(0 0 0 1n 1n 1n 10n)")
     lines.append(f"c{tag}_load n{tag}_{c['output'].lower()} 0 1f")
     return lines, ports
@@ -166,6 +170,43 @@ def points_control(duts: list["Dut"], i: int, j: int, vdd: float) -> tuple[list[
         alters, meas, names = alters + a, meas + m, names + n
     tran = f"tran {g(step_ns(slew, load))}n {g(2 * t0 + 2 * window_ns(slew, load))}n"
     return alters + [tran] + meas + ["print " + " ".join(names), "destroy all"], names
+
+
+def feedthrough_control(duts: list["Dut"], vdd: float) -> tuple[list[str], list[str]]:
+    """One transient in which each feedthrough pin (SL) rises from 0 to vdd at the compare slew and
+    falls one window later, every input held at 0: the charge through its source over each
+    window, for its pin capacitance."""
+    s, b = settings(), data()["bench"]
+    slew = s["compare_slew_ns"]
+    ramp, win, t0 = ramp_ns(slew), window_ns(slew, 0.0), b["t_start_ns"]
+    lines, meas, names = [], [], []
+    pins = [(d, p) for d in duts for p in spec(d.cell).get("feedthrough", []) if p in d.ports]
+    for d in duts:
+        lines.append(f"alter @v{d.tag}_{spec(d.cell)['input'].lower()}[pulse] = [ 0 0 0 1n 1n 1n 10n ]")
+    for d, p in pins:
+        src = f"v{d.tag}_{p.lower()}"
+        lines.append(f"alter @{src}[pulse] = [ 0 {vdd} {g(t0)}n {g(ramp)}n {g(ramp)}n {g(win - ramp)}n {g(4 * win + 10)}n ]")
+        for w, (a, z) in (("ftq1", (t0, t0 + win)), ("ftq2", (t0 + win, t0 + 2 * win))):
+            meas.append(f"meas tran {w}{d.tag}_{p.lower()} integ i({src}) from={g(a)}n to={g(z)}n")
+            names.append(f"{w}{d.tag}_{p.lower()}")
+    if not pins:
+        return [], []
+    lines.append(f"tran {g(step_ns(slew, 0.0))}n {g(2 * t0 + 2 * win)}n")
+    lines += meas + ["print " + " ".join(names), "destroy all"]
+    for d, p in pins:
+        lines.append(f"alter @v{d.tag}_{p.lower()}[pulse] = [ 0 0 0 1n 1n 1n 10n ]")
+    return lines, names
+
+
+def feedthrough_figures(cell: str, raw: dict, ports: list[str], vdd: float, tag: str) -> dict[str, float]:
+    """Pin capacitance of each feedthrough pin (pF): the mean of the charge drawn as it rises and
+    given back as it falls, over vdd."""
+    out = {}
+    for p in spec(cell).get("feedthrough", []):
+        if p in ports:
+            q1, q2 = raw[f"ftq1{tag}_{p.lower()}"], raw[f"ftq2{tag}_{p.lower()}"]
+            out[p] = (-q1 + q2) / 2 / vdd * 1e12
+    return out
 
 
 def leakage_control(cell: str, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
@@ -228,6 +269,8 @@ def characterise_many(netlists: dict[str, Path], corner: str, run_dir: Path | No
         for j in range(len(s["load_index_pf_drive1"])):
             more, got = points_control(duts, i, j, vdd)
             control, names = control + more, names + got
+    more, got = feedthrough_control(duts, vdd)
+    control, names = control + more, names + got
     more, got = leakages_control(duts, vdd)
     control, names = control + more, names + got
     title = f"{', '.join(netlists)} characterisation at {corner} (gethra.charz)"
@@ -238,7 +281,8 @@ def characterise_many(netlists: dict[str, Path], corner: str, run_dir: Path | No
     out = {}
     for d in duts:
         result = figures(d.cell, corner, raw, d.ports, vdd, d.tag)
-        result.update(netlist=str(d.netlist), seconds=seconds)
+        result.update(netlist=str(d.netlist), seconds=seconds,
+                      feedthrough_pf=feedthrough_figures(d.cell, raw, d.ports, vdd, d.tag))
         (run_dir / f"{d.cell}.json").write_text(json.dumps(result, indent=1))
         out[d.cell] = result
     return out

@@ -127,10 +127,13 @@ def related(kind: str) -> list[str]:
     return [f"      related_power_pin : {power[0]};", f"      related_ground_pin : {ground[0]};"]
 
 
-def feedthrough_lines(pins: list[str]) -> list[str]:
+def feedthrough_lines(pins: list[str], res: dict | None = None) -> list[str]:
+    """Feedthrough pins (SL): inputs with the capacitance the characterisation measured on them,
+    0 in a cell that is not characterised."""
     lines = []
     for pin in pins:
-        lines += [f"    pin ({pin}) {{", "      direction : input;", "      capacitance : 0;",
+        cap = res["feedthrough_pf"][pin] if res is not None else 0.0
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {num(cap)};",
                   *related("backup"), "    }"]
     return lines
 
@@ -145,7 +148,7 @@ def cell_lines(name: str, res: dict | None) -> list[str]:
         for when, value in res["leakage_nW"].items():
             lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {num(value)};", "    }"]
     lines += pg_pin_lines(c["pg_pins"])
-    lines += feedthrough_lines(c.get("feedthrough", []))
+    lines += feedthrough_lines(c.get("feedthrough", []), res)
     if res is not None:
         lines += signal_lines(c, res)
     return lines + ["  }"]

@@ -49,7 +49,8 @@ def test_one_session_loads_the_models_once(corner):
     # every supply of the bench at its level: VDDV = VDD = VPB = vdd, the rest at 0 V
     for port, volts in (("vddv", c["vdd"]), ("vdd", c["vdd"]), ("vpb", c["vdd"]), ("gndv", 0.0),
                         ("gnd", 0.0), ("vnb", 0.0), ("sl", 0.0)):
-        assert re.search(rf"^v_{port} n_{port} 0 {volts}$", text, re.M), port
+        held = rf"PULSE\({volts} {volts} 0 1n 1n 1n 10n\)" if port == "sl" else volts
+        assert re.search(rf"^v_{port} n_{port} 0 {held}$", text, re.M), port
 
 
 def test_netlist_is_a_parameter(tmp_path):
@@ -147,7 +148,7 @@ def test_cell_leakage_is_the_mean_in_both_orders(a0, a1):
     raw, ports = synthetic_raw(a0, a1, 1.8)
     f = charz.figures(CELL, "tt", raw, ports, 1.8)
     assert f["cell_leakage_power"] == pytest.approx(1.8 * (a0 + a1) / 2 * 1e9)
-    text = liberty.library_text("tt", {CELL: dict(f, netlist="x.spice")})
+    text = liberty.library_text("tt", {CELL: dict(f, netlist="x.spice", feedthrough_pf={"SL": 0.0})})
     lib = liberty.parse(text)
     assert float(lib.one("cell", CELL).attr("cell_leakage_power")[0]) == pytest.approx(f["cell_leakage_power"], rel=1e-6)
 

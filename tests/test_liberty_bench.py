@@ -344,19 +344,12 @@ def test_sl_capacitance_is_the_netlist_capacitance_on_sl(bench, corner):
     assert got["rise"] == pytest.approx(want, rel=0.005) and got["fall"] == pytest.approx(want, rel=0.005)
 
 
-SL_MISS = ("the Liberty writer states `capacitance : 0` for the feedthrough pin SL; on the extracted INV "
-           "the bench measures 0.24 to 0.34 fF across the corners (the capacitors on SL in the netlist), "
-           "6.6 to 9.0 % of pin A's: the lead changes gethra/liberty.py")
-
-
-@pytest.mark.listed_miss(SL_MISS)
 @pytest.mark.proves("view.liberty.tt", "view.liberty.ss")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sl_capacitance_stated_agrees_with_bench(bench, corner):
     assert inv_bench.feedthrough_problems(text(corner), corner, bench[corner]) == []
 
 
-@pytest.mark.listed_miss(SL_MISS)
 @pytest.mark.proves("view.liberty.ff_sf_fs")
 @pytest.mark.parametrize("corner", OFF_CI)
 def test_sl_capacitance_stated_agrees_with_bench_off_ci(bench, corner):
@@ -371,7 +364,8 @@ def set_sl_capacitance(t: str, value: float) -> str:
 @pytest.mark.parametrize("side", [1, -1])
 def test_sl_check_just_past_and_inside_each_side(bench, corner, side):
     """The SL check (2 % of the stated value): a Liberty copy that states the bench value passes;
-    1.01 times the limit away fails, 0.99 times passes, above and below; 0 (as written today) fails."""
+    1.01 times the limit away fails, 0.99 times passes, above and below; 0 (as the writer once
+    stated it) fails."""
     sim = bench[corner]["feedthrough_pf"]["SL"]
     value = (sim["rise"] + sim["fall"]) / 2
     d = boundary(value, inv_bench.limits()["capacitance_rel"], 0.0, side)

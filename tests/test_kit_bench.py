@@ -200,7 +200,8 @@ def edges_apart(b: dict) -> bool:
 def plants(doc: dict, bench: dict) -> dict[str, dict]:
     out = {}
     for cell, e in doc["cells"].items():
-        for key in ("fo4_ns", "fo4_rise_ns", "fo4_fall_ns") + (("cell_rise", "cell_fall", "rise_power", "capacitance_pf")
+        for key in ("fo4_ns", "fo4_rise_ns", "fo4_fall_ns") + (("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                                                                 "fall_power", "capacitance_pf", "cell_leakage_power")
                                                                if cell in KIT else ()):
             out[f"{cell} {key} x2"] = planted(doc, cell, key, lambda x: 2 * x)
         if not edges_apart(bench[cell]):
@@ -214,6 +215,12 @@ def plants(doc: dict, bench: dict) -> dict[str, dict]:
             w = worst["cells"][cell]
             w["fo4_ns"] = pick(w["fo4_rise_ns"], w["fo4_fall_ns"])
             out[f"{cell} FO4 mean replaced by the {name} edge"] = worst
+    for cell in KIT:
+        states = list(doc["cells"][cell]["leakage_nW"].values())
+        if max(states) > 1.2 * min(states):
+            for name, pick in (("larger", max), ("smaller", min)):
+                out[f"{cell} mean leakage replaced by the {name} state"] = planted(doc, cell, "cell_leakage_power",
+                                                                                   lambda x: pick(states))
     swap = copy.deepcopy(doc)
     swap["cells"][KIT[0]], swap["cells"][KIT[1]] = doc["cells"][KIT[1]], doc["cells"][KIT[0]]
     out["the two kit cells swapped"] = swap

@@ -1,6 +1,7 @@
 """Independent bench of the kit bench file (docs/kit_bench/kit_bench__<corner>.json; Gethra
 specification, sections 6.4 and 6.4.1): the FO4 delay of every cell of the file, and the delays,
-internal energy and input capacitance at the compare point of each kit cell.
+transitions, internal energy and input capacitance at the compare point and the mean leakage of
+each kit cell (every figure of the file that the reports show).
 
 Shares no code with gethra.charz / gethra.ngspice / gethra.kitbench: it writes its own deck (PWL
 inputs, every circuit in one transient, each on supplies of its own), saves the waveforms with
@@ -79,8 +80,22 @@ def write_deck(corner: str, netlists: dict[str, Path], kit: list[str]) -> tuple[
             saved += [f"v({p}a)", f"v({p}y)", f"i(vin{p})"]
             saved += [f"i(vs{p}{q.lower()})" for q in pins if LEVELS.get(q) == "vdd"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {limits()['step_ns']}n {T_STOP}n",
-              f"wrdata kit_check.txt {' '.join(saved)}", ".endc", ".end", ""]
+              f"wrdata kit_check.txt {' '.join(saved)}", "destroy all"]
+    lines += leakage_lines(netlists, kit, vdd) + [".endc", ".end", ""]
     return "\n".join(lines), saved
+
+
+def leakage_lines(netlists: dict[str, Path], kit: list[str], vdd: float) -> list[str]:
+    """DC operating points of each kit cell's compare-point circuit at A = 0 and A = vdd, at the
+    leakage gmin of values.toml, written to op_A0.txt and op_A1.txt."""
+    ks = [k for k, cell in enumerate(netlists) if cell in kit]
+    currents = [f"i(vsp{k}{q.lower()})" for k in ks for q in ports(netlists[list(netlists)[k]], list(netlists)[k])
+                if LEVELS.get(q) == "vdd"]
+    lines = [f"option gmin={tech.values()['characterisation']['gmin_leakage']}"]
+    for state, level in (("A0", 0), ("A1", vdd)):
+        lines += [f"alter @vinp{k}[pwl] = [ 0 {level} 1 {level} ]" for k in ks]
+        lines += ["op", f"wrdata op_{state}.txt {' '.join(currents)}", "destroy all"]
+    return lines
 
 
 def run(corner: str, netlists: dict[str, Path], kit: list[str]) -> dict:
@@ -91,12 +106,21 @@ def run(corner: str, netlists: dict[str, Path], kit: list[str]) -> dict:
     text, _ = write_deck(corner, netlists, kit)
     (run_dir / ".spiceinit").write_text(f"set num_threads={tech.values()['characterisation']['ngspice_threads']}\n")
     (run_dir / "bench.sp").write_text(text)
-    (run_dir / "kit_check.txt").unlink(missing_ok=True)
+    for old in ("kit_check.txt", "op_A0.txt", "op_A1.txt"):
+        (run_dir / old).unlink(missing_ok=True)
     p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, timeout=900)
     (run_dir / "bench.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or re.search(r"error|fatal", p.stdout + p.stderr, re.I):
         raise BenchError(f"kit bench check ngspice run failed in {run_dir} (see bench.log)")
-    return figures(load(run_dir / "kit_check.txt"), corner, netlists, kit)
+    out = figures(load(run_dir / "kit_check.txt"), corner, netlists, kit)
+    ops = {state: load(run_dir / f"op_{state}.txt") for state in ("A0", "A1")}
+    vdd = tech.values()["corners"][corner]["vdd"]
+    for k, cell in enumerate(netlists):
+        if cell in kit:
+            keys = [f"i(vsp{k}{q.lower()})" for q in ports(netlists[cell], cell) if LEVELS.get(q) == "vdd"]
+            states = [sum(-vdd * ops[s][key][0] for key in keys) * 1e9 for s in ("A0", "A1")]
+            out[cell]["cell_leakage_power"] = sum(states) / 2
+    return out
 
 
 def settled(v, t, at_ns: float, level: float, vdd: float, what: str) -> None:
@@ -135,7 +159,12 @@ def compare_point(w: dict, p: str, pins: list[str], vdd: float, half: float, loa
     drawn = sum(-vdd * w[f"i(vs{p}{q.lower()})"] for q in pins if LEVELS.get(q) == "vdd")
     cv = 0.5 * load_pf * 1e-12 * vdd ** 2
     q_in = w[f"i(vin{p})"]
+    ch = tech.values()["characterisation"]
+    lo, hi = ch["slew_lower_threshold"] * vdd, ch["slew_upper_threshold"] * vdd
+    fall_tr = cross(t[first], y[first], lo, False) - cross(t[first], y[first], hi, False)
+    rise_tr = cross(t[second], y[second], hi, True) - cross(t[second], y[second], lo, True)
     return {"cell_fall": fall * 1e9, "cell_rise": rise * 1e9,
+            "fall_transition": fall_tr * 1e9, "rise_transition": rise_tr * 1e9,
             "fall_power": (integrate(drawn[first], t[first]) - cv) * 1e12,
             "rise_power": (integrate(drawn[second], t[second]) - cv) * 1e12,
             "capacitance_pf": (abs(integrate(q_in[first], t[first])) + abs(integrate(q_in[second], t[second])))
@@ -171,6 +200,8 @@ def problems(doc: dict, bench: dict) -> list[str]:
                 limit = max(lim["energy_rel"] * abs(got), lim["energy_abs_pj"])
             elif key == "capacitance_pf":
                 limit = lim["capacitance_rel"] * abs(got)
+            elif key == "cell_leakage_power":
+                limit = lim["leakage_rel"] * abs(got)
             else:
                 limit = max(g["arc_resim_rel"] * abs(got), g["arc_resim_abs_ns"])
             if abs(got - sim) > limit:

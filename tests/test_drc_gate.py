@@ -6,12 +6,16 @@ gethra/arrays.py: every ordered pair sits one above the other at a shared VDD ra
 GND rail, which a test here checks from the placed instances).
 
 Layouts are rebuilt from the generators into build/t_drc/layout; each tool run has its own folder
-under build/t_drc. A report that is missing, garbled or shows no rule category is never a pass.
+under build/t_drc. A report that is missing, garbled or shows no rule category is never a pass; nor
+is a KLayout report that lacks the categories of a rule group switched on (a group switched off,
+gethra/signoff/klayout_groups.toml), nor a Magic log that does not show the style drc(full).
 """
 import itertools
 import re
 import shutil
 import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -19,8 +23,9 @@ from gethra import arrays, cells, paths
 from gethra.geometry import Cell, Instance
 from gethra.paths import MissingInput
 from gethra.signoff import drc
-from gethra.signoff.drc import TOOLS, DrcResult, Undecided, gate_failures
+from gethra.signoff.drc import KLAYOUT_GROUPS, TOOLS, DrcResult, Undecided, gate_failures
 from gethra.writers import gds, mag
+from tests import faults
 from tests.helpers import path_without, show_times
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
@@ -105,7 +110,7 @@ def test_magic_reports_zero(runs, name):
 @pytest.mark.parametrize("name", ARRANGEMENTS)
 def test_klayout_reports_zero_with_rules_run(runs, name):
     res = runs.result("klayout", name)
-    assert res.categories_run > 0
+    assert res.categories_run > 0 and res.groups_run == KLAYOUT_GROUPS
     assert res.total == 0 and res.rules == {}, res.rules
 
 
@@ -143,9 +148,10 @@ def test_every_pair_abuts_clean(runs):
 
 # --- the verdict: each tool judged on its own -------------------------------------------------
 
-def _res(tool, total, cell="c", cats=None):
+def _res(tool, total, cell="c", cats=None, groups=KLAYOUT_GROUPS):
     cats = cats if cats is not None else (241 if tool == "klayout" else -1)
-    return DrcResult(tool, cell, total, {"li.3": total} if total else {}, cats)
+    return DrcResult(tool, cell, total, {"li.3": total} if total else {}, cats,
+                     groups if tool == "klayout" else ())
 
 
 @pytest.mark.proves("gate.drc")
@@ -184,6 +190,13 @@ def test_verdict_missing_tool_result_fails(missing):
 def test_verdict_klayout_without_categories_fails():
     found = gate_failures([_res("magic", 0), _res("klayout", 0, cats=0)])
     assert found == ["klayout ran no rule category on c"]
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("off", KLAYOUT_GROUPS)
+def test_verdict_klayout_with_one_rule_group_off_fails(off):
+    found = gate_failures([_res("magic", 0), _res("klayout", 0, groups=tuple(g for g in KLAYOUT_GROUPS if g != off))])
+    assert found == [f"klayout rule group(s) {off} did not run on c"]
 
 
 # --- garbled or missing input fails ---------------------------------------------------------------
@@ -328,3 +341,166 @@ def test_missing_tool_fails(runs, monkeypatch, tmp_path, gone):
             drc.magic_drc("gethra_drc__inv_1", runs.layout / "mag", folder)
         else:
             drc.klayout_drc("gethra_drc__inv_1", runs.layout / "gds" / "gethra_drc__inv_1.gds", folder)
+
+
+# --- Magic: the DRC style used is in the log --------------------------------------------------------
+
+@pytest.mark.proves("gate.drc")
+def test_magic_log_shows_style_full(runs):
+    log = (runs.folder("magic", "gethra_drc__inv_1") / "magic_drc.log").read_text()
+    assert re.findall(r"^GETHRA_DRC_STYLE (.*)$", log, re.M) == [drc.MAGIC_STYLE] == ["drc(full)"]
+    assert drc.parse_magic_drc("gethra_drc__inv_1", log).total == 0
+
+
+@pytest.mark.proves("gate.drc")
+def test_magic_log_without_style_line_is_undecided(runs):
+    log = (runs.folder("magic", "gethra_drc__inv_1") / "magic_drc.log").read_text()
+    cut = re.sub(r"^GETHRA_DRC_STYLE.*\n", "", log, flags=re.M)
+    assert cut != log
+    with pytest.raises(Undecided, match="does not show the one DRC style"):
+        drc.parse_magic_drc("gethra_drc__inv_1", cut)
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("style", ["drc(fast)", "drc(routing)", "drc(full) drc(fast)"])
+def test_magic_log_with_another_style_is_undecided(runs, style):
+    log = (runs.folder("magic", "gethra_drc__inv_1") / "magic_drc.log").read_text()
+    other = log.replace("GETHRA_DRC_STYLE drc(full)", f"GETHRA_DRC_STYLE {style}")
+    assert other != log
+    with pytest.raises(Undecided, match="not drc\\(full\\)"):
+        drc.parse_magic_drc("gethra_drc__inv_1", other)
+
+
+@pytest.mark.proves("gate.drc")
+def test_magic_log_with_two_style_lines_is_undecided(runs):
+    log = (runs.folder("magic", "gethra_drc__inv_1") / "magic_drc.log").read_text()
+    two = log.replace("GETHRA_DRC_STYLE drc(full)\n", "GETHRA_DRC_STYLE drc(fast)\nGETHRA_DRC_STYLE drc(full)\n")
+    assert two != log
+    with pytest.raises(Undecided, match="does not show the one DRC style"):
+        drc.parse_magic_drc("gethra_drc__inv_1", two)
+
+
+# --- KLayout: each rule group switched on shows its own categories ----------------------------------
+
+def _real_report(runs) -> str:
+    return (runs.folder("klayout", "gethra_drc__inv_1") / "gethra_drc__inv_1.lyrdb").read_text()
+
+
+def without_categories(text: str, names) -> str:
+    """The report with the named categories taken out of its categories section."""
+    out = text
+    for name in names:
+        out, n = re.subn(rf"\n *<category>\s*<name>{re.escape(name)}</name>.*?</category>", "", out, count=1,
+                         flags=re.S)
+        assert n == 1, name
+    return out
+
+
+@pytest.mark.proves("gate.drc")
+def test_real_report_shows_every_group(runs):
+    res = drc.parse_lyrdb("gethra_drc__inv_1", _real_report(runs))
+    assert res.groups_run == KLAYOUT_GROUPS == ("feol", "beol", "offgrid", "floating_met")
+    assert res.categories_run == sum(len(v) for v in drc.GROUP_CATEGORIES.values())
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("off", KLAYOUT_GROUPS)
+def test_report_without_one_groups_categories_is_undecided(runs, off):
+    text = without_categories(_real_report(runs), drc.GROUP_CATEGORIES[off])
+    with pytest.raises(Undecided, match=rf"group\(s\) {off} did not run"):
+        drc.parse_lyrdb("gethra_drc__inv_1", text)
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("group", KLAYOUT_GROUPS)
+def test_report_with_one_category_of_a_group_missing_is_undecided(runs, group):
+    last = drc.GROUP_CATEGORIES[group][-1]
+    with pytest.raises(Undecided, match=rf"shows rule group {group} in part.*{re.escape(last)}"):
+        drc.parse_lyrdb("gethra_drc__inv_1", without_categories(_real_report(runs), [last]))
+
+
+@pytest.mark.proves("gate.drc")
+def test_report_with_a_category_no_group_lists_is_undecided(runs):
+    text = _real_report(runs).replace("<name>li.1</name>", "<name>li.1x</name>", 1)
+    with pytest.raises(Undecided, match="no rule group"):
+        drc.parse_lyrdb("gethra_drc__inv_1", text)
+
+
+@pytest.mark.proves("gate.drc")
+def test_group_lists_name_the_kit_deck_run():
+    """The lists were made from this release of the deck; the deck's own release line says it."""
+    table = tomllib.loads((paths.ROOT / "gethra" / "signoff" / "klayout_groups.toml").read_text())
+    deck = paths.kit(table["deck"]).read_text()
+    assert re.findall(r'^release = "(.*)"$', deck, re.M) == [table["release"]]
+    assert table["deck"] == drc.DECK
+    names = [c for cats in drc.GROUP_CATEGORIES.values() for c in cats]
+    assert len(names) == len(set(names)), "a category listed under two groups"
+
+
+@pytest.fixture(scope="module")
+def m1_cut_runs(request):
+    """The INV row with m1.2 cut one grid step below the rule (the met1_space fault patch of
+    tests/cases/faults/drc, applied to a copy), run through the kit deck with every group on and
+    with each group off in turn. Returns {group off or None: report text}."""
+    folder = paths.BUILD / "t_drc" / "m1_cut_groups"
+    shutil.rmtree(folder, ignore_errors=True)
+    lib = faults.patched_cells(faults.FAULTS / "drc" / "met1_space.patch", folder / "copy")
+    order = ["railtie", "tap", "inv", "tap", "railtie"]
+    top = Cell("gethra_fault__m1_cut_row", sum(lib[cells.name(k)].width for k in order), lib[cells.name("inv")].height)
+    x = 0
+    for k, key in enumerate(order):
+        top.instances.append(Instance(lib[cells.name(key)], f"i{k}", x, 0))
+        x += lib[cells.name(key)].width
+    gds_file = gds.write(top, folder / "gds" / f"{top.name}.gds")
+
+    def one(off):
+        from gethra.signoff.run import run
+        sub = folder / f"off_{off}"
+        sub.mkdir(parents=True)
+        report = sub / f"{top.name}.lyrdb"
+        cmd = drc.klayout_command(top.name, gds_file, report)
+        if off:
+            k = cmd.index(f"{off}=1")
+            assert cmd[k - 1] == "-rd"
+            del cmd[k - 1:k + 1]
+        run(cmd, sub, sub / "klayout.log")
+        return off, report.read_text()
+
+    t = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        out = dict(pool.map(one, [None, *KLAYOUT_GROUPS]))
+    show_times(request, [f"klayout, m1.2 cut row, each group off in turn: {time.monotonic() - t:.1f} s"])
+    return out
+
+
+def _category_names(text: str) -> set:
+    cats = re.search(r"<categories>(.*)</categories>\s*<cells>", text, re.S).group(1)
+    return set(re.findall(r"<name>(.*?)</name>", cats))
+
+
+@pytest.mark.proves("gate.drc", "fault.spacing_cut")
+def test_m1_cut_row_with_every_group_on_fails_on_m1_2(m1_cut_runs):
+    res = drc.parse_lyrdb("gethra_fault__m1_cut_row", m1_cut_runs[None])
+    assert set(res.rules) == {"m1.2"} and res.groups_run == KLAYOUT_GROUPS
+    assert gate_failures([res, _res("magic", 0, cell=res.cell)]) != []
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("off", KLAYOUT_GROUPS)
+def test_deck_run_with_one_group_off_is_undecided(m1_cut_runs, off):
+    """With beol off the m1.2 cut goes unreported (zero items): the run must fail all the same."""
+    text = m1_cut_runs[off]
+    if off == "beol":
+        assert "<item>" not in text.split("<items>")[1]
+    # floating_met's rules sit inside the deck's BEOL section: beol off takes them too.
+    gone = [off] + (["floating_met"] if off == "beol" else [])
+    with pytest.raises(Undecided, match=rf"group\(s\) {', '.join(gone)} did not run"):
+        drc.parse_lyrdb("gethra_fault__m1_cut_row", text)
+
+
+@pytest.mark.proves("gate.drc")
+@pytest.mark.parametrize("off", KLAYOUT_GROUPS)
+def test_group_lists_are_what_goes_missing_when_the_group_is_off(m1_cut_runs, off):
+    missing = _category_names(m1_cut_runs[None]) - _category_names(m1_cut_runs[off])
+    gone = [off] + (["floating_met"] if off == "beol" else [])
+    assert missing == {c for g in gone for c in drc.GROUP_CATEGORIES[g]}

@@ -18,7 +18,7 @@ from pathlib import Path
 import pytest
 
 from gethra import paths, pnr
-from gethra.signoff.drc import DrcResult
+from gethra.signoff.drc import KLAYOUT_GROUPS, DrcResult
 from gethra.tech import values
 from gethra.tools import MissingTool
 
@@ -66,7 +66,7 @@ def test_router_leaves_no_violation(flow):
 @pytest.mark.proves("gate.pnr")
 def test_merged_gds_passes_magic_and_klayout_drc(flow):
     assert flow.magic_drc.total == 0, flow.magic_drc.rules
-    assert flow.klayout_drc.categories_run > 0
+    assert flow.klayout_drc.categories_run > 0 and flow.klayout_drc.groups_run == KLAYOUT_GROUPS
     assert flow.klayout_drc.total == 0, flow.klayout_drc.rules
     assert pnr.drc_verdict(flow.magic_drc, flow.klayout_drc) == []
 
@@ -268,11 +268,15 @@ def test_one_router_violation_fails_the_gate(flow):
 
 @pytest.mark.proves("gate.pnr")
 def test_drc_verdict_just_past_the_limit():
-    clean_m, clean_k = DrcResult("magic", TOP, 0), DrcResult("klayout", TOP, 0, {}, 241)
+    groups = KLAYOUT_GROUPS
+    clean_m, clean_k = DrcResult("magic", TOP, 0), DrcResult("klayout", TOP, 0, {}, 241, groups)
     assert pnr.drc_verdict(clean_m, clean_k) == []
     assert pnr.drc_verdict(DrcResult("magic", TOP, 1, {"x": 1}), clean_k)
-    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 1, {"m1.x": 1}, 241))
-    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 0, {}, 0)), "no category run must fail"
+    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 1, {"m1.x": 1}, 241, groups))
+    assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 0, {}, 0, groups)), "no category run must fail"
+    for off in groups:
+        assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 0, {}, 241, tuple(g for g in groups if g != off))), \
+            f"rule group {off} off must fail"
 
 
 # ---------------------------------------------------------------- OpenSTA report

@@ -19,7 +19,7 @@ def run_drc() -> bool:
         m = drc.magic_drc(top.name, mag_dir, paths.build("drc", "magic", top.name))
         k = drc.klayout_drc(top.name, gds_dir / f"{top.name}.gds", paths.build("drc", "klayout", top.name))
         print(f"drc {top.name}: magic {m.total} {m.rules or ''}; klayout {k.total} "
-              f"({k.categories_run} categories) {k.rules or ''}")
+              f"({k.categories_run} categories of {', '.join(k.groups_run)}) {k.rules or ''}")
         results += [m, k]
     failures = drc.gate_failures(results)
     for f in failures:

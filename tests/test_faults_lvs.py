@@ -1,18 +1,20 @@
 """Faults of Gethra specification, section 8, caught by LVS (Magic extraction and netgen through
-gethra/signoff/lvs.py), each applied by the test to a copy:
+gethra/signoff/lvs.py). Each fault is a patch file, tests/cases/faults/lvs/<case>.patch, that
+tests/faults.py applies to a copy of the repository's files (the gethra package, whose generators
+then draw the damaged cells, or schematics/):
 
 - the only contact of a node removed: the INV's poly contact of A; the tap's n-well and substrate
   tap contacts; the rail tie's via1 of VDD, GND and SL (their connections are proven in the row);
 - an inner node cut: the li1 strap of Y between the nFET and pFET drains (LVS half; the simulation
   half is another test's);
 - one device's W or L just past netgen's tolerance (values.toml [gates] lvs_wl_tolerance, equal to
-  the kit setup's), and just inside it;
+  the kit setup's), and, as the control, just inside it (a schematic edit made here: not a bug);
 - two ports swapped in the .subckt line (A with Y, VDD with GND): the runner's port-order check
   fails the cell, and the row, which instantiates the INV by position, fails in netgen;
 - two inputs of an asymmetric cell swapped: no spine cell has two inputs (a listed miss).
 
 Damaged layouts are written under build/faults/lvs_<case>/ with the cells' own names, so that the
-damage is the only difference from the gate's run; damaged schematics are copies written beside them.
+damage is the only difference from the gate's run; damaged schematics are the patched copies.
 """
 import dataclasses
 import re
@@ -25,12 +27,14 @@ from gethra import arrays, cells, paths, tech
 from gethra.geometry import Cell
 from gethra.signoff import drc, lvs
 from gethra.writers import mag
+from tests import faults
 from tests.helpers import show_times
 
 INV, ROW = "gethra_mt__inv_1", "gethra_drc__inv_1"
 INV_SCH = paths.SCHEMATICS / f"{INV}.spice"
 ROW_SCH = paths.SCHEMATICS / "rows" / f"{ROW}.spice"
 TOL = tech.values()["gates"]["lvs_wl_tolerance"]
+PATCHES = faults.FAULTS / "lvs"
 
 
 TIMES: list[str] = []
@@ -92,40 +96,37 @@ def clean_inv():
 
 # --- the only contact of a node removed ----------------------------------------------------------
 
-def without(cell: Cell, layer: str, net: str) -> Cell:
-    found = [s for s in cell.shapes if getattr(s, "layer", "") == layer and getattr(s, "net", "") == net]
-    assert len(found) == 1, f"{cell.name}: {len(found)} {layer} shapes of {net}, expected the only one"
-    cell.shapes.remove(found[0])
-    return cell
+def patched_row(case: str, folder) -> Cell:
+    """The INV row (arrays.between_taps) as a copy of the package with the fault patch draws it."""
+    return faults.patched_cells(PATCHES / f"{case}.patch", folder / "copy")[ROW]
 
 
-def row_with(damaged: Cell) -> Cell:
-    """The INV row with every instance of the damaged cell's name replaced by the damaged copy."""
-    row = arrays.between_taps(cells.inv())
-    for inst in row.instances:
-        if inst.cell.name == damaged.name:
-            inst.cell = damaged
-    assert any(i.cell is damaged for i in row.instances)
-    return row
+CONTACTS = ["inv_polycont_A", "tap_nsubdiffcont_VDD", "tap_psubdiffcont_GND",
+            "railtie_via1_VDD", "railtie_via1_GND", "railtie_via1_SL"]
 
 
-CONTACTS = {  # case -> (generator, contact type, net)
-    "inv_polycont_A": (cells.inv, "polycont", "A"),
-    "tap_nsubdiffcont_VDD": (cells.tap_cell, "nsubdiffcont", "VDD"),
-    "tap_psubdiffcont_GND": (cells.tap_cell, "psubdiffcont", "GND"),
-    "railtie_via1_VDD": (cells.railtie, "via1", "VDD"),
-    "railtie_via1_GND": (cells.railtie, "via1", "GND"),
-    "railtie_via1_SL": (cells.railtie, "via1", "SL"),
-}
+@pytest.mark.proves("fault.contact_removed")
+@pytest.mark.parametrize("case", CONTACTS)
+def test_contact_patch_removes_exactly_one_contact(case):
+    """Each patch takes out one contact shape of the named net from one cell, and nothing else."""
+    folder = fresh(f"lvs_{case}_shapes")
+    lib = faults.patched_cells(PATCHES / f"{case}.patch", folder / "copy")
+    clean = {c.name: c for c in cells.all_cells()}
+    changed = {n: c for n, c in clean.items() if lib[n].shapes != c.shapes}
+    assert len(changed) == 1, sorted(changed)
+    name, cell = changed.popitem()
+    before, after = cell.shapes, lib[name].shapes
+    gone = [r for r in before if r not in after]
+    assert len(gone) == 1 and [r for r in after if r not in before] == [], gone
+    layer, net = case.split("_")[1:]
+    assert (gone[0].layer, gone[0].net) == (layer, net)
 
 
 @pytest.mark.proves("fault.contact_removed", "gate.lvs")
-@pytest.mark.parametrize("case", sorted(CONTACTS))
+@pytest.mark.parametrize("case", CONTACTS)
 def test_only_contact_removed_fails_row_lvs(clean_inv, case):
-    make, layer, net = CONTACTS[case]
     folder = fresh(f"lvs_{case}")
-    row = row_with(without(make(), layer, net))
-    nets = extract_row(row, folder)
+    nets = extract_row(patched_row(case, folder), folder)
     _, row_sch = schematic_copies(folder)
     res = timed_lvs(ROW, nets[ROW], row_sch, folder / "ext_row")
     assert not res.clean, res
@@ -134,38 +135,22 @@ def test_only_contact_removed_fails_row_lvs(clean_inv, case):
 @pytest.mark.proves("fault.contact_removed", "gate.lvs")
 def test_poly_contact_removed_fails_cell_lvs(clean_inv):
     folder = fresh("lvs_inv_polycont_A_cell")
-    nets = extract_row(arrays.between_taps(without(cells.inv(), "polycont", "A")), folder)
+    nets = extract_row(patched_row("inv_polycont_A", folder), folder)
     inv_sch, _ = schematic_copies(folder)
     assert not timed_lvs(INV, nets[INV], inv_sch, folder / "ext_cell").clean
 
 
 # --- an inner node cut ----------------------------------------------------------------------------
 
-def y_cut(gap: int) -> Cell:
-    """The INV with its li1 Y strap between the drains cut by `gap`; the Y label stays on the nFET
-    side, so the pFET drain is left on a net of its own."""
-    cell = cells.inv()
-    ys = [s for s in cell.shapes if getattr(s, "layer", "") == "locali" and getattr(s, "net", "") == "Y"]
-    strap = max(ys, key=lambda r: r.y1 - r.y0)          # the vertical strap joining the two drains
-    others = [r for r in ys if r is not strap]
-    n_top = min(r.y1 for r in others)                   # top of the nFET drain strap
-    p_bottom = max(r.y0 for r in others)                # bottom of the pFET drain strap
-    assert p_bottom - n_top >= gap + 2 * 5, "no room for the cut between the drains"
-    c0 = (n_top + p_bottom - gap) // 2
-    c0 -= c0 % 5
-    lower = dataclasses.replace(strap, y1=c0)
-    upper = dataclasses.replace(strap, y0=c0 + gap)
-    k = cell.shapes.index(strap)
-    cell.shapes[k:k + 1] = [lower, upper]
-    cell.labels = [dataclasses.replace(lab, rect=lower) if lab.text == "Y" else lab for lab in cell.labels]
-    return cell
-
-
 @pytest.mark.proves("fault.inner_node_cut", "gate.lvs")
 def test_y_strap_cut_fails_lvs_and_is_drc_clean(clean_inv):
-    gap = round(tech.rule("li.3") * 1000)
     folder = fresh("lvs_y_strap_cut")
-    row = arrays.between_taps(y_cut(gap))
+    row = patched_row("y_strap_cut", folder)
+    inv = row.instances[2].cell
+    ys = sorted((r for r in inv.shapes if getattr(r, "layer", "") == "locali" and r.net == "Y"),
+                key=lambda r: r.x1 - r.x0)
+    lower, upper = sorted(ys[:2], key=lambda r: r.y0)            # the two halves of the strap
+    assert upper.y0 - lower.y1 == round(tech.rule("li.3") * 1000)
     nets = extract_row(row, folder)
     inv_sch, row_sch = schematic_copies(folder)
     assert not timed_lvs(INV, nets[INV], inv_sch, folder / "ext_cell").clean
@@ -213,13 +198,38 @@ def schematic_with(dev: str, param: str, factor: float) -> str:
 WL = [(dev, param) for dev in ("XMN", "XMP") for param in ("w", "l")]
 
 
+def past_patch(dev: str, param: str, side: int):
+    return PATCHES / f"{dev}_{param}_past_{'up' if side > 0 else 'down'}.patch"
+
+
+def device_value(text: str, dev: str, param: str) -> float:
+    found = re.findall(rf"^{dev} .*\b{param}=([0-9.eE+-]+)", text, re.M)
+    assert len(found) == 1, (dev, param, found)
+    return float(found[0])
+
+
+@pytest.mark.proves("fault.wl_past_tolerance")
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("dev,param", WL)
+def test_past_tolerance_patch_is_1_1_tolerances_off(dev, param, side):
+    """The patch's value is the schematic's times 1 + or - 1.1 x lvs_wl_tolerance (values.toml),
+    and it changes nothing else."""
+    folder = fresh(f"lvs_{dev}_{param}_past_{'up' if side > 0 else 'down'}_value")
+    copy = faults.patched_file(past_patch(dev, param, side), f"schematics/{INV}.spice", folder).read_text()
+    original = INV_SCH.read_text()
+    assert device_value(copy, dev, param) == pytest.approx(device_value(original, dev, param) * (1 + side * 1.1 * TOL),
+                                                          rel=1e-9)
+    changed = [(a, b) for a, b in zip(original.splitlines(), copy.splitlines()) if a != b]
+    assert len(changed) == 1 and len(copy.splitlines()) == len(original.splitlines())
+
+
 @pytest.mark.proves("fault.wl_past_tolerance", "gate.lvs")
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
 @pytest.mark.parametrize("dev,param", WL)
 def test_w_or_l_just_past_tolerance_fails(clean_inv, dev, param, side):
     folder = fresh(f"lvs_{dev}_{param}_past_{'up' if side > 0 else 'down'}")
-    (folder / "sch.spice").write_text(schematic_with(dev, param, 1 + side * 1.1 * TOL))
-    res = timed_lvs(INV, clean_inv[INV], folder / "sch.spice", folder)
+    sch = faults.patched_file(past_patch(dev, param, side), f"schematics/{INV}.spice", folder)
+    res = timed_lvs(INV, clean_inv[INV], sch, folder)
     assert res.match_uniquely and "property errors" in res.errors and not res.clean, res
 
 
@@ -237,20 +247,23 @@ def test_w_or_l_just_inside_tolerance_passes(clean_inv, dev, param, side):
 
 # --- two ports swapped in the .subckt line -------------------------------------------------------
 
-def swapped_ports(a: str, b: str) -> str:
-    text = INV_SCH.read_text()
-    line = re.search(rf"^\.subckt {INV} .*$", text, re.M).group(0)
-    words = line.split()
-    i, j = words.index(a), words.index(b)
-    words[i], words[j] = words[j], words[i]
-    return text.replace(line, " ".join(words))
+def swapped_ports(a: str, b: str, folder) -> str:
+    """The INV schematic with ports a and b swapped in its .subckt line (the fault patch)."""
+    patch = PATCHES / f"ports_swapped_{a}_{b}.patch"
+    text = faults.patched_file(patch, f"schematics/{INV}.spice", folder / "copy").read_text()
+    line = re.search(rf"^\.subckt {INV} .*$", text, re.M).group(0).split()
+    clean = re.search(rf"^\.subckt {INV} .*$", INV_SCH.read_text(), re.M).group(0).split()
+    i, j = clean.index(a), clean.index(b)
+    clean[i], clean[j] = clean[j], clean[i]
+    assert line == clean, line
+    return text
 
 
 @pytest.mark.proves("fault.ports_swapped", "gate.lvs")
 @pytest.mark.parametrize("a,b", [("A", "Y"), ("VDD", "GND")])
 def test_ports_swapped_fail_cell_lvs_by_port_order(clean_inv, a, b):
     folder = fresh(f"lvs_swap_{a}_{b}_cell")
-    inv_sch, _ = schematic_copies(folder, swapped_ports(a, b))
+    inv_sch, _ = schematic_copies(folder, swapped_ports(a, b, folder))
     res = timed_lvs(INV, clean_inv[INV], inv_sch, folder)
     assert not res.clean and any(e.startswith("port order differs") for e in res.errors), res
 
@@ -261,10 +274,19 @@ def test_ports_swapped_fail_row_lvs_in_netgen(clean_inv, a, b):
     """The row instantiates the INV by position: netgen itself fails it (the row's own .subckt
     line is unchanged, so the port-order check has nothing to say)."""
     folder = fresh(f"lvs_swap_{a}_{b}_row")
-    _, row_sch = schematic_copies(folder, swapped_ports(a, b))
+    _, row_sch = schematic_copies(folder, swapped_ports(a, b, folder))
     res = timed_lvs(ROW, clean_inv[ROW], row_sch, folder)
     assert not res.clean
     assert [e for e in res.errors if not e.startswith("port order differs")], res
+
+
+def test_every_lvs_patch_file_is_used_and_says_it_is_a_test_bug():
+    used = set(CONTACTS) | {"y_strap_cut", "ports_swapped_A_Y", "ports_swapped_VDD_GND"}
+    used |= {past_patch(d, p, s).stem for d, p in WL for s in (+1, -1)}
+    assert sorted(p.stem for p in PATCHES.glob("*.patch")) == sorted(used)
+    for name in used:
+        lines = faults.patch_text(PATCHES / f"{name}.patch").splitlines()
+        assert "Gethra specification, section 8" in lines[1]
 
 
 # --- two inputs of an asymmetric cell swapped -----------------------------------------------------

@@ -444,13 +444,8 @@ def m1_cut_runs(request):
     with each group off in turn. Returns {group off or None: report text}."""
     folder = paths.BUILD / "t_drc" / "m1_cut_groups"
     shutil.rmtree(folder, ignore_errors=True)
-    lib = faults.patched_cells(faults.FAULTS / "drc" / "met1_space.patch", folder / "copy")
-    order = ["railtie", "tap", "inv", "tap", "railtie"]
-    top = Cell("gethra_fault__m1_cut_row", sum(lib[cells.name(k)].width for k in order), lib[cells.name("inv")].height)
-    x = 0
-    for k, key in enumerate(order):
-        top.instances.append(Instance(lib[cells.name(key)], f"i{k}", x, 0))
-        x += lib[cells.name(key)].width
+    top = faults.patched_cells(faults.FAULTS / "drc" / "met1_space.patch", folder / "copy")["gethra_drc__inv_1"]
+    top.name = "gethra_fault__m1_cut_row"
     gds_file = gds.write(top, folder / "gds" / f"{top.name}.gds")
 
     def one(off):

@@ -441,15 +441,17 @@ class StaResult:
 
 
 def sta_check(lib: Path, netlist: Path | None = None, top: str = "", slew_ns: float = 0.0,
-              load_pf: float = 0.0, timeout_s: float = 300) -> StaResult:
+              load_pf: float = 0.0, timeout_s: float | None = None) -> StaResult:
     """OpenSTA reads one Liberty file (own session) and, given a netlist, times it.
 
-    A problem is: sta missing, a non-zero exit, any Error or Warning line, a cell of charz.toml
-    that report_lib_cell does not list, or (with a netlist) an arrival time not reported.
+    A problem is: sta missing, a run past its time-out (default: sta's in gethra/tools.toml) or
+    a death by a signal (then nothing it printed is read), a non-zero exit, any Error or Warning
+    line, a cell of charz.toml that report_lib_cell does not list, or (with a netlist) an arrival
+    time not reported.
     """
     import os
     import shutil
-    import subprocess
+    from gethra import tools
     exe = shutil.which("sta")
     if exe is None:
         return StaResult(["OpenSTA (sta) is not on PATH"], "", {})
@@ -461,8 +463,10 @@ def sta_check(lib: Path, netlist: Path | None = None, top: str = "", slew_ns: fl
     if netlist:
         env.update(GETHRA_NETLIST=str(Path(netlist).resolve()), GETHRA_TOP=top,
                    GETHRA_SLEW=repr(slew_ns), GETHRA_LOAD=repr(load_pf))
-    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(STA_TCL)], env=env,
-                          capture_output=True, text=True, timeout=timeout_s)
+    try:
+        proc = tools.run([exe, "-no_init", "-no_splash", "-exit", str(STA_TCL)], None, timeout_s, env)
+    except tools.ToolFailed as e:
+        return StaResult([str(e)], "", {})
     log = proc.stdout + proc.stderr
     problems = [l.strip() for l in log.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
     if proc.returncode != 0:

@@ -3,14 +3,14 @@
 The deck loads the corner's section of the kit's combined model library once; the caller's
 `.control` lines then run every analysis in the same process (Gethra specification, section 6.6).
 Results come back through `print NAME` lines of the control block (`NAME = VALUE`); a name that
-was asked for and not printed, an `Error` line, a failed `meas` or a non-zero exit fails the run.
+was asked for and not printed, an `Error` line, a failed `meas` or a non-zero exit fails the run; a
+run past its time-out raises ToolTimeout and a death by a signal ToolCrash (gethra/tools.py).
 """
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from gethra import paths, tech
+from gethra import paths, tech, tools
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 PRINTED = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -60,8 +60,9 @@ def deck(title: str, corner_name: str, circuit: list[str], control: list[str]) -
     return "\n".join(head + circuit + [".control"] + control + [".endc", ".end", ""])
 
 
-def run(text: str, run_dir: Path, names: list[str], timeout_s: float = 1200) -> dict[str, float]:
-    """Run one deck in run_dir; return the printed value of every name in `names`."""
+def run(text: str, run_dir: Path, names: list[str], timeout_s: float | None = None) -> dict[str, float]:
+    """Run one deck in run_dir; return the printed value of every name in `names`. The time-out
+    defaults to ngspice's in gethra/tools.toml."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise paths.MissingInput("ngspice is not on PATH")
@@ -70,10 +71,8 @@ def run(text: str, run_dir: Path, names: list[str], timeout_s: float = 1200) -> 
     threads = tech.values()["characterisation"]["ngspice_threads"]
     (run_dir / ".spiceinit").write_text(f"set num_threads={threads}\n")
     (run_dir / "deck.sp").write_text(text)
-    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, capture_output=True, text=True,
-                          timeout=timeout_s)
+    proc = tools.run([exe, "-b", "deck.sp"], run_dir, timeout_s, log=run_dir / "ngspice.out")
     log = proc.stdout + proc.stderr
-    (run_dir / "ngspice.out").write_text(log)
     bad = FAILED.search(log)
     if proc.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit status {proc.returncode}"

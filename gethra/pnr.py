@@ -147,7 +147,8 @@ class Routed:
     log: str
 
 
-def _openroad(script: str, env: dict, cwd: Path, log: Path, timeout: int = 900) -> str:
+def _openroad(script: str, env: dict, cwd: Path, log: Path, timeout: float | None = None) -> str:
+    """Run a committed OpenROAD script; the time-out defaults to openroad's in gethra/tools.toml."""
     require("openroad")
     out = run_tool(["openroad", "-no_init", "-exit", str(HERE / script)], cwd, log, timeout,
                    env={k: str(v) for k, v in env.items()})
@@ -281,7 +282,7 @@ def timing(inp: Inputs, routed: Routed, rc: Parasitics, run_dir: Path) -> Timing
     env = {"GETHRA_LIB": lib, "GETHRA_NETLIST": routed.netlist, "GETHRA_TOP": block()["floorplan"]["top"],
            "GETHRA_SDC": _need(inp.sdc, "block SDC"), "GETHRA_SPEF": rc.spef}
     log = run_dir / f"sta_{rc.corner}.log"
-    out = run_tool(["sta", "-no_init", "-exit", str(HERE / "sta.tcl")], run_dir, log, 600,
+    out = run_tool(["sta", "-no_init", "-exit", str(HERE / "sta.tcl")], run_dir, log,
                    env={k: str(v) for k, v in env.items()})
     return parse_sta(rc.corner, out, lib.name, unloaded_drivers(routed.netlist.read_text()))
 
@@ -364,14 +365,15 @@ def timing_verdict(timings: dict[str, Timing]) -> list[str]:
 
 # ---------------------------------------------------------------- Magic: merged GDS, DRC, LVS
 
-def _magic(script: str, settings: dict, cwd: Path, log: Path) -> str:
+def _magic(script: str, settings: dict, cwd: Path, log: Path, timeout: float | None = None) -> str:
+    """Run a committed Magic script; the time-out defaults to magic's in gethra/tools.toml."""
     require("magic")
     lines = [f"set {k} {{{v}}}" for k, v in settings.items()]
     lines.append(f"source {{{HERE / script}}}")
     tcl = cwd / f"{Path(script).stem}.run.tcl"
     tcl.write_text("\n".join(lines) + "\n")
     return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.kit(MAGICRC)), str(tcl)],
-                    cwd, log, 900)
+                    cwd, log, timeout)
 
 
 def merge_gds(inp: Inputs, routed: Routed, run_dir: Path) -> Path:
@@ -493,7 +495,7 @@ def netgen_lvs(layout: Path, schematic: Path, top: str, run_dir: Path) -> LvsRes
     for f in (report, json_file):
         f.unlink(missing_ok=True)
     run_tool(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic} {top}",
-              str(paths.kit(NETGEN_SETUP)), str(report), "-json"], run_dir, run_dir / "netgen.log", 600)
+              str(paths.kit(NETGEN_SETUP)), str(report), "-json"], run_dir, run_dir / "netgen.log")
     if not report.is_file() or not json_file.is_file():
         raise FlowError("netgen wrote no report")
     return parse_netgen(report.read_text(), json_file.read_text(), top)

@@ -14,7 +14,6 @@ itself in the same KLayout run.
 Run: python3 -m gethra.xor_kit [GDS ...]   (default: build/gds/gethra_mt__*.gds)
 """
 import json
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,7 +26,6 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 CONTROL = "sky130_fd_sc_hd__inv_1"
 LAYERS = ("diff", "poly", "met1")
 SCRIPT = Path(__file__).with_name("xor_kit_klayout.py")
-TIMEOUT_S = 600
 
 
 class XorError(RuntimeError):
@@ -52,12 +50,7 @@ def compare(files: list[Path], kit_gds: Path, run_dir: Path) -> dict:
     req = run_dir / "request.json"
     req.write_text(json.dumps(request, indent=1))
     cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"request={req.resolve()}"]
-    try:
-        done = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=TIMEOUT_S, cwd=run_dir)
-    except subprocess.TimeoutExpired:
-        raise XorError(f"KLayout XOR ran over {TIMEOUT_S} s") from None
-    (run_dir / "klayout.log").write_text(done.stdout + done.stderr)
+    done = tools.run(cmd, run_dir, log=run_dir / "klayout.log")
     if done.returncode != 0 or not out.is_file():
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
         raise XorError(f"KLayout XOR failed (exit {done.returncode}): " + " | ".join(tail))
@@ -162,7 +155,7 @@ def gate(files: list[Path] | None = None, kit_gds: Path | None = None,
 def main(argv: list[str]) -> int:
     try:
         verdict = gate([Path(a) for a in argv] or None)
-    except (paths.MissingInput, XorError) as err:
+    except (paths.MissingInput, XorError, tools.ToolFailed) as err:
         print(f"kit XOR gate: FAIL: {err}", file=sys.stderr)
         return 1
     print(verdict.text, end="")

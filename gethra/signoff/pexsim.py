@@ -24,7 +24,6 @@ that cannot be read, a missing sample or measurement, a missing netlist or tool 
 Command: `python3 -m gethra.signoff.pexsim` (after `python3 -m gethra.signoff.pex`).
 """
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -79,12 +78,10 @@ def verilog_expected(sequence: list[int], run_dir: Path | None = None,
     run_dir = Path(run_dir) if run_dir else paths.build("pexsim", "verilog")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "tb.v").write_text(testbench(sequence))
-    comp = subprocess.run([exe["iverilog"], "-o", "tb.vvp", "tb.v", str(model)], cwd=run_dir,
-                          capture_output=True, text=True, timeout=120)
+    comp = tools.run([exe["iverilog"], "-o", "tb.vvp", "tb.v", str(model)], run_dir)
     if comp.returncode != 0:
         raise Undecided(f"iverilog failed on {model}: {(comp.stdout + comp.stderr).strip()[:500]}")
-    sim = subprocess.run([exe["vvp"], "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True,
-                         timeout=120)
+    sim = tools.run([exe["vvp"], "-n", "tb.vvp"], run_dir)
     (run_dir / "vvp.out").write_text(sim.stdout + sim.stderr)
     return parse_vvp(sim.stdout, len(sequence), sim.returncode)
 

@@ -1,9 +1,9 @@
 """Running the sign-off tools: one place that starts Magic, netgen and KLayout and keeps their logs."""
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
+from gethra import tools
 from gethra.paths import MissingInput, kit
 
 HERE = Path(__file__).resolve().parent
@@ -16,22 +16,15 @@ def tool(name: str) -> str:
     return path
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 900, env: dict | None = None) -> str:
-    """Run a tool, write its output to `log`, return the output. A time-out or a crash raises."""
+def run(cmd: list[str], cwd: Path, log: Path, timeout: float | None = None, env: dict | None = None) -> str:
+    """Run a tool, write its output to `log`, return the output. A time-out (default: the tool's in
+    gethra/tools.toml) raises ToolTimeout, a death by a signal ToolCrash (gethra/tools.py)."""
     full_env = dict(os.environ, **(env or {}))
-    try:
-        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL, env=full_env)
-    except subprocess.TimeoutExpired as e:
-        raise RuntimeError(f"{cmd[0]} timed out after {timeout} s (log {log})") from e
-    out = p.stdout + p.stderr
-    log.write_text(out)
-    if p.returncode < 0:
-        raise RuntimeError(f"{cmd[0]} crashed with signal {-p.returncode} (log {log})")
-    return out
+    done = tools.run(cmd, cwd, timeout, full_env, log)
+    return done.stdout + done.stderr
 
 
-def magic(script: Path, cwd: Path, log: Path, timeout: int = 900) -> str:
+def magic(script: Path, cwd: Path, log: Path, timeout: float | None = None) -> str:
     rc = kit("sky130A/libs.tech/magic/sky130A.magicrc")
     return run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd, log, timeout)
 

@@ -102,28 +102,47 @@ def _schematic() -> Path:
     return paths.SCHEMATICS / f"{INV}.spice"
 
 
-# id -> (tool, call(tmp, limit)); `limit` goes to the runner's own time-out parameter where it
-# has one (the tool's entry of tools.toml is lowered to the same value for every case).
+# id -> (tool, checklist items of the gate or check it serves, call(tmp, limit)); `limit` goes to
+# the runner's own time-out parameter where it has one (the tool's entry of tools.toml is lowered
+# to the same value for every case).
 RUNNERS = {
-    "ngspice.run": ("ngspice", lambda t, s: ngspice.run("* stand-in\n.end\n", t / "run", ["x"], timeout_s=s)),
-    "drc.magic_drc": ("magic", lambda t, s: drc.magic_drc(CELL, _mag_dir(t), t / "run")),
-    "lvs.extract": ("magic", lambda t, s: lvs.extract(CELL, _mag_dir(t), t / "run")),
-    "gdscompare.magic_gds": ("magic", lambda t, s: gdscompare.magic_gds([CELL], _mag_dir(t), t / "run")),
-    "pnr.gds_to_mag": ("magic", lambda t, s: pnr.gds_to_mag(t / "block.gds", t / "mag")),
-    "pnr.merge_gds": ("magic", lambda t, s: pnr.merge_gds(pnr.Inputs(), _routed(t), t / "run")),
-    "drc.klayout_drc": ("klayout", lambda t, s: drc.klayout_drc(CELL, _cell_gds(), t / "run")),
-    "gdscompare.xor": ("klayout", lambda t, s: gdscompare.xor(INV, _cell_gds(), _cell_gds(), t)),
-    "xor_kit.compare": ("klayout", lambda t, s: xor_kit.compare([_cell_gds()], _cell_gds(), t / "run")),
-    "lvs.netgen_lvs": ("netgen", lambda t, s: lvs.netgen_lvs(INV, _schematic(), _schematic(), t)),
-    "pnr.netgen_lvs": ("netgen", lambda t, s: pnr.netgen_lvs(_schematic(), _schematic(), INV, t)),
-    "pnr.place_and_route": ("openroad", lambda t, s: pnr.place_and_route(pnr.Inputs(), t / "run")),
-    "pnr._openroad": ("openroad", lambda t, s: pnr._openroad("flow.tcl", {}, t, t / "or.log", timeout=s)),
-    "pnr.parasitics": ("openroad", lambda t, s: pnr.parasitics(pnr.Inputs(), _routed(t), "tt", t / "run")),
-    "pnr.timing": ("sta", lambda t, s: pnr.timing(pnr.Inputs(), _routed(t),
-                                                   pnr.Parasitics("tt", t / "b.spef", "", {}), t)),
-    "pexsim.iverilog": ("iverilog", lambda t, s: pexsim.verilog_expected([0, 1], t / "run")),
-    "pexsim.vvp": ("vvp", lambda t, s: pexsim.verilog_expected([0, 1], t / "run")),
+    "ngspice.run": ("ngspice", ("gate.pex_sim", "gate.liberty_regen", "gate.arc_resim"),
+                    lambda t, s: ngspice.run("* stand-in\n.end\n", t / "run", ["x"], timeout_s=s)),
+    "drc.magic_drc": ("magic", ("gate.drc",), lambda t, s: drc.magic_drc(CELL, _mag_dir(t), t / "run")),
+    "lvs.extract": ("magic", ("gate.lvs", "gate.pex_sim"), lambda t, s: lvs.extract(CELL, _mag_dir(t), t / "run")),
+    "gdscompare.magic_gds": ("magic", ("core.gds_writer",),
+                             lambda t, s: gdscompare.magic_gds([CELL], _mag_dir(t), t / "run")),
+    "pnr.gds_to_mag": ("magic", ("gate.pnr",), lambda t, s: pnr.gds_to_mag(t / "block.gds", t / "mag")),
+    "pnr.merge_gds": ("magic", ("gate.pnr",), lambda t, s: pnr.merge_gds(pnr.Inputs(), _routed(t), t / "run")),
+    "drc.klayout_drc": ("klayout", ("gate.drc",), lambda t, s: drc.klayout_drc(CELL, _cell_gds(), t / "run")),
+    "gdscompare.xor": ("klayout", ("core.gds_writer",),
+                       lambda t, s: gdscompare.xor(INV, _cell_gds(), _cell_gds(), t)),
+    "xor_kit.compare": ("klayout", ("gate.xor_kit",),
+                        lambda t, s: xor_kit.compare([_cell_gds()], _cell_gds(), t / "run")),
+    "lvs.netgen_lvs": ("netgen", ("gate.lvs",), lambda t, s: lvs.netgen_lvs(INV, _schematic(), _schematic(), t)),
+    "pnr.netgen_lvs": ("netgen", ("gate.pnr",), lambda t, s: pnr.netgen_lvs(_schematic(), _schematic(), INV, t)),
+    "pnr.place_and_route": ("openroad", ("gate.pnr",), lambda t, s: pnr.place_and_route(pnr.Inputs(), t / "run")),
+    "pnr._openroad": ("openroad", ("gate.pnr",),
+                      lambda t, s: pnr._openroad("flow.tcl", {}, t, t / "or.log", timeout=s)),
+    "pnr.parasitics": ("openroad", ("gate.sta",),
+                       lambda t, s: pnr.parasitics(pnr.Inputs(), _routed(t), "tt", t / "run")),
+    "pnr.timing": ("sta", ("gate.sta",), lambda t, s: pnr.timing(pnr.Inputs(), _routed(t),
+                                                                 pnr.Parasitics("tt", t / "b.spef", "", {}), t)),
+    "pexsim.iverilog": ("iverilog", ("gate.pex_sim",), lambda t, s: pexsim.verilog_expected([0, 1], t / "run")),
+    "pexsim.vvp": ("vvp", ("gate.pex_sim",), lambda t, s: pexsim.verilog_expected([0, 1], t / "run")),
 }
+
+
+def runner_params(kinds=None):
+    """pytest params (runner[, kind]) marked with the checklist items their runner serves."""
+    out = []
+    for name in sorted(RUNNERS):
+        mark = pytest.mark.proves(*RUNNERS[name][1])
+        if kinds is None:
+            out.append(pytest.param(name, marks=mark, id=name))
+        else:
+            out += [pytest.param(name, k, marks=mark, id=f"{name}-{k}") for k in kinds]
+    return out
 
 
 @pytest.fixture
@@ -170,9 +189,9 @@ def _none_left(tag: str, seconds: float = 5.0) -> list[int]:
 
 # ---------------------------------------------------------------- the cases
 
-@pytest.mark.parametrize("runner", sorted(RUNNERS))
+@pytest.mark.parametrize("runner", runner_params())
 def test_tool_past_its_time_out_fails_naming_tool_and_limit(runner, tmp_path, standin_path):
-    tool, call = RUNNERS[runner]
+    tool, _, call = RUNNERS[runner]
     limit = standin_path(tool, "timeout")
     work = tmp_path / "work"
     work.mkdir()
@@ -183,10 +202,9 @@ def test_tool_past_its_time_out_fails_naming_tool_and_limit(runner, tmp_path, st
     assert _none_left(str(tmp_path)) == [], "a process of the stand-in outlived the time-out"
 
 
-@pytest.mark.parametrize("kind", sorted(SIGNALS))
-@pytest.mark.parametrize("runner", sorted(RUNNERS))
+@pytest.mark.parametrize("runner,kind", runner_params(sorted(SIGNALS)))
 def test_tool_dying_on_a_signal_fails_naming_the_signal(runner, kind, tmp_path, standin_path):
-    tool, call = RUNNERS[runner]
+    tool, _, call = RUNNERS[runner]
     limit = standin_path(tool, kind)
     work = tmp_path / "work"
     work.mkdir()
@@ -198,6 +216,7 @@ def _sta_check(limit):
     return liberty.sta_check(paths.VIEWS / "lib" / "gethra_mt__tt.lib", timeout_s=limit)
 
 
+@pytest.mark.proves("gate.sta")
 def test_sta_check_past_its_time_out_is_a_failing_verdict(tmp_path, standin_path):
     limit = standin_path("sta", "timeout")
     result = _sta_check(limit)
@@ -206,6 +225,7 @@ def test_sta_check_past_its_time_out_is_a_failing_verdict(tmp_path, standin_path
     assert _none_left(str(tmp_path)) == []
 
 
+@pytest.mark.proves("gate.sta")
 @pytest.mark.parametrize("kind", sorted(SIGNALS))
 def test_sta_check_dying_on_a_signal_is_a_failing_verdict(kind, standin_path):
     result = _sta_check(standin_path("sta", kind))

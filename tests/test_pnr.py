@@ -3,23 +3,28 @@
 One run of the whole flow (gethra.pnr.run_all: OpenROAD place and route, OpenRCX and OpenSTA at
 each CI corner, Magic merged GDS, Magic and KLayout DRC, Magic extraction and netgen LVS) is shared
 by the tests of this file; it took about 11 s on 2 threads in the runs made while writing it.
-Plants on copies: a schematic net swapped, the port order of a cell's subcircuit swapped, a pFET
-width 1.5 % off, a routed wire removed from the DEF (LVS fails each), a cell LEF removed or
-garbled, a cell GDS or Liberty missing, openroad or sta missing from PATH, a Liberty in other
-units, and the parsers of the router, OpenSTA and netgen reports fed damaged reports.
+Plants on copies: a schematic net swapped, the port order of a cell's subcircuit swapped, the W or
+the L of the INV's pFET or nFET 1.5 times netgen's tolerance up or down, a routed wire removed
+from the DEF (LVS fails each; W and L half the tolerance off pass), a met1 pad one grid step
+below m1.2 from a met1 shape in a copy of the merged GDS (Magic and KLayout fail it; the pad at
+m1.2 passes both), a cell LEF removed or garbled, a cell GDS or Liberty missing, openroad or sta
+missing from PATH, a Liberty in other units, and the parsers of the router, OpenSTA and netgen
+reports fed damaged reports. Time-outs and crashes of each tool: tests/test_tool_failures.py.
 """
 import json
+import math
 import re
 import shutil
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
+import gdstk
 import pytest
 
-from gethra import paths, pnr
+from gethra import paths, pnr, tech
 from gethra.signoff.drc import DrcResult
-from gethra.tech import values
+from gethra.tech import layers, values
 from gethra.tools import MissingTool
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
@@ -165,19 +170,53 @@ def test_lvs_fails_when_a_cell_subckt_swaps_two_ports(flow, tmp_path):
     assert not result.match
 
 
-@pytest.mark.proves("gate.pnr")
-def test_lvs_fails_on_a_device_width_past_tolerance(flow, tmp_path):
-    """The pFET of a copy of the INV schematic 1.5 % narrow: a property error, which fails."""
+# Plants on one device of a copy of the INV schematic: W or L of the pFET or the nFET moved by a
+# fraction of netgen's W and L tolerance (values.toml [gates] lvs_wl_tolerance, the kit setup's),
+# up or down: 1.5 times the tolerance is just past it and must fail with property errors alone;
+# 0.5 times it is inside and must pass.
+PAST, INSIDE = 1.5, 0.5
+DEVICES = {"XMP": "pfet_01v8_lvt", "XMN": "nfet_01v8_lvt"}
+
+
+def _moved_device(text: str, device: str, prop: str, factor: float) -> tuple[str, float, float]:
+    """The schematic text with `prop` (w or l) of instance `device` times `factor`."""
+    line = re.search(rf"^{device} .*$", text, re.M)
+    assert line and DEVICES[device] in line.group(0), f"no {device} {DEVICES[device]} line"
+    value = float(re.search(rf"\b{prop}=([0-9.]+)", line.group(0)).group(1))
+    moved = round(value * factor, 6)
+    new_line = re.sub(rf"\b{prop}=[0-9.]+", f"{prop}={moved}", line.group(0))
+    return text.replace(line.group(0), new_line, 1), value, moved
+
+
+def _lvs_with_moved_device(flow, tmp_path, device: str, prop: str, factor: float) -> pnr.LvsResult:
     sch = tmp_path / "schematics"
     shutil.copytree(paths.SCHEMATICS, sch)
     inv = sch / "gethra_mt__inv_1.spice"
-    text = inv.read_text()
-    w = re.search(r"pfet_01v8_lvt w=([0-9.]+)", text).group(1)
-    narrow = round(float(w) * (1 - 1.5 * values()["gates"]["lvs_wl_tolerance"]), 6)
-    inv.write_text(text.replace(f"pfet_01v8_lvt w={w}", f"pfet_01v8_lvt w={narrow}", 1))
-    assert inv.read_text() != text
-    result = _lvs_with_schematic(flow, tmp_path, flow.routed.lvs_netlist.read_text(), sch)
-    assert not result.match and any("propert" in p for p in result.problems)
+    text, value, moved = _moved_device(inv.read_text(), device, prop, factor)
+    assert moved != value and abs(moved / value - factor) < 1e-4, (value, moved)
+    inv.write_text(text)
+    return _lvs_with_schematic(flow, tmp_path, flow.routed.lvs_netlist.read_text(), sch)
+
+
+WL_CASES = [(d, prop, sign) for d in DEVICES for prop in ("w", "l") for sign in (1, -1)]
+WL_IDS = [f"{d}-{prop}-{'up' if sign > 0 else 'down'}" for d, prop, sign in WL_CASES]
+
+
+@pytest.mark.proves("gate.pnr", "fault.wl_past_tolerance")
+@pytest.mark.parametrize("device,prop,sign", WL_CASES, ids=WL_IDS)
+def test_lvs_fails_on_w_or_l_just_past_tolerance(flow, tmp_path, device, prop, sign):
+    tol = values()["gates"]["lvs_wl_tolerance"]
+    result = _lvs_with_moved_device(flow, tmp_path, device, prop, 1 + sign * PAST * tol)
+    assert not result.match and result.problems
+    assert all("propert" in p for p in result.problems), result.problems
+
+
+@pytest.mark.proves("gate.pnr", "fault.wl_past_tolerance")
+@pytest.mark.parametrize("device,prop,sign", WL_CASES, ids=WL_IDS)
+def test_lvs_passes_w_or_l_inside_tolerance(flow, tmp_path, device, prop, sign):
+    tol = values()["gates"]["lvs_wl_tolerance"]
+    result = _lvs_with_moved_device(flow, tmp_path, device, prop, 1 + sign * INSIDE * tol)
+    assert result.match and result.problems == [], result.problems
 
 
 @pytest.mark.proves("gate.pnr")
@@ -273,6 +312,133 @@ def test_drc_verdict_just_past_the_limit():
     assert pnr.drc_verdict(DrcResult("magic", TOP, 1, {"x": 1}), clean_k)
     assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 1, {"m1.x": 1}, 241))
     assert pnr.drc_verdict(clean_m, DrcResult("klayout", TOP, 0, {}, 0)), "no category run must fail"
+
+
+# ---------------------------------------------------------------- DRC plant in the merged GDS
+
+# A met1/via/met2 pad (an isolated via stack, legal on its own) added to the top cell of a copy of
+# the merged GDS, facing a met1 shape of the routed block (a routed wire of the top cell, else a
+# cell's met1) across a gap: one grid step below the m1.2 spacing must fail both tools on m1.2;
+# exactly at m1.2 it must pass both. Rule values come from gethra/tech/rules.toml; the Magic name
+# of the rule is that of its why text.
+MAGIC_RULE = {"m1.2": "met1.2"}
+
+
+def _gds_layer(name: str) -> tuple[int, int]:
+    return tuple(layers()["gds"][name])
+
+
+def _on_grid(x: float) -> float:
+    return round(x / tech.grid()) * tech.grid()
+
+
+def _pad_side() -> float:
+    """Half as much again as the via's enclosures and the metal areas need at least, on the grid."""
+    enclosure = max(tech.rule("via.5a"), tech.rule("m2.5"))
+    need = max(tech.rule("via.1a") + 2 * enclosure, math.sqrt(tech.rule("m1.6")), math.sqrt(tech.rule("m2.6")))
+    return math.ceil(round(1.5 * need / tech.grid(), 6)) * tech.grid()
+
+
+def _box_poly(box, d=0.0):
+    return gdstk.rectangle((box[0] - d, box[1] - d), (box[2] + d, box[3] + d))
+
+
+def _touching(box, d: float, shapes) -> int:
+    """How many of `shapes` come within d of box (square grow: any shape nearer than d counts)."""
+    grown = _box_poly(box, d)
+    near = [p for p in shapes if _boxes_meet(grown.bounding_box(), p.bounding_box())]
+    return sum(1 for p in near if gdstk.boolean(grown, p, "and"))
+
+
+def _boxes_meet(a, b) -> bool:
+    return a[0][0] < b[1][0] and b[0][0] < a[1][0] and a[0][1] < b[1][1] and b[0][1] < a[1][1]
+
+
+def _pad_box(target, direction, gap: float, side: float):
+    """The pad's box, centred on the target's side `direction`, `gap` from it."""
+    (x0, y0), (x1, y1) = target.bounding_box()
+    px, py = _on_grid((x0 + x1 - side) / 2), _on_grid((y0 + y1 - side) / 2)   # lower left, centred
+    if direction == "right":
+        return (x1 + gap, py, x1 + gap + side, py + side)
+    if direction == "left":
+        return (x0 - gap - side, py, x0 - gap, py + side)
+    if direction == "up":
+        return (px, y1 + gap, px + side, y1 + gap + side)
+    return (px, y0 - gap - side, px + side, y0 - gap)
+
+
+def _pad_place(top):
+    """A met1 rectangle of the block and a side of it where a pad can face it across any gap from
+    one grid step below m1.2 up to m1.2 with that rectangle as its only met1 neighbour (within
+    three times m1.2) and no met2 within three times m2.2."""
+    m1, m2 = _gds_layer("met1"), _gds_layer("met2")
+    met1 = gdstk.boolean(top.get_polygons(layer=m1[0], datatype=m1[1]), [], "or")
+    met2 = gdstk.boolean(top.get_polygons(layer=m2[0], datatype=m2[1]), [], "or")
+    rule, g, side = tech.rule("m1.2"), tech.grid(), _pad_side()
+    own = sorted((p for p in top.polygons if (p.layer, p.datatype) == m1), key=lambda p: p.bounding_box())
+    flat = sorted((p for p in top.get_polygons(layer=m1[0], datatype=m1[1]) if len(p.points) == 4),
+                  key=lambda p: p.bounding_box())
+    for target in own + flat:
+        for direction in ("up", "down", "left", "right"):
+            ok = True
+            for gap in (rule - g, rule):
+                box = _pad_box(target, direction, gap, side)
+                ok = ok and (_touching(box, gap - g / 2, met1) == 0 and _touching(box, gap + g / 2, met1) == 1
+                             and _touching(box, 3 * rule, met1) == 1
+                             and _touching(box, 3 * tech.rule("m2.2"), met2) == 0)
+            if ok:
+                return target, direction
+    raise AssertionError("no met1 shape of the block has room for the pad")
+
+
+def _planted_gds(flow, folder: Path, gap: float):
+    """A copy of the merged GDS with the pad `gap` from its met1 neighbour; returns (gds, pad box)."""
+    lib = gdstk.read_gds(str(flow.gds))
+    top = lib[TOP]
+    target, direction = _pad_place(top)
+    box = _pad_box(target, direction, gap, _pad_side())
+    v = tech.rule("via.1a")
+    cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+    top.add(gdstk.rectangle(box[:2], box[2:], *_gds_layer("met1")),
+            gdstk.rectangle(box[:2], box[2:], *_gds_layer("met2")),
+            gdstk.rectangle((cx - v / 2, cy - v / 2), (cx + v / 2, cy + v / 2), *_gds_layer("via")))
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / flow.gds.name
+    lib.write_gds(str(gds))
+    return gds, box
+
+
+def _klayout_points(report: Path) -> list[tuple[float, float]]:
+    """Every coordinate (um) of the items of a .lyrdb."""
+    items = re.search(r"<items>(.*)</items>", report.read_text(), re.S)
+    nums = re.findall(r"(-?[0-9.]+),(-?[0-9.]+)", "".join(re.findall(r"<value>(.*?)</value>", items.group(1))))
+    return [(float(x), float(y)) for x, y in nums]
+
+
+@pytest.mark.proves("gate.pnr", "fault.spacing_cut")
+def test_met1_gap_one_grid_step_below_m1_2_in_merged_gds_fails_both_tools(flow, tmp_path):
+    rule = "m1.2"
+    gds, box = _planted_gds(flow, tmp_path / "gds", tech.rule(rule) - tech.grid())
+    magic, klayout = pnr.block_drc(gds, tmp_path / "drc")
+    assert magic.total > 0 and magic.rules, magic.rules
+    assert all(f"({MAGIC_RULE[rule]})" in why for why in magic.rules), magic.rules
+    assert klayout.categories_run > 0
+    assert klayout.total > 0 and set(klayout.rules) == {rule}, klayout.rules
+    found = pnr.drc_verdict(magic, klayout)
+    assert any(p.startswith("magic") for p in found) and any(p.startswith("klayout") for p in found), found
+    reach = tech.rule(rule) + tech.grid()
+    points = _klayout_points(tmp_path / "drc" / "klayout_drc" / f"{TOP}.lyrdb")
+    assert points and all(box[0] - reach <= x <= box[2] + reach and box[1] - reach <= y <= box[3] + reach
+                          for x, y in points), (box, points)
+
+
+@pytest.mark.proves("gate.pnr", "fault.spacing_cut")
+def test_same_pad_at_m1_2_in_merged_gds_passes_both_tools(flow, tmp_path):
+    gds, _ = _planted_gds(flow, tmp_path / "gds", tech.rule("m1.2"))
+    magic, klayout = pnr.block_drc(gds, tmp_path / "drc")
+    assert magic.total == 0 and not magic.rules, magic.rules
+    assert klayout.categories_run > 0 and klayout.total == 0, klayout.rules
+    assert pnr.drc_verdict(magic, klayout) == []
 
 
 # ---------------------------------------------------------------- OpenSTA report

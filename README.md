@@ -47,6 +47,9 @@ from the registries here, so none is replaced.
 - `gethra/writers/`: `.mag`, GDS (through gdstk) and LEF writers.
 - `gethra/pcells.py`: contacts, via stacks, the fingered FET, taps. `gethra/cells.py`: the cells.
 - `gethra/signoff/`: the DRC, LVS and extraction runners with their Tcl.
+- `gethra/tools.py`: the reference tools on PATH, and the one function that runs any of them with
+  its time-out (`gethra/tools.toml`): a run past it is killed and fails, as does a tool that dies
+  on a signal.
 - `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views.
 - `schematics/`: hand-written SPICE schematics. `tests/`: pytest; `tests/cases/` inputs written here.
 

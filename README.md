@@ -53,6 +53,9 @@ gethra.charz lib --force` characterises regardless.
 - `gethra/writers/`: `.mag`, GDS (through gdstk) and LEF writers.
 - `gethra/pcells.py`: contacts, via stacks, the fingered FET, taps. `gethra/cells.py`: the cells.
 - `gethra/signoff/`: the DRC, LVS and extraction runners with their Tcl.
+- `gethra/tools.py`: the reference tools on PATH, and the one function that runs any of them with
+  its time-out (`gethra/tools.toml`): a run past it is killed and fails, as does a tool that dies
+  on a signal.
 - `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views;
   `gethra/kitbench.py`: the kit cells on Gethra's bench (`docs/kit_bench/`); `gethra/runid.py`: the
   identity of a characterisation run; `gethra/signoff/kitcells.py`: extraction of the kit cells.

@@ -13,10 +13,9 @@ import datetime
 import hashlib
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from gethra import paths
+from gethra import paths, tools
 
 
 class IdentityError(ValueError):
@@ -64,11 +63,16 @@ def relative(path: Path) -> str:
 
 
 def git(*args: str) -> str:
-    try:
-        return subprocess.run(["git", *args], cwd=paths.ROOT, capture_output=True, text=True,
-                              check=True, timeout=60).stdout.strip()
-    except (OSError, subprocess.SubprocessError):
+    """git's answer in the repository, '' when git is missing or fails (the run is then named
+    'unknown', never given another run's commit)."""
+    exe = shutil.which("git")
+    if exe is None:
         return ""
+    try:
+        p = tools.run([exe, *args], paths.ROOT)
+    except (OSError, tools.ToolFailed):
+        return ""
+    return p.stdout.strip() if p.returncode == 0 else ""
 
 
 def commit(sources: list[Path]) -> str:
@@ -86,9 +90,8 @@ def tool_version(name: str) -> str:
         return "missing"
     flag = "-v" if name == "ngspice" else "--version"
     try:
-        out = subprocess.run([exe, flag], capture_output=True, text=True, timeout=60,
-                             stdin=subprocess.DEVNULL).stdout
-    except (OSError, subprocess.SubprocessError):
+        out = tools.run([exe, flag], None, timeout_s=tools.timeout("version")).stdout
+    except (OSError, tools.ToolFailed):
         return "unknown"
     m = re.search(r"ngspice-\S+", out) if name == "ngspice" else re.search(r"\d+\.\d+\.\d+", out)
     return (m.group(0) if name == "ngspice" else f"Magic {m.group(0)}") if m else "unknown"

@@ -11,6 +11,7 @@
 - The Liberty file and the kit bench file of a corner come from one run (the same identity).
 """
 import copy
+import os
 import json
 import re
 import sys
@@ -256,3 +257,17 @@ def test_fo4_figure_is_the_mean_in_both_orders(rise, fall):
 def test_every_kit_compare_family_is_benched():
     benched = {v["compare_with"].split("__")[1].rsplit("_", 1)[0] for v in charz.data()["kit_cells"].values()}
     assert set(tech.values()["kit_compare"]) <= benched
+
+
+# ---- the bench itself fails when ngspice hangs or dies ------------------------------------------
+
+@pytest.mark.parametrize("body,match", [("exec sleep 30", "time-out"), ("kill -SEGV $$", "failed")])
+def test_bench_run_that_hangs_or_dies_fails(regenerated, tmp_path, monkeypatch, body, match):
+    fake = tmp_path / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho 'value = 1'\n{body}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    monkeypatch.setattr(kit_bench_check, "BENCH_TIMEOUT_S", 1)
+    netlists = {cell: kitcells.out_dir("tt") / f"{cell}.spice" for cell in KIT}
+    with pytest.raises(kit_bench_check.BenchError, match=match):
+        kit_bench_check.run("tt", netlists, KIT)

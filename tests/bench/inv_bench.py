@@ -31,6 +31,10 @@ class BenchError(RuntimeError):
     pass
 
 
+# A guard against an ngspice run that hangs (a failure, never a reading), in seconds.
+BENCH_TIMEOUT_S = 900
+
+
 @functools.cache
 def limits() -> dict:
     with open(HERE / "limits.toml", "rb") as f:
@@ -125,7 +129,11 @@ def run_ngspice(text: str, run_dir: Path) -> None:
     (run_dir / "bench.sp").write_text(text)
     for old in run_dir.glob("*.txt"):
         old.unlink()
-    p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, timeout=900)
+    try:
+        p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True,
+                           timeout=BENCH_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"bench ngspice run in {run_dir} passed its time-out of {BENCH_TIMEOUT_S} s") from None
     (run_dir / "bench.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or re.search(r"error|fatal", p.stdout + p.stderr, re.I):
         raise BenchError(f"bench ngspice run failed in {run_dir} (see bench.log)")

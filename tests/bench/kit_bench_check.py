@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from gethra import paths, tech
-from bench.inv_bench import BenchError, cross, integrate, limits, load
+from bench.inv_bench import BENCH_TIMEOUT_S, BenchError, cross, integrate, limits, load
 
 LEVELS = {"VDDV": "vdd", "GNDV": "0", "VDD": "vdd", "GND": "0", "SL": "0", "VPB": "vdd", "VNB": "0",
           "VPWR": "vdd", "VGND": "0", "KAPWR": "vdd"}
@@ -108,7 +108,11 @@ def run(corner: str, netlists: dict[str, Path], kit: list[str]) -> dict:
     (run_dir / "bench.sp").write_text(text)
     for old in ("kit_check.txt", "op_A0.txt", "op_A1.txt"):
         (run_dir / old).unlink(missing_ok=True)
-    p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True, timeout=900)
+    try:
+        p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True,
+                           timeout=BENCH_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"bench ngspice run in {run_dir} passed its time-out of {BENCH_TIMEOUT_S} s") from None
     (run_dir / "bench.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or re.search(r"error|fatal", p.stdout + p.stderr, re.I):
         raise BenchError(f"kit bench check ngspice run failed in {run_dir} (see bench.log)")

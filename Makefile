@@ -58,8 +58,14 @@ corners: cells
 
 signoff: drc lvs pexsim
 
+# pytest under coreutils `timeout`: the bound is the CI time of values.toml [gates] ci_minutes_max
+# (Gethra specification, section 7.8), less the time .ci/run has spent when it set GETHRA_CI_T0.
 test: cells arrays
-	$(PY) -m pytest -q tests
+	@bound=$$($(PY) -m gethra.citime timeout) || exit 1; \
+	echo "make test: pytest under timeout $$bound s (values.toml [gates] ci_minutes_max, section 7.8)"; \
+	timeout --kill-after=30 "$$bound" $(PY) -m pytest -q tests; rc=$$?; \
+	if [ $$rc -eq 124 ] || [ $$rc -eq 137 ]; then echo "make test: pytest ran past $$bound s and was stopped"; fi; \
+	exit $$rc
 
 clean:
 	rm -rf build

@@ -6,11 +6,36 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("GETHRA_BUILD", ROOT / "build"))
 VIEWS = ROOT / "views"
 SCHEMATICS = ROOT / "schematics"
-SPEC = Path(os.environ.get("GETHRA_SPEC", ROOT.parent / "shared" / "spec"))
+DEFAULT_SPEC = ROOT.parent / "shared" / "spec"
 
 
 class MissingInput(RuntimeError):
     """A tool, kit file or input that a check needs is not there: the check fails."""
+
+
+class SpecOverrideRefused(RuntimeError):
+    """GETHRA_SPEC names another specification folder in a CI run: the comparisons of section 7.7
+    and the unmet list would read a copy, so the run stops."""
+
+
+def in_ci(env=os.environ) -> bool:
+    """CI is set to anything but '', '0' or 'false' (.ci/run sets CI=true)."""
+    return env.get("CI", "").strip().lower() not in ("", "0", "false")
+
+
+def spec_dir(env=os.environ) -> Path:
+    """The specification folder: ../shared/spec beside the repository, or GETHRA_SPEC outside CI.
+    In CI an override that names another folder raises SpecOverrideRefused."""
+    override = env.get("GETHRA_SPEC", "")
+    if not override:
+        return DEFAULT_SPEC
+    if in_ci(env) and Path(override).resolve() != DEFAULT_SPEC.resolve():
+        raise SpecOverrideRefused(f"GETHRA_SPEC={override} is refused in CI (CI={env.get('CI')}): "
+                                  f"the values comparison and the unmet list read {DEFAULT_SPEC}")
+    return Path(override)
+
+
+SPEC = spec_dir()
 
 
 def pdk_root() -> Path:

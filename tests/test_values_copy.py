@@ -6,7 +6,11 @@ hold the same entries in the same order. An integer and a float of the same valu
 parses both as numbers). gate.values is proven by this test together with the routed block's
 comparison of its SDC, derates and corner-RC pairs (the lead wires the ids).
 """
+import os
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -99,3 +103,54 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "values.toml").write_text("[corners.tt\nvdd = \n")
     with pytest.raises(tomllib.TOMLDecodeError):
         load(tmp_path / "values.toml")
+
+
+# --- the specification folder cannot be redirected in CI (issue 5, item 12) -----------------------
+
+def doctored_spec(tmp_path) -> Path:
+    """A copy of the specification folder with one value of values.toml changed."""
+    folder = tmp_path / "spec"
+    shutil.copytree(paths.DEFAULT_SPEC, folder)
+    text = (folder / "values.toml").read_text()
+    changed, count = re.subn(r"(?m)^vdd = 1\.80$", "vdd = 1.79", text, count=1)
+    assert count == 1
+    (folder / "values.toml").write_text(changed)
+    return folder
+
+
+@pytest.mark.parametrize("ci", ["true", "1", "TRUE", "yes"])
+def test_override_is_refused_in_ci(tmp_path, ci):
+    with pytest.raises(paths.SpecOverrideRefused, match="GETHRA_SPEC=.* is refused in CI"):
+        paths.spec_dir({"CI": ci, "GETHRA_SPEC": str(tmp_path)})
+
+
+@pytest.mark.parametrize("env", [{}, {"CI": ""}, {"CI": "false"}, {"CI": "0"}])
+def test_override_is_read_outside_ci(tmp_path, env):
+    assert paths.spec_dir(env | {"GETHRA_SPEC": str(tmp_path)}) == tmp_path
+    assert paths.spec_dir(env) == paths.DEFAULT_SPEC
+
+
+def test_override_naming_the_specification_itself_is_accepted_in_ci():
+    assert paths.spec_dir({"CI": "true", "GETHRA_SPEC": str(paths.DEFAULT_SPEC)}) == paths.DEFAULT_SPEC
+
+
+def inner_pytest(tmp_path, env: dict):
+    """The values comparison in a pytest of its own, with `env` over the current environment."""
+    full = {k: v for k, v in os.environ.items() if k not in ("CI", "GETHRA_SPEC")} | env
+    return subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--unmet-file={tmp_path / 'unmet.txt'}",
+         "tests/test_values_copy.py::test_project_values_equal_the_specification"],
+        capture_output=True, text=True, cwd=paths.ROOT, env=full, timeout=300, stdin=subprocess.DEVNULL)
+
+
+def test_doctored_specification_in_ci_stops_the_session(tmp_path):
+    """CI=true and GETHRA_SPEC naming a doctored copy: the session stops on the refusal; outside CI
+    the same override is read, and the comparison fails on the doctored value (so the refusal, not
+    the copy, is what stops the CI run)."""
+    spec = doctored_spec(tmp_path)
+    in_ci = inner_pytest(tmp_path, {"CI": "true", "GETHRA_SPEC": str(spec)})
+    assert in_ci.returncode != 0
+    assert "SpecOverrideRefused" in in_ci.stdout + in_ci.stderr
+    outside = inner_pytest(tmp_path, {"GETHRA_SPEC": str(spec)})
+    assert outside.returncode == 1
+    assert "corners.tt.vdd: 1.8 != 1.79" in outside.stdout

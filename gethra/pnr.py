@@ -51,6 +51,11 @@ def cell_names() -> list[str]:
     return [cells["inv"], cells["tap"], cells["endcap"]]
 
 
+def router_threads() -> int:
+    """Threads for OpenROAD: the cores of CI, values.toml [gates] ci_cores (section 7.8)."""
+    return values()["gates"]["ci_cores"]
+
+
 def ci_corners() -> list[str]:
     return [name for name, c in values()["corners"].items() if c["in_ci"]]
 
@@ -174,7 +179,7 @@ def place_and_route(inp: Inputs, run_dir: Path) -> Routed:
         "GETHRA_MARGIN_SITES": fp["margin_sites"], "GETHRA_MARGIN_ROWS": fp["margin_rows"],
         "GETHRA_TAP_DISTANCE": fp["tap_distance_um"],
         "GETHRA_INV": cells["inv"], "GETHRA_TAP": cells["tap"], "GETHRA_ENDCAP": cells["endcap"],
-        "GETHRA_OUT": run_dir, "GETHRA_THREADS": block()["flow"]["threads"],
+        "GETHRA_OUT": run_dir, "GETHRA_THREADS": router_threads(),
         "GETHRA_RAIL_LAYER": rail_layer(), "GETHRA_RAIL_WIDTH": rails["VDD"]["width"],
     }
     drc_report = run_dir / "route_drc.rpt"

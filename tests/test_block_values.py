@@ -154,3 +154,34 @@ def test_corner_rc_names_equal_values(source):
         rc_corner = re.fullmatch(r"sky130_fd_sc_hd__(\w+)\.tlef", corner["tech_lef"]).group(1)
         assert pnr.rcx_rules(name).name == f"rules.openrcx.sky130A.{rc_corner}.calibre"
     assert pnr.ci_corners() == [n for n, c in table["corners"].items() if c["in_ci"]]
+
+
+# --- the router's threads come from values.toml (issue 5, item 12) --------------------------------
+
+def test_block_file_sets_no_threads():
+    assert "threads" not in pnr.block()["flow"], "threads belong to values.toml [gates] ci_cores"
+
+
+def test_router_threads_read_from_values(monkeypatch):
+    assert pnr.router_threads() == values()["gates"]["ci_cores"]
+    moved = values() | {"gates": values()["gates"] | {"ci_cores": 3}}
+    monkeypatch.setattr(pnr, "values", lambda: moved)
+    assert pnr.router_threads() == 3
+
+
+def test_flow_gets_the_router_threads(monkeypatch, tmp_path):
+    """place_and_route hands OpenROAD the threads of values.toml (OpenROAD itself is not run)."""
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def fake_openroad(script, env, run_dir, log):
+        seen.update(env)
+        raise Stop
+
+    monkeypatch.setattr(pnr, "_openroad", fake_openroad)
+    monkeypatch.setattr(pnr, "router_threads", lambda: 5)
+    with pytest.raises(Stop):
+        pnr.place_and_route(pnr.Inputs(), tmp_path / "run")
+    assert seen["GETHRA_THREADS"] == 5

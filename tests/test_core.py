@@ -84,6 +84,15 @@ def _kit_rule_texts() -> str:
 
 
 @pytest.mark.proves("core.rules")
+def test_grid_is_the_specification_value_held_once():
+    """The manufacturing grid is values.toml [process] grid_um; the rule table holds no copy."""
+    import tomllib
+    assert tech.grid() == tech.values()["process"]["grid_um"]
+    with open(tech.HERE / "rules.toml", "rb") as f:
+        assert "grid" not in tomllib.load(f)
+
+
+@pytest.mark.proves("core.rules")
 def test_every_rule_is_named_as_the_kit_decks_name_it():
     text = _kit_rule_texts()
     missing = []

@@ -10,13 +10,13 @@ import gdstk
 import numpy as np
 import pytest
 
-from gethra import LIBRARY, paths, xor_kit
+from gethra import LIBRARY, cells, coverage, paths, tech, xor_kit
 from gethra.tech import layers
 
-pytestmark = pytest.mark.proves("gate.xor_kit", "cell.inv", "cell.tap", "cell.railtie")
+pytestmark = pytest.mark.proves("gate.xor_kit")
 
-CELLS = [f"{LIBRARY}__inv_1", f"{LIBRARY}__tap_1", f"{LIBRARY}__railtie_1"]   # the cell contract
-GRID = 0.005          # um, values.toml [process] grid_um
+CELLS = [c.name for c in cells.all_cells()]    # the cell list: the gate runs on every cell's GDS
+GRID = tech.grid()    # um, values.toml [process] grid_um
 OTHER = "sky130_fd_sc_hd__nand2_1"
 
 
@@ -211,6 +211,7 @@ def test_missing_klayout_fails(plants, tmp_path, monkeypatch):
         xor_kit.compare([plants["own"]], plants["control"], tmp_path)
 
 
+@coverage.covers("gate.xor_kit", *CELLS)
 def test_gethra_cells_equal_no_kit_cell():
     """The gate itself, on the cells of `make cells` (built here when build/gds lacks one)."""
     wanted = [paths.BUILD / "gds" / f"{c}.gds" for c in CELLS]

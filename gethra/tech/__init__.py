@@ -44,4 +44,5 @@ def rule(name: str) -> float:
 
 
 def grid() -> float:
-    return _load("rules.toml")["grid"]["manufacturing"]
+    """The manufacturing grid in micrometres: values.toml [process] grid_um (one place only)."""
+    return values()["process"]["grid_um"]

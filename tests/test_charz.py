@@ -58,7 +58,7 @@ def test_netlist_is_a_parameter(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(paths.MissingInput):
+    with pytest.raises(paths.MissingInput, match="netlist missing: .*absent.spice"):
         charz.characterise(CELL, "tt", tmp_path / "absent.spice", tmp_path)
 
 

@@ -277,7 +277,7 @@ def test_xor_of_a_garbled_gds_is_undecided(built):
     _, _, magic_dir = built
     bad = paths.build("test_core", "garbled") / "gethra_mt__inv_1.gds"
     bad.write_bytes(b"not a gds file")
-    with pytest.raises((gdscompare.Undecided, RuntimeError)):
+    with pytest.raises(gdscompare.Undecided, match="KLayout XOR of gethra_mt__inv_1 did not finish"):
         gdscompare.xor("gethra_mt__inv_1", magic_dir / "gethra_mt__inv_1.gds", bad, bad.parent)
 
 

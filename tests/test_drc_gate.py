@@ -231,7 +231,7 @@ def test_magic_on_a_missing_cell_fails(runs):
     """No .mag for the cell: Magic makes a new empty cell, which must not pass."""
     folder = paths.BUILD / "t_drc" / "magic_missing_cell"
     shutil.rmtree(folder, ignore_errors=True)
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic did not read cell gethra_drc__nothing"):
         drc.magic_drc("gethra_drc__nothing", runs.layout / "mag", paths.build("t_drc", folder.name))
 
 
@@ -243,7 +243,7 @@ def test_magic_on_a_truncated_subcell_fails(runs):
     shutil.copytree(runs.layout / "mag", src / "mag")
     inv = src / "mag" / "gethra_mt__inv_1.mag"
     inv.write_text(inv.read_text()[: len(inv.read_text()) // 2])
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic could not read all of gethra_drc__inv_1"):
         drc.magic_drc("gethra_drc__inv_1", src / "mag", src / "run")
 
 
@@ -254,7 +254,7 @@ def test_magic_with_a_subcell_missing_fails(runs):
     shutil.rmtree(src, ignore_errors=True)
     shutil.copytree(runs.layout / "mag", src / "mag")
     (src / "mag" / "gethra_mt__tap_1.mag").unlink()
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic could not read all of gethra_drc__inv_1"):
         drc.magic_drc("gethra_drc__inv_1", src / "mag", src / "run")
 
 

@@ -96,9 +96,9 @@ def test_bench_fails_without_ngspice(tmp_path, monkeypatch):
 def test_garbled_or_missing_table_fails_the_arc(bench):
     i, j = inv_bench.limits()["points"][0]
     garbled = libedit.garble_entry(text("tt"), "cell_rise", i, j)
-    with pytest.raises(inv_bench.BenchError):
+    with pytest.raises(inv_bench.BenchError, match="Liberty number unreadable"):
         inv_bench.arc_problems(garbled, "tt", bench["tt"], ARC)
-    with pytest.raises(inv_bench.BenchError):
+    with pytest.raises(inv_bench.BenchError, match=r"Liberty group .*cell_fall.* not found"):
         inv_bench.arc_problems(libedit.drop_group(text("tt"), "cell_fall"), "tt", bench["tt"], ARC)
 
 

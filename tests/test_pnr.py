@@ -224,7 +224,7 @@ def test_garbled_cell_lef_fails(tmp_path):
     shutil.copytree(paths.VIEWS / "lef", lefs)
     inv = lefs / "gethra_mt__inv_1.lef"
     inv.write_text(inv.read_text().replace("SITE unithd ;", "SITE unithd", 1))
-    with pytest.raises((pnr.FlowError, RuntimeError)):
+    with pytest.raises(pnr.FlowError, match="OpenROAD flow.tcl did not finish"):
         pnr.place_and_route(pnr.Inputs(lef_dir=lefs), tmp_path / "run")
 
 

@@ -106,7 +106,7 @@ def test_bad_liberty_fails_the_writer(tmp_path, edit):
 
 @pytest.mark.proves("view.verilog")
 def test_missing_liberty_fails_the_writer(tmp_path):
-    with pytest.raises(paths.MissingInput):
+    with pytest.raises(paths.MissingInput, match="Liberty file missing: .*absent.lib"):
         verilog.write(tmp_path / "absent.lib", tmp_path / "v")
 
 

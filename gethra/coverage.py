@@ -96,11 +96,12 @@ def cell_names() -> tuple[str, ...]:
     return tuple(c.name for c in cells.all_cells())
 
 
-def _held(cell) -> set[str]:
+def held_in(cell) -> set[str]:
+    """The names of every cell held in `cell`, at any depth."""
     out = set()
     for inst in cell.instances:
         out.add(inst.cell.name)
-        out |= _held(inst.cell)
+        out |= held_in(inst.cell)
     return out
 
 
@@ -110,7 +111,7 @@ def members(top: str) -> frozenset[str]:
     from gethra import arrays
     for arr in arrays.all_arrays():
         if arr.name == top:
-            return frozenset(_held(arr))
+            return frozenset(held_in(arr))
     return frozenset()
 
 

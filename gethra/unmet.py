@@ -107,7 +107,7 @@ class Ledger:
 
     def collect(self, items) -> None:
         for item in items:
-            ids = [i for m in item.iter_markers("proves") for i in m.args]
+            ids = list(dict.fromkeys(i for m in item.iter_markers("proves") for i in m.args))
             bad = [i for i in ids if i not in self.checklist]
             if bad:
                 self.unknown[item.nodeid] = bad
@@ -117,7 +117,7 @@ class Ledger:
             miss = item.get_closest_marker("listed_miss")
             if miss is not None:
                 self.misses[item.nodeid] = _miss_reason(miss)
-            cells = [c for m in item.iter_markers("covers") for c in m.args]
+            cells = list(dict.fromkeys(c for m in item.iter_markers("covers") for c in m.args))
             if cells:
                 self.covers[item.nodeid] = cells
                 stray = [c for c in cells if self.cells is not None and c not in self.cells]

@@ -26,6 +26,7 @@ KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 CONTROL = "sky130_fd_sc_hd__inv_1"
 LAYERS = ("diff", "poly", "met1")
+GDS_GLOB = f"{LIBRARY}__*.gds"     # the Gethra cell GDS the gate compares, under build/gds
 SCRIPT = Path(__file__).with_name("xor_kit_klayout.py")
 TIMEOUT_S = 600
 
@@ -141,7 +142,7 @@ def judge(result: dict, files: list[Path]) -> Verdict:
 
 
 def gethra_gds() -> list[Path]:
-    return sorted(paths.BUILD.joinpath("gds").glob(f"{LIBRARY}__*.gds"))
+    return sorted(paths.BUILD.joinpath("gds").glob(GDS_GLOB))
 
 
 def gate(files: list[Path] | None = None, kit_gds: Path | None = None,

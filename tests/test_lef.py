@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from gethra import cells, paths
+from gethra import cells, coverage, paths
 from gethra.paths import MissingInput
 from gethra.signoff import lefcheck
 
@@ -75,7 +75,8 @@ def parse_rect(line: str) -> list[int]:
 # --- the gate on the committed views --------------------------------------------------------------
 
 @pytest.mark.proves("view.lef", "gate.lef_equal", *CELL_ITEMS)
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", [pytest.param(n, marks=coverage.covers("gate.lef_equal", n), id=n)
+                                  for n in sorted(CELLS)])
 def test_committed_lef_equals_regenerated(name):
     assert lefcheck.equal_to_regenerated(CELLS[name], paths.VIEWS / "lef" / f"{name}.lef") == []
 

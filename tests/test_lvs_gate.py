@@ -14,15 +14,18 @@ import time
 
 import pytest
 
-from gethra import arrays, paths
+from gethra import arrays, coverage, paths
 from gethra.paths import MissingInput
 from gethra.signoff import lvs
+from gethra.signoff.__main__ import LVS_CASES
 from gethra.signoff.lvs import Undecided
 from gethra.writers import mag
 from tests.helpers import path_without, show_times
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
-# section 7: each gate's module proves them only when all its cases pass.
+# section 7: the gate's own cases (LVS_CASES of `python3 -m gethra.signoff lvs`) name the cells they
+# cover (gethra.coverage.covers: the tap and the rail tie through the row), and every case of this
+# module must pass for the cells' items.
 pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
 
 INV, ROW = "gethra_mt__inv_1", "gethra_drc__inv_1"
@@ -80,9 +83,11 @@ def run_dir(request):
 # --- the gate ------------------------------------------------------------------------------------
 
 @pytest.mark.proves("gate.lvs")
-@pytest.mark.parametrize("cell", [INV, ROW])
-def test_matches_uniquely_without_errors(ext, run_dir, cell):
-    res = compare(cell, ext.netlist(cell), SCHEMATIC[cell], run_dir)
+@pytest.mark.parametrize("cell, schematic", [pytest.param(c, sch, marks=coverage.covers("gate.lvs", c), id=c)
+                                             for c, sch in LVS_CASES])
+def test_matches_uniquely_without_errors(ext, run_dir, cell, schematic):
+    """Each case of the gate's own list, as `python3 -m gethra.signoff lvs` runs it."""
+    res = compare(cell, ext.netlist(cell), paths.SCHEMATICS / schematic, run_dir)
     assert res.match_uniquely and res.errors == [] and res.clean
     report = (run_dir / f"{cell}.lvs.txt").read_text()
     assert "Final result: Circuits match uniquely." in report
@@ -160,7 +165,7 @@ def test_missing_layout_netlist_raises(run_dir):
 @pytest.mark.proves("gate.lvs")
 def test_extraction_of_a_missing_cell_fails(ext, run_dir):
     """No .mag for the cell: Magic makes an empty cell; its LVS must not pass."""
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic extraction of gethra_mt__nothing did not finish"):
         lvs.lvs("gethra_mt__nothing", ext.mag_dir, SCHEMATIC[INV], run_dir)
 
 

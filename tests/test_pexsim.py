@@ -14,13 +14,14 @@ from dataclasses import replace
 
 import pytest
 
-from gethra import arrays, cells, ngspice, paths, tech
+from gethra import arrays, cells, coverage, ngspice, paths, tech
 from gethra.geometry import Label, Rect, nm
 from gethra.signoff import lvs, pex, pexsim
 from gethra.writers import mag
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
-# section 7: each gate's module proves them only when all its cases pass.
+# section 7: the gate's cases on the cells name the cells they cover (gethra.coverage.covers), and
+# every case of this module must pass for the INV's item.
 pytestmark = pytest.mark.proves("cell.inv")
 
 CORNERS = pex.ci_corners()
@@ -138,6 +139,7 @@ def faults():
 # ---------------------------------------------------------------- the gate on the good cells
 
 @pytest.mark.proves("gate.pex_sim")
+@coverage.covers("gate.pex_sim", INV)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_inv_matches_verilog(good, expected, corner):
     verdicts, raw, _ = good[corner]
@@ -150,6 +152,7 @@ def test_extracted_inv_matches_verilog(good, expected, corner):
 
 
 @pytest.mark.proves("gate.pex_sim", "cell.tap", "cell.railtie")
+@coverage.covers("gate.pex_sim", ROW)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_row_dc_and_structure(good, corner):
     """Row DC test of the tap and the rail tie (pexsim.toml [row_dc]): Y within 1 % of VDD of VDD
@@ -283,7 +286,7 @@ def truncated(src, name: str):
 @pytest.mark.proves("gate.pex_sim")
 def test_truncated_inv_netlist_fails(good):
     bad = truncated(good["tt"][2][0], f"{INV}.spice")
-    with pytest.raises((ngspice.SpiceError, pexsim.Undecided)):
+    with pytest.raises(ngspice.SpiceError, match=r"Mismatch of \.subckt \.\.\. \.ends"):
         timed("ngspice tt (truncated INV netlist)", pexsim.simulate, "tt", bad, None,
               paths.BUILD / "pex_test" / "garbled" / "sim")
 
@@ -293,7 +296,7 @@ def test_missing_netlist_fails(good, expected):
     inv, row = good["tt"][2]
     missing = paths.BUILD / "pex_test" / "garbled" / "no_such.spice"
     for args in ((missing, row), (inv, missing)):
-        with pytest.raises(paths.MissingInput):
+        with pytest.raises(paths.MissingInput, match="extracted netlist missing: .*no_such.spice"):
             pexsim.check_corner("tt", expected, *args)
 
 

@@ -123,11 +123,9 @@ def covered(gate: str, top: str, r: Rules | None = None, held=members) -> list[s
 
 
 def covers(gate: str, *tops: str):
-    """The marker `covers(...)` for a test that runs `gate` on each of `tops`."""
-    names = sorted({c for top in tops for c in covered(gate, top)})
-    if not names:
-        raise CoverageError(f"a case of {gate} on {', '.join(tops)} covers no cell")
-    return pytest.mark.covers(*names)
+    """The marker `covers(...)` for a test that runs `gate` on each of `tops` (it names no cell
+    when the tops cover none, e.g. a bare tap for LVS or a sample that is no cell)."""
+    return pytest.mark.covers(*sorted({c for top in tops for c in covered(gate, top)}))
 
 
 def missing(cells: list[str], cases: dict[str, list[str]], r: Rules | None = None,

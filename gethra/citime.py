@@ -136,8 +136,8 @@ def session_verdict(env=os.environ, now: float | None = None, cores_seen: int | 
         lim = limit(path)
         seen = len(os.sched_getaffinity(0)) if cores_seen is None else cores_seen
         if seen != lim.cores:
-            return Verdict(False, f"the tests ran on {seen} cores, not on the {lim.cores} of values.toml "
-                                  "[gates] ci_cores")
+            return Verdict(False, f"the tests ran on {seen} core{'s' * (seen != 1)}, not on the {lim.cores} "
+                                  "of values.toml [gates] ci_cores")
         v = judge((time.time() if now is None else now) - t0, lim)
     except CiTimeError as err:
         return Verdict(False, str(err))

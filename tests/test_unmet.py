@@ -412,22 +412,21 @@ def test_overrides_are_refused_in_ci(pytester, monkeypatch, option):
     (None, True, False, "judged only in a CI run"),
     (0, True, True, "within the 60 minutes"),
     (3601, True, False, "more than the 60 minutes"),
-    (0, False, False, "cores, not on the 2 of values.toml"),
+    (0, False, False, "the tests ran on 1 core, not on the 2 of values.toml"),
     ("garbled", True, False, "GETHRA_CI_T0 is 'garbled'"),
 ])
 def test_ci_time_is_judged_at_the_end_of_a_ci_session(pytester, monkeypatch, start, pinned, proven, reason):
     """start: seconds before now at which .ci/run started (None: not a CI run); pinned: the inner
-    session runs on ci_cores CPUs (taskset) or on every CPU of the machine."""
+    session runs on ci_cores CPUs (taskset), or on one CPU fewer."""
     monkeypatch.setenv("PYTHONPATH", os.pathsep.join([str(paths.ROOT), os.environ.get("PYTHONPATH", "")]))
     monkeypatch.delenv("CI", raising=False)
     monkeypatch.delenv(citime.T0_ENV, raising=False)
     if start is not None:
         monkeypatch.setenv(citime.T0_ENV, start if isinstance(start, str) else f"{time.time() - start:.3f}")
     lim = citime.limit()
-    have = sorted(os.sched_getaffinity(0))
-    if not pinned and len(have) == lim.cores:
-        pytest.fail(f"this machine gives {len(have)} CPUs: an unpinned session cannot differ from a pinned one")
-    cpus = ",".join(map(str, citime.cpus(lim) if pinned else have))
+    assert lim.cores > 1, "the case of too few cores needs ci_cores above 1"
+    chosen = citime.cpus(lim)
+    cpus = ",".join(map(str, chosen if pinned else chosen[:-1]))
     pytester.makepyfile(test_inner='import pytest\n@pytest.mark.proves("a.one")\ndef test_ok(): pass\n')
     out = pytester.path / "unmet.txt"
     result = pytester.run("taskset", "-c", cpus, sys.executable, "-m", "pytest", "-p", "gethra.unmet",

@@ -18,7 +18,10 @@ make test     # runs the tests (pytest) and prints the unmet list at the end
 
 Both install the Python packages the project imports (gdstk, numpy, scipy, pytest) with pip on
 first use and stop with a clear message when a reference tool is missing (`python3 -m gethra.tools`).
-`.ci/run` is CI's entry: it calls `make test`. No package named by the specification is missing
+`.ci/run` is CI's entry: it calls `make test` pinned (taskset) to the `ci_cores` cores of
+values.toml, prints the count, and judges the run's time with `gethra/citime.py` (Gethra
+specification, section 7.8); `make test` runs pytest under coreutils `timeout` with the time left
+of that limit. No package named by the specification is missing
 from the registries here, so none is replaced.
 
 ## The flow
@@ -48,6 +51,11 @@ from the registries here, so none is replaced.
 - `gethra/pcells.py`: contacts, via stacks, the fingered FET, taps. `gethra/cells.py`: the cells.
 - `gethra/signoff/`: the DRC, LVS and extraction runners with their Tcl.
 - `gethra/charz.py`, `gethra/liberty.py`, `gethra/verilog.py`: characterisation and views.
+- `gethra/unmet.py`: the unmet list (a pytest plugin). `gethra/coverage.toml` and
+  `gethra/coverage.py`: which gates of section 7 apply to each kind of cell and which cells a gate
+  case covers; a cell item is proven only through all of them, and `tests/test_coverage.py` fails
+  when a cell of `gethra.cells.all_cells()` is missing from a gate's own case list.
+- `gethra/citime.py`: the CI time limit of section 7.8 and the cores of CI.
 - `schematics/`: hand-written SPICE schematics. `tests/`: pytest; `tests/cases/` inputs written here.
 
 Build output (GDS, tool-written files, extraction, logs) goes under `build/` and is never committed.

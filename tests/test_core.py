@@ -84,6 +84,15 @@ def _kit_rule_texts() -> str:
 
 
 @pytest.mark.proves("core.rules")
+def test_grid_is_the_specification_value_held_once():
+    """The manufacturing grid is values.toml [process] grid_um; the rule table holds no copy."""
+    import tomllib
+    assert tech.grid() == tech.values()["process"]["grid_um"]
+    with open(tech.HERE / "rules.toml", "rb") as f:
+        assert "grid" not in tomllib.load(f)
+
+
+@pytest.mark.proves("core.rules")
 def test_every_rule_is_named_as_the_kit_decks_name_it():
     text = _kit_rule_texts()
     missing = []
@@ -268,7 +277,7 @@ def test_xor_of_a_garbled_gds_is_undecided(built):
     _, _, magic_dir = built
     bad = paths.build("test_core", "garbled") / "gethra_mt__inv_1.gds"
     bad.write_bytes(b"not a gds file")
-    with pytest.raises((gdscompare.Undecided, RuntimeError)):
+    with pytest.raises(gdscompare.Undecided, match="KLayout XOR of gethra_mt__inv_1 did not finish"):
         gdscompare.xor("gethra_mt__inv_1", magic_dir / "gethra_mt__inv_1.gds", bad, bad.parent)
 
 

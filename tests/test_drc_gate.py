@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from gethra import arrays, cells, paths
+from gethra import arrays, cells, coverage, paths
 from gethra.geometry import Cell, Instance
 from gethra.paths import MissingInput
 from gethra.signoff import drc
@@ -100,14 +100,14 @@ def runs(request):
 # --- the gate on the rebuilt arrangements -------------------------------------------------------
 
 @pytest.mark.proves("gate.drc")
-@pytest.mark.parametrize("name", ARRANGEMENTS)
+@pytest.mark.parametrize("name", [pytest.param(n, marks=coverage.covers("gate.drc", n), id=n) for n in ARRANGEMENTS])
 def test_magic_reports_zero(runs, name):
     res = runs.result("magic", name)
     assert res.total == 0 and res.rules == {}, res.rules
 
 
 @pytest.mark.proves("gate.drc")
-@pytest.mark.parametrize("name", ARRANGEMENTS)
+@pytest.mark.parametrize("name", [pytest.param(n, marks=coverage.covers("gate.drc", n), id=n) for n in ARRANGEMENTS])
 def test_klayout_reports_zero_with_rules_run(runs, name):
     res = runs.result("klayout", name)
     assert res.categories_run > 0 and res.groups_run == KLAYOUT_GROUPS
@@ -244,7 +244,7 @@ def test_magic_on_a_missing_cell_fails(runs):
     """No .mag for the cell: Magic makes a new empty cell, which must not pass."""
     folder = paths.BUILD / "t_drc" / "magic_missing_cell"
     shutil.rmtree(folder, ignore_errors=True)
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic did not read cell gethra_drc__nothing"):
         drc.magic_drc("gethra_drc__nothing", runs.layout / "mag", paths.build("t_drc", folder.name))
 
 
@@ -256,7 +256,7 @@ def test_magic_on_a_truncated_subcell_fails(runs):
     shutil.copytree(runs.layout / "mag", src / "mag")
     inv = src / "mag" / "gethra_mt__inv_1.mag"
     inv.write_text(inv.read_text()[: len(inv.read_text()) // 2])
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic could not read all of gethra_drc__inv_1"):
         drc.magic_drc("gethra_drc__inv_1", src / "mag", src / "run")
 
 
@@ -267,7 +267,7 @@ def test_magic_with_a_subcell_missing_fails(runs):
     shutil.rmtree(src, ignore_errors=True)
     shutil.copytree(runs.layout / "mag", src / "mag")
     (src / "mag" / "gethra_mt__tap_1.mag").unlink()
-    with pytest.raises((Undecided, MissingInput)):
+    with pytest.raises(Undecided, match="Magic could not read all of gethra_drc__inv_1"):
         drc.magic_drc("gethra_drc__inv_1", src / "mag", src / "run")
 
 

@@ -23,7 +23,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import inv_bench, libedit  # noqa: E402
 
-from gethra import charz, tech  # noqa: E402
+from gethra import charz, coverage, tech  # noqa: E402
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: each gate's module proves them only when all its cases pass.
@@ -67,6 +67,7 @@ def arc_gate(texts: dict, bench: dict) -> dict:
 
 
 @pytest.mark.proves("gate.arc_resim", "view.liberty.tt", "view.liberty.ss")
+@coverage.covers("gate.arc_resim", inv_bench.CELL)
 def test_arc_resimulated_within_limit(bench):
     assert arc_gate({c: text(c) for c in CORNERS}, bench) == {c: [] for c in CORNERS}
 
@@ -135,9 +136,9 @@ def test_bench_fails_without_ngspice(tmp_path, monkeypatch):
 def test_garbled_or_missing_table_fails_the_arc(bench):
     i, j = inv_bench.limits()["points"][0]
     garbled = libedit.garble_entry(text("tt"), "cell_rise", i, j)
-    with pytest.raises(inv_bench.BenchError):
+    with pytest.raises(inv_bench.BenchError, match="Liberty number unreadable"):
         inv_bench.arc_problems(garbled, "tt", bench["tt"], ARC)
-    with pytest.raises(inv_bench.BenchError):
+    with pytest.raises(inv_bench.BenchError, match=r"Liberty group .*cell_fall.* not found"):
         inv_bench.arc_problems(libedit.drop_group(text("tt"), "cell_fall"), "tt", bench["tt"], ARC)
 
 

@@ -22,14 +22,15 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from gethra import paths, pnr, tech
+from gethra import coverage, paths, pnr, tech
 from gethra.signoff.drc import KLAYOUT_GROUPS, DrcResult
 from gethra.tech import layers, values
 from gethra.tools import MissingTool
 
 # The cell items of the checklist (Gethra specification, sections 3.5, 4.3, 4.4) need every gate of
 # section 7: each gate's module proves them only when all its cases pass.
-pytestmark = pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie")
+pytestmark = [pytest.mark.proves("cell.inv", "cell.tap", "cell.railtie"),
+              coverage.covers("gate.pnr", *pnr.cell_names())]
 
 TOP = "gethra_spine"
 
@@ -263,7 +264,7 @@ def test_garbled_cell_lef_fails(tmp_path):
     shutil.copytree(paths.VIEWS / "lef", lefs)
     inv = lefs / "gethra_mt__inv_1.lef"
     inv.write_text(inv.read_text().replace("SITE unithd ;", "SITE unithd", 1))
-    with pytest.raises((pnr.FlowError, RuntimeError)):
+    with pytest.raises(pnr.FlowError, match="OpenROAD flow.tcl did not finish"):
         pnr.place_and_route(pnr.Inputs(lef_dir=lefs), tmp_path / "run")
 
 

@@ -20,7 +20,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import kit_bench_check  # noqa: E402
+from bench import inv_bench, kit_bench_check  # noqa: E402
 
 from gethra import charz, kitbench, paths, runid, tech  # noqa: E402
 from gethra.signoff import kitcells, lvs  # noqa: E402
@@ -267,7 +267,7 @@ def test_bench_run_that_hangs_or_dies_fails(regenerated, tmp_path, monkeypatch, 
     fake.write_text(f"#!/bin/sh\necho 'value = 1'\n{body}\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
-    monkeypatch.setattr(kit_bench_check, "BENCH_TIMEOUT_S", 1)
+    monkeypatch.setattr(inv_bench, "BENCH_TIMEOUT_S", 1)
     netlists = {cell: kitcells.out_dir("tt") / f"{cell}.spice" for cell in KIT}
     with pytest.raises(kit_bench_check.BenchError, match=match):
         kit_bench_check.run("tt", netlists, KIT)

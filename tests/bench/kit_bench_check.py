@@ -9,14 +9,12 @@ inputs, every circuit in one transient, each on supplies of its own), saves the 
 """
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from gethra import paths, tech
-from bench.inv_bench import BENCH_TIMEOUT_S, BenchError, cross, integrate, limits, load
+from bench.inv_bench import BenchError, cross, integrate, limits, load, run_ngspice
 
 LEVELS = {"VDDV": "vdd", "GNDV": "0", "VDD": "vdd", "GND": "0", "SL": "0", "VPB": "vdd", "VNB": "0",
           "VPWR": "vdd", "VGND": "0", "KAPWR": "vdd"}
@@ -99,23 +97,9 @@ def leakage_lines(netlists: dict[str, Path], kit: list[str], vdd: float) -> list
 
 
 def run(corner: str, netlists: dict[str, Path], kit: list[str]) -> dict:
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise BenchError("ngspice is not on PATH: the bench cannot run")
     run_dir = paths.build("bench", f"kit_{corner}")
     text, _ = write_deck(corner, netlists, kit)
-    (run_dir / ".spiceinit").write_text(f"set num_threads={tech.values()['characterisation']['ngspice_threads']}\n")
-    (run_dir / "bench.sp").write_text(text)
-    for old in ("kit_check.txt", "op_A0.txt", "op_A1.txt"):
-        (run_dir / old).unlink(missing_ok=True)
-    try:
-        p = subprocess.run([exe, "-b", "bench.sp"], cwd=run_dir, capture_output=True, text=True,
-                           timeout=BENCH_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"bench ngspice run in {run_dir} passed its time-out of {BENCH_TIMEOUT_S} s") from None
-    (run_dir / "bench.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or re.search(r"error|fatal", p.stdout + p.stderr, re.I):
-        raise BenchError(f"kit bench check ngspice run failed in {run_dir} (see bench.log)")
+    run_ngspice(text, run_dir)
     out = figures(load(run_dir / "kit_check.txt"), corner, netlists, kit)
     ops = {state: load(run_dir / f"op_{state}.txt") for state in ("A0", "A1")}
     vdd = tech.values()["corners"][corner]["vdd"]

@@ -42,8 +42,20 @@ def write(corner: str, results: dict, fo4: dict, ident: dict, folder: Path | Non
            "load_index_pf": s["load_index_pf_drive1"], "cells": cells}
     out = path(corner, folder)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")
+    out.write_text(json.dumps(rounded(doc), indent=1, sort_keys=True) + "\n")
     return out
+
+
+def rounded(value):
+    """Every float to 7 significant digits, as the Liberty writer writes its figures: the last
+    digits of a run change with the order in which Magic writes the same capacitors."""
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, dict):
+        return {k: rounded(v) for k, v in value.items()}
+    if isinstance(value, list):
+        return [rounded(v) for v in value]
+    return value
 
 
 def read(corner: str, folder: Path | None = None) -> dict:

@@ -271,3 +271,8 @@ def test_bench_run_that_hangs_or_dies_fails(regenerated, tmp_path, monkeypatch, 
     netlists = {cell: kitcells.out_dir("tt") / f"{cell}.spice" for cell in KIT}
     with pytest.raises(kit_bench_check.BenchError, match=match):
         kit_bench_check.run("tt", netlists, KIT)
+
+
+def test_figures_are_written_to_seven_digits():
+    assert kitbench.rounded({"a": [0.0024211466666666666, 3], "b": "x"}) == {"a": [0.002421147, 3], "b": "x"}
+    assert kitbench.rounded(-0.8400407999999999) == -0.8400408

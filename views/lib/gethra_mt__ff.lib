@@ -1,8 +1,8 @@
 /* gethra_mt at corner ff (models ff, -40.0 C, 1.95 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/ff/gethra_mt__inv_1.spice.
-   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:07 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 3ff1a096cea8f62682c952def553e56d7a5f3a8d4d650f4fb8faf54fa0463de2 (sources, netlists and tool versions).
+   Run: commit c91231176588, 2026-12-17 13:36 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 24423fd2e4148eae7aa083e9cbfc8e7aa81597ae9d997cfba1fadc27e3ea0318 (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/ff/gethra_mt__inv_1.spice sha256 03df115481d0219b0587ad0a2184302b308139531b81f37ba4c8d114c3967f9f.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/ff/kit/sky130_fd_sc_hd__inv_1.spice sha256 85342cf0baf3ad987e3026a0f88a0b91a460e0f8006b6e168c1cb96057dd304b.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/ff/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 235f6c722e044c4a6f7749fd144a72e80d6eb0c48367b8181ee2cbf61d27d9f3.
@@ -101,15 +101,15 @@ library (gethra_mt__ff_n40C_1v95) {
     }
     pin (SL) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.0002407876;
       related_power_pin : VDD;
       related_ground_pin : GND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003644582;
+      capacitance : 0.003644583;
       rise_capacitance : 0.003643221;
-      fall_capacitance : 0.003645943;
+      fall_capacitance : 0.003645946;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -128,13 +128,13 @@ library (gethra_mt__ff_n40C_1v95) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01586742, 0.02015834, 0.03120886, 0.05946977, 0.1331984, 0.3288308, 0.8506185", \
-            "0.02020896, 0.02412902, 0.03470217, 0.06276677, 0.136649, 0.3324624, 0.8543482", \
-            "0.02608011, 0.03200498, 0.04470308, 0.07191953, 0.145315, 0.3410843, 0.8630334", \
-            "0.0371522, 0.04455141, 0.06124264, 0.09505943, 0.1674137, 0.3620018, 0.8834706", \
-            "0.06010732, 0.06946572, 0.09012591, 0.1344767, 0.2218544, 0.4136651, 0.9323677", \
-            "0.1063269, 0.1191257, 0.1465703, 0.2023326, 0.317563, 0.540445, 1.051528", \
-            "0.2028155, 0.2201213, 0.257905, 0.3330461, 0.4789437, 0.7752471, 1.342665");
+            "0.01586742, 0.02015834, 0.03120886, 0.05946964, 0.1331984, 0.3288308, 0.8506185", \
+            "0.02020896, 0.02412902, 0.03470217, 0.06276658, 0.1366489, 0.3324624, 0.8543482", \
+            "0.02608011, 0.03200498, 0.04470308, 0.07191958, 0.1453151, 0.3410843, 0.8630335", \
+            "0.0371522, 0.04455141, 0.06124264, 0.09505943, 0.1674137, 0.3620018, 0.8834705", \
+            "0.06010499, 0.06946548, 0.09012591, 0.1344767, 0.2218544, 0.4136651, 0.9323674", \
+            "0.1063279, 0.1191246, 0.1465696, 0.2023326, 0.317563, 0.540445, 1.051528", \
+            "0.2028155, 0.2201214, 0.257905, 0.3330461, 0.4789437, 0.7752471, 1.342665");
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -146,19 +146,19 @@ library (gethra_mt__ff_n40C_1v95) {
             "0.01061707, 0.0164465, 0.0287108, 0.05196672, 0.09302709, 0.1778923, 0.4039789", \
             "-0.001183799, 0.007164962, 0.0248188, 0.05880556, 0.1197055, 0.2249605, 0.4501789", \
             "-0.03477216, -0.0233252, 0.001327591, 0.04983501, 0.1386314, 0.293483, 0.5592916", \
-            "-0.1190785, -0.1041352, -0.07102339, -0.00396091, 0.1225908, 0.3485384, 0.7378814");
+            "-0.1190785, -0.1041352, -0.07102339, -0.0039609, 0.1225908, 0.3485384, 0.7378814");
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01402198, 0.01979195, 0.03518295, 0.07622787, 0.1857613, 0.4782182, 1.259152", \
-            "0.01609283, 0.0207504, 0.03518467, 0.07622757, 0.1857643, 0.4782188, 1.259153", \
-            "0.0234947, 0.02832871, 0.03975972, 0.07666231, 0.1857666, 0.4782212, 1.259153", \
+            "0.01402198, 0.01979195, 0.03518295, 0.07622774, 0.1857611, 0.4782182, 1.259152", \
+            "0.01609283, 0.0207504, 0.03518467, 0.07622795, 0.1857644, 0.4782188, 1.259153", \
+            "0.0234947, 0.02832871, 0.03975972, 0.07666397, 0.1857666, 0.4782212, 1.259154", \
             "0.02871855, 0.03640908, 0.05352055, 0.08717341, 0.1867351, 0.4782221, 1.259154", \
-            "0.04273688, 0.05075543, 0.07096719, 0.116061, 0.2084841, 0.4791702, 1.259154", \
-            "0.07502325, 0.08408644, 0.1059804, 0.1586783, 0.2749847, 0.5226235, 1.259331", \
-            "0.1475781, 0.1564525, 0.1819341, 0.241258, 0.3791354, 0.6770505, 1.341501");
+            "0.04274712, 0.05075101, 0.07096719, 0.116061, 0.2084841, 0.4791702, 1.259154", \
+            "0.07502324, 0.08408086, 0.1059933, 0.1586783, 0.2749847, 0.5226235, 1.259331", \
+            "0.1475781, 0.1564541, 0.1819341, 0.241258, 0.3791354, 0.6770505, 1.341501");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -179,12 +179,12 @@ library (gethra_mt__ff_n40C_1v95) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01269302, 0.01447344, 0.01905218, 0.03074222, 0.06121623, 0.1420665, 0.357706", \
-            "0.01283623, 0.01447827, 0.01887477, 0.03050162, 0.06105681, 0.1419921, 0.3576769", \
-            "0.01368375, 0.01519886, 0.01933954, 0.03062819, 0.06099706, 0.141927, 0.3576451", \
-            "0.01611769, 0.01748242, 0.02133364, 0.03209467, 0.06176932, 0.1422146, 0.3577393", \
-            "0.02244704, 0.02353598, 0.02691516, 0.03695899, 0.06544356, 0.1443613, 0.3587223", \
-            "0.03801203, 0.0387433, 0.04128204, 0.05000442, 0.07673457, 0.1528596, 0.3637536", \
+            "0.01269302, 0.01447344, 0.01905218, 0.03074222, 0.06121621, 0.1420665, 0.357706", \
+            "0.01283623, 0.01447827, 0.01887477, 0.03050178, 0.06105681, 0.1419921, 0.3576769", \
+            "0.01368375, 0.01519886, 0.01933954, 0.03062968, 0.06099706, 0.141927, 0.3576451", \
+            "0.01611774, 0.01748242, 0.02133382, 0.03209467, 0.06176932, 0.1422146, 0.3577384", \
+            "0.02244624, 0.02353597, 0.02691516, 0.03695898, 0.06544358, 0.1443613, 0.3587225", \
+            "0.03801203, 0.0387433, 0.04128185, 0.05000442, 0.07673457, 0.1528596, 0.363753", \
             "0.07479209, 0.07521463, 0.07684855, 0.08330143, 0.1066716, 0.1785208, 0.3827235");
         }
         fall_power (energy_7x7) {
@@ -196,8 +196,8 @@ library (gethra_mt__ff_n40C_1v95) {
             "-0.005268906, -0.006843002, -0.01093445, -0.02194711, -0.05188261, -0.1324404, -0.3479454", \
             "-0.003153146, -0.004985609, -0.009593248, -0.02122575, -0.05154689, -0.1322879, -0.3478822", \
             "0.003084384, 0.0009530921, -0.004352236, -0.01727347, -0.04912176, -0.130976, -0.34725", \
-            "0.01864575, 0.01620645, 0.01013449, -0.004517127, -0.03946893, -0.1249175, -0.3439345", \
-            "0.05545041, 0.05274279, 0.04592545, 0.02933818, -0.009950854, -0.1028677, -0.3301781");
+            "0.01864575, 0.01620645, 0.01013448, -0.004517128, -0.03946893, -0.1249175, -0.3439345", \
+            "0.05545041, 0.05274278, 0.04592545, 0.02933817, -0.009950854, -0.1028677, -0.3301781");
         }
       }
     }

@@ -1,8 +1,8 @@
 /* gethra_mt at corner fs (models fs, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/fs/gethra_mt__inv_1.spice.
-   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:08 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 01623b8c8d95d196a5ad3bebb4169422d3481d64d2a9eedb2070f1ed9f34f7ff (sources, netlists and tool versions).
+   Run: commit c91231176588, 2026-12-17 13:36 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 3321b865197c2fc0c551b46e7d147f8ea73aa6bcc481ae572e42c45b5072c11e (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/fs/gethra_mt__inv_1.spice sha256 a1387cdae880e50bd93fea0cc699d64606b531862b2709c68f71db7343866d53.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/fs/kit/sky130_fd_sc_hd__inv_1.spice sha256 07058950fd6a50cf662acfbd5c3522b1c966e0e2e55f2b04732a2ba9fa77ee15.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/fs/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 4c57a82f4eb67f9f02e84b4fddb71de1c50c5630026d0359f5d4307c97aa9681.
@@ -101,15 +101,15 @@ library (gethra_mt__fs_025C_1v80) {
     }
     pin (SL) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.0002643623;
       related_power_pin : VDD;
       related_ground_pin : GND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003854651;
+      capacitance : 0.003854652;
       rise_capacitance : 0.00385262;
-      fall_capacitance : 0.003856682;
+      fall_capacitance : 0.003856684;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -128,13 +128,13 @@ library (gethra_mt__fs_025C_1v80) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01931967, 0.0242061, 0.03651224, 0.06780969, 0.1498246, 0.3679298, 0.94994", \
-            "0.02311209, 0.02768122, 0.03974221, 0.07112733, 0.1533613, 0.3716081, 0.9536824", \
-            "0.02843742, 0.03520776, 0.04880656, 0.07969251, 0.1618543, 0.3802026, 0.9623535", \
+            "0.01931967, 0.0242061, 0.03651224, 0.06780968, 0.1498245, 0.3679298, 0.94994", \
+            "0.02311209, 0.02768122, 0.03974221, 0.07112718, 0.1533612, 0.3716081, 0.9536824", \
+            "0.02843742, 0.03520776, 0.04880656, 0.07969255, 0.1618543, 0.3802026, 0.9623537", \
             "0.03219974, 0.04189832, 0.062511, 0.1013109, 0.1826331, 0.4005234, 0.9825398", \
-            "0.03534669, 0.04763291, 0.07545932, 0.1320391, 0.2332135, 0.449284, 1.029951", \
-            "0.03570254, 0.05173555, 0.08720827, 0.1623022, 0.3097845, 0.5665288, 1.142791", \
-            "0.02364229, 0.0454003, 0.09303999, 0.1902185, 0.3868019, 0.7627926, 1.412909");
+            "0.03534821, 0.04763181, 0.07545932, 0.1320391, 0.2332135, 0.449284, 1.02995", \
+            "0.03570325, 0.05173671, 0.08720789, 0.1623022, 0.3097845, 0.5665288, 1.142791", \
+            "0.02364229, 0.04540013, 0.09303999, 0.1902185, 0.3868019, 0.7627926, 1.412909");
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -145,30 +145,30 @@ library (gethra_mt__fs_025C_1v80) {
             "0.02676203, 0.03125769, 0.04055023, 0.05953785, 0.1082332, 0.2369455, 0.579876", \
             "0.03563884, 0.04238479, 0.05663369, 0.08343861, 0.1336812, 0.2623234, 0.6052484", \
             "0.04812945, 0.05800362, 0.07896716, 0.1191217, 0.190049, 0.3218602, 0.6641864", \
-            "0.06701026, 0.08100473, 0.1110954, 0.1697486, 0.2753631, 0.4562413, 0.8020071", \
+            "0.06701026, 0.08100473, 0.1110954, 0.1697486, 0.2753631, 0.4562412, 0.8020071", \
             "0.09980741, 0.1185935, 0.1600178, 0.2431301, 0.3971604, 0.6661039, 1.120775");
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01811163, 0.02473876, 0.04242829, 0.08962393, 0.2156, 0.5519586, 1.450139", \
-            "0.01915034, 0.02484451, 0.04242876, 0.08962466, 0.2156003, 0.5519612, 1.450138", \
+            "0.01811163, 0.02473876, 0.04242829, 0.08962395, 0.2155998, 0.5519586, 1.450139", \
+            "0.01915034, 0.02484451, 0.04242876, 0.08962466, 0.2156002, 0.5519612, 1.450138", \
             "0.03002794, 0.03340082, 0.04647231, 0.08963955, 0.2156021, 0.5519637, 1.450141", \
             "0.04031696, 0.0492429, 0.06704466, 0.1014418, 0.216006, 0.5519632, 1.450142", \
-            "0.05465044, 0.06670234, 0.09387214, 0.1443453, 0.2416221, 0.5522419, 1.450142", \
-            "0.08674155, 0.1000904, 0.1327624, 0.205991, 0.3380225, 0.6031777, 1.450142", \
-            "0.1574139, 0.1723869, 0.2099599, 0.2972883, 0.4878926, 0.8215976, 1.543437");
+            "0.05466415, 0.0666959, 0.09387214, 0.1443453, 0.2416221, 0.5522419, 1.450142", \
+            "0.08673626, 0.1000856, 0.1327588, 0.205991, 0.3380223, 0.6031777, 1.450142", \
+            "0.1574139, 0.1723867, 0.2099599, 0.2972883, 0.4878926, 0.8215976, 1.543437");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
             "0.007100935, 0.01042262, 0.0192983, 0.04301268, 0.1063484, 0.2754772, 0.7271054", \
-            "0.007596637, 0.01057876, 0.01930278, 0.0430149, 0.1063493, 0.2754776, 0.7271058", \
-            "0.01297554, 0.01606119, 0.02269883, 0.04348712, 0.1063539, 0.27548, 0.7271073", \
+            "0.007596637, 0.01057876, 0.01930278, 0.0430149, 0.1063493, 0.2754776, 0.7271059", \
+            "0.01297554, 0.01606119, 0.02269883, 0.04348712, 0.1063539, 0.27548, 0.7271066", \
             "0.02271558, 0.02742079, 0.0370202, 0.05528449, 0.1084847, 0.2754803, 0.7271076", \
-            "0.04181846, 0.04884386, 0.063003, 0.08922479, 0.1372982, 0.2799709, 0.7271075", \
+            "0.04181846, 0.04884386, 0.063003, 0.08922479, 0.1372982, 0.2799709, 0.7271076", \
             "0.08145328, 0.09166675, 0.1123913, 0.1505072, 0.2181386, 0.3430341, 0.7335044", \
             "0.165742, 0.1802008, 0.2103926, 0.2663163, 0.3641132, 0.5353199, 0.8637307");
         }
@@ -180,11 +180,11 @@ library (gethra_mt__fs_025C_1v80) {
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
             "0.01211181, 0.01365802, 0.01754422, 0.02741836, 0.05329739, 0.122127, 0.3058051", \
-            "0.01204112, 0.01349895, 0.01732529, 0.02724838, 0.0532112, 0.1220929, 0.3057937", \
-            "0.01237732, 0.01372892, 0.01737856, 0.0271653, 0.05312499, 0.1220503, 0.305781", \
-            "0.01357942, 0.01482373, 0.01824981, 0.02767881, 0.05332034, 0.122109, 0.3058046", \
-            "0.01687299, 0.01796048, 0.0210963, 0.0300061, 0.05485749, 0.122893, 0.3061484", \
-            "0.02521244, 0.02603235, 0.02865371, 0.0367856, 0.06040701, 0.1266314, 0.3081388", \
+            "0.01204112, 0.01349895, 0.01732529, 0.02724855, 0.05321121, 0.1220929, 0.3057937", \
+            "0.01237732, 0.01372892, 0.01737856, 0.02716663, 0.05312499, 0.1220503, 0.3057808", \
+            "0.01357946, 0.01482372, 0.01824995, 0.02767881, 0.05332036, 0.122109, 0.3058037", \
+            "0.01687233, 0.01796048, 0.0210963, 0.03000609, 0.05485751, 0.122893, 0.3061486", \
+            "0.02521244, 0.02603235, 0.02865354, 0.0367856, 0.060407, 0.1266314, 0.3081382", \
             "0.04535022, 0.04586915, 0.04772276, 0.05440178, 0.07605198, 0.1393028, 0.3165753");
         }
         fall_power (energy_7x7) {
@@ -196,8 +196,8 @@ library (gethra_mt__fs_025C_1v80) {
             "-0.005249255, -0.006450638, -0.009738468, -0.01885063, -0.0439978, -0.1119055, -0.2936666", \
             "-0.004425719, -0.005825641, -0.009436475, -0.01883678, -0.04404915, -0.1119338, -0.2936757", \
             "-0.001300569, -0.002938736, -0.007054267, -0.01727939, -0.04324364, -0.1115342, -0.2934822", \
-            "0.007020189, 0.005128685, 0.0004075171, -0.01106882, -0.03896309, -0.1090534, -0.2921794", \
-            "0.02719644, 0.02505499, 0.0196857, 0.006666979, -0.02429425, -0.09888515, -0.2861811");
+            "0.007020187, 0.005128681, 0.0004075133, -0.01106882, -0.03896309, -0.1090534, -0.2921794", \
+            "0.02719644, 0.02505497, 0.0196857, 0.006666861, -0.02429432, -0.09888513, -0.2861811");
         }
       }
     }

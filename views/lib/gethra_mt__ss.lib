@@ -1,11 +1,11 @@
 /* gethra_mt at corner ss (models ss, 100.0 C, 1.6 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/ss/gethra_mt__inv_1.spice.
-   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:06 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 b8eb7e2efdbfe370db1e5971e6aec527e33164e82de6ae652640dc02293dac47 (sources, netlists and tool versions).
-   Netlist gethra_mt__inv_1: build/pex/ss/gethra_mt__inv_1.spice sha256 aa78fbcdff42de22c7bcc22230df29449b47c28921bd80ece9e1123bd1b96e19.
-   Netlist sky130_fd_sc_hd__inv_1: build/pex/ss/kit/sky130_fd_sc_hd__inv_1.spice sha256 19c2cbf5b6a8da57c1ab7d0ffef71d3bffdddfbc4d9f6345f27fdc81a7005ef4.
-   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/ss/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 017911c34cf82413b38dae84ca67563af52bde251244692f4be0bc2da53faf0d.
+   Run: commit c91231176588, 2026-12-17 13:36 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 6f80b7b75d2837c874f97d0aedd25a341a2f560f2a131d3e8e05d2bcbb482119 (sources, netlists and tool versions).
+   Netlist gethra_mt__inv_1: build/pex/ss/gethra_mt__inv_1.spice sha256 5389070d9135ea9ca1772fda3ac1d300d5c93f38f1476c9ab06b0158812ce07e.
+   Netlist sky130_fd_sc_hd__inv_1: build/pex/ss/kit/sky130_fd_sc_hd__inv_1.spice sha256 5c88d5015cb33c004b2e805e59e2f617beb88f5a8d877fd28be4cb38c045cc76.
+   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/ss/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 76e743bea64b00f1206cd977e0a28b64c3cb3f021c71c289397c990ceb02bbdb.
    Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the
    edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */
 library (gethra_mt__ss_100C_1v60) {
@@ -101,15 +101,15 @@ library (gethra_mt__ss_100C_1v60) {
     }
     pin (SL) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.000336023;
       related_power_pin : VDD;
       related_ground_pin : GND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003730807;
+      capacitance : 0.003730808;
       rise_capacitance : 0.003728877;
-      fall_capacitance : 0.003732737;
+      fall_capacitance : 0.00373274;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -129,11 +129,11 @@ library (gethra_mt__ss_100C_1v60) {
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
             "0.03256136, 0.04073359, 0.06119706, 0.1137016, 0.2521636, 0.6209823, 1.605451", \
-            "0.03605794, 0.04403981, 0.06456907, 0.1174192, 0.2561792, 0.6251512, 1.609684", \
+            "0.03605794, 0.04403981, 0.06456907, 0.1174191, 0.2561793, 0.6251512, 1.609684", \
             "0.04635275, 0.05381462, 0.0738072, 0.1265751, 0.2656102, 0.6348148, 1.619464", \
             "0.05828927, 0.07088174, 0.09694546, 0.1493976, 0.28805, 0.6573317, 1.642098", \
-            "0.06953031, 0.08778036, 0.1271284, 0.2013252, 0.3420727, 0.7102434, 1.694648", \
-            "0.08160345, 0.1054221, 0.1591788, 0.2686976, 0.464412, 0.8359185, 1.817532", \
+            "0.06953009, 0.08777889, 0.1271284, 0.2013252, 0.3420727, 0.7102434, 1.694648", \
+            "0.08160379, 0.1054222, 0.1591785, 0.2686976, 0.464412, 0.8359185, 1.817532", \
             "0.0924897, 0.1237666, 0.193901, 0.3414136, 0.629055, 1.126803, 2.107648");
         }
         cell_fall (delay_7x7) {
@@ -144,7 +144,7 @@ library (gethra_mt__ss_100C_1v60) {
             "0.02495816, 0.02891208, 0.03889348, 0.06420707, 0.130276, 0.3057437, 0.7738596", \
             "0.03418848, 0.03916756, 0.0497282, 0.07529988, 0.1416508, 0.317278, 0.7854652", \
             "0.04666933, 0.05447438, 0.07089105, 0.1016728, 0.1681735, 0.3439795, 0.8122635", \
-            "0.06335597, 0.07522413, 0.1003162, 0.1477248, 0.2303731, 0.4059966, 0.8742158", \
+            "0.06335597, 0.07522413, 0.1003162, 0.1477248, 0.2303731, 0.4059966, 0.8742159", \
             "0.08594821, 0.1036867, 0.1412998, 0.2129371, 0.3388269, 0.550892, 1.017877", \
             "0.1175116, 0.1431198, 0.1982164, 0.3047436, 0.4943073, 0.8155497, 1.352683");
         }
@@ -152,13 +152,13 @@ library (gethra_mt__ss_100C_1v60) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.03037324, 0.04135526, 0.0706659, 0.1488878, 0.3577016, 0.9152655, 2.404134", \
-            "0.03037621, 0.04135626, 0.07066678, 0.1488881, 0.3577046, 0.9152672, 2.404132", \
+            "0.03037324, 0.04135526, 0.0706659, 0.1488877, 0.3577015, 0.9152655, 2.404134", \
+            "0.03037621, 0.04135626, 0.07066678, 0.1488879, 0.3577047, 0.9152672, 2.404132", \
             "0.03480746, 0.04355601, 0.07066924, 0.148891, 0.3577063, 0.9152732, 2.404132", \
-            "0.05600289, 0.06502557, 0.08401333, 0.1510233, 0.357706, 0.9152736, 2.404133", \
-            "0.0772908, 0.09365475, 0.1266705, 0.1850991, 0.36324, 0.9152735, 2.404133", \
-            "0.1113849, 0.1334262, 0.1830191, 0.2769747, 0.4382691, 0.92373, 2.404132", \
-            "0.1788245, 0.2057559, 0.2688858, 0.404905, 0.6514921, 1.080627, 2.412282");
+            "0.05600289, 0.06502557, 0.08401563, 0.1510233, 0.357706, 0.9152736, 2.404133", \
+            "0.07730276, 0.09365814, 0.1266705, 0.1850991, 0.3632405, 0.9152735, 2.404133", \
+            "0.1113818, 0.1334209, 0.183016, 0.2769747, 0.438269, 0.92373, 2.404132", \
+            "0.1788245, 0.2057551, 0.2688858, 0.404905, 0.6514921, 1.080627, 2.412282");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -168,8 +168,8 @@ library (gethra_mt__ss_100C_1v60) {
             "0.01087878, 0.01547764, 0.0277774, 0.06064603, 0.1484331, 0.38286, 1.008855", \
             "0.0151022, 0.01864076, 0.02893968, 0.06065784, 0.1484353, 0.3828612, 1.008857", \
             "0.02568995, 0.03091187, 0.04207737, 0.06716687, 0.1484958, 0.3828612, 1.008857", \
-            "0.04575599, 0.05356365, 0.06970787, 0.1008639, 0.1666317, 0.3829517, 1.008857", \
-            "0.08533111, 0.09687048, 0.1205986, 0.1653054, 0.2470844, 0.4224313, 1.008858", \
+            "0.04575599, 0.05356365, 0.06970787, 0.1008639, 0.1666317, 0.3829517, 1.008858", \
+            "0.08533111, 0.09687048, 0.1205986, 0.1653054, 0.2470843, 0.4224313, 1.008858", \
             "0.1656547, 0.1827464, 0.2180065, 0.2834587, 0.4000331, 0.6089946, 1.084242");
         }
       }
@@ -180,12 +180,12 @@ library (gethra_mt__ss_100C_1v60) {
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
             "0.009484726, 0.01068879, 0.01369917, 0.02142904, 0.04182921, 0.09617743, 0.2412504", \
-            "0.009329021, 0.01051037, 0.01354258, 0.02133632, 0.04178804, 0.09616208, 0.2412455", \
-            "0.009324842, 0.01044497, 0.01341476, 0.02121377, 0.04171863, 0.09613436, 0.2412375", \
-            "0.009617867, 0.01067023, 0.01351597, 0.02118788, 0.0416558, 0.09609541, 0.2412229", \
-            "0.01063179, 0.01160457, 0.01428642, 0.02168226, 0.0418641, 0.09615699, 0.2412426", \
-            "0.01338994, 0.01423701, 0.01668196, 0.02366698, 0.04321851, 0.09686152, 0.2415492", \
-            "0.0203468, 0.02099654, 0.02303742, 0.02936293, 0.0478979, 0.1000692, 0.2432823");
+            "0.009329021, 0.01051037, 0.01354258, 0.02133645, 0.04178804, 0.09616208, 0.2412455", \
+            "0.009324842, 0.01044497, 0.01341476, 0.02121486, 0.04171858, 0.09613436, 0.2412375", \
+            "0.00961789, 0.01067023, 0.01351603, 0.02118788, 0.04165582, 0.09609541, 0.2412221", \
+            "0.01063122, 0.01160457, 0.01428642, 0.02168227, 0.0418641, 0.09615699, 0.2412428", \
+            "0.01338994, 0.01423701, 0.01668182, 0.02366698, 0.0432185, 0.09686152, 0.2415488", \
+            "0.0203468, 0.02099654, 0.02303742, 0.02936293, 0.0478979, 0.1000693, 0.2432823");
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -196,8 +196,8 @@ library (gethra_mt__ss_100C_1v60) {
             "-0.00373997, -0.004658209, -0.007231439, -0.01452879, -0.03464851, -0.08885916, -0.2338608", \
             "-0.003822685, -0.004814331, -0.007479508, -0.01476715, -0.03479323, -0.08892638, -0.2338897", \
             "-0.003062263, -0.004205851, -0.00713784, -0.01471269, -0.034844, -0.0889643, -0.2339066", \
-            "-0.0004050021, -0.001720158, -0.005036701, -0.01328212, -0.03410967, -0.08862298, -0.2337478", \
-            "0.006571055, 0.005063818, 0.00128892, -0.007922258, -0.03032723, -0.08643714, -0.2326125");
+            "-0.000404999, -0.001720157, -0.005036698, -0.01328211, -0.03410967, -0.08862298, -0.2337478", \
+            "0.006571048, 0.005063778, 0.001288981, -0.007922311, -0.03032725, -0.08643719, -0.2326125");
         }
       }
     }

@@ -1,11 +1,11 @@
 /* gethra_mt at corner tt (models tt, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/tt/gethra_mt__inv_1.spice.
-   Run: commit 797618545b23 with uncommitted changes to its sources, 2026-12-17 13:05 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 ccf9f406d8463d832b7c47021b58572ac5b8d3d0743644823adf579c0482dc31 (sources, netlists and tool versions).
-   Netlist gethra_mt__inv_1: build/pex/tt/gethra_mt__inv_1.spice sha256 1d14bcec86dff7fb11903fa79c1ba1b17fb256491fd84cac99e6847b68645cd3.
-   Netlist sky130_fd_sc_hd__inv_1: build/pex/tt/kit/sky130_fd_sc_hd__inv_1.spice sha256 e4c035f6d408b95c67108f7f5d19c9cec8c00a3d2f596a50b095338c9cdc2740.
-   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/tt/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 d59081fddd2b5ace5fab5da2a3ad10b5cd4d9eac62a8b0e06062cc5b046656f7.
+   Run: commit c91231176588, 2026-12-17 13:36 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 3321b865197c2fc0c551b46e7d147f8ea73aa6bcc481ae572e42c45b5072c11e (sources, netlists and tool versions).
+   Netlist gethra_mt__inv_1: build/pex/tt/gethra_mt__inv_1.spice sha256 a1387cdae880e50bd93fea0cc699d64606b531862b2709c68f71db7343866d53.
+   Netlist sky130_fd_sc_hd__inv_1: build/pex/tt/kit/sky130_fd_sc_hd__inv_1.spice sha256 07058950fd6a50cf662acfbd5c3522b1c966e0e2e55f2b04732a2ba9fa77ee15.
+   Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/tt/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 4c57a82f4eb67f9f02e84b4fddb71de1c50c5630026d0359f5d4307c97aa9681.
    Internal energy tables in pJ (1 pF x 1 V^2): energy drawn from all supplies over the
    edge minus 1/2 C_load V^2. Leakage in nW from all supplies, gmin of values.toml. */
 library (gethra_mt__tt_025C_1v80) {
@@ -101,15 +101,15 @@ library (gethra_mt__tt_025C_1v80) {
     }
     pin (SL) {
       direction : input;
-      capacitance : 0;
+      capacitance : 0.0002643623;
       related_power_pin : VDD;
       related_ground_pin : GND;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.003644827;
+      capacitance : 0.003644828;
       rise_capacitance : 0.00364314;
-      fall_capacitance : 0.003646513;
+      fall_capacitance : 0.003646516;
       max_transition : 1.5;
       related_power_pin : VDDV;
       related_ground_pin : GNDV;
@@ -128,13 +128,13 @@ library (gethra_mt__tt_025C_1v80) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.02181423, 0.02768648, 0.0424932, 0.0801884, 0.1789696, 0.4416357, 1.142538", \
-            "0.02580532, 0.03132247, 0.04584475, 0.08364861, 0.1827093, 0.4455614, 1.146549", \
-            "0.03381499, 0.040983, 0.05547224, 0.09270171, 0.1917153, 0.4547324, 1.155839", \
+            "0.02181423, 0.02768648, 0.0424932, 0.08018845, 0.1789696, 0.4416357, 1.142538", \
+            "0.02580532, 0.03132247, 0.04584475, 0.08364855, 0.1827092, 0.4455614, 1.146549", \
+            "0.03381499, 0.040983, 0.05547224, 0.09270175, 0.1917154, 0.4547324, 1.155839", \
             "0.04359492, 0.05362101, 0.07501821, 0.1159729, 0.2138429, 0.4764166, 1.177454", \
-            "0.06076841, 0.07344457, 0.102145, 0.1605896, 0.2683873, 0.5284991, 1.228181", \
-            "0.09362191, 0.1100446, 0.1464704, 0.2238012, 0.3760206, 0.6547166, 1.348866", \
-            "0.1566072, 0.178801, 0.2274184, 0.3269689, 0.5292533, 0.917631, 1.63921");
+            "0.06076934, 0.07344458, 0.102145, 0.1605896, 0.2683873, 0.5284991, 1.22818", \
+            "0.09362252, 0.1100467, 0.1464705, 0.2238012, 0.3760206, 0.6547166, 1.348866", \
+            "0.1566072, 0.1788013, 0.2274184, 0.3269689, 0.5292533, 0.917631, 1.63921");
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -152,13 +152,13 @@ library (gethra_mt__tt_025C_1v80) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01992097, 0.02769792, 0.0484474, 0.1038017, 0.2515501, 0.6460419, 1.699454", \
-            "0.02009125, 0.02770152, 0.04844868, 0.1038021, 0.2515509, 0.646044, 1.699453", \
+            "0.01992097, 0.02769792, 0.0484474, 0.1038017, 0.25155, 0.6460419, 1.699454", \
+            "0.02009125, 0.02770152, 0.04844868, 0.1038022, 0.251551, 0.646044, 1.699453", \
             "0.02887892, 0.03387481, 0.05068315, 0.1038042, 0.2515511, 0.6460477, 1.699455", \
             "0.03966929, 0.04920522, 0.06741264, 0.1109957, 0.251551, 0.6460475, 1.699456", \
-            "0.05359054, 0.06596306, 0.09400417, 0.1478017, 0.2669194, 0.6460481, 1.699456", \
-            "0.08452232, 0.09841432, 0.1320997, 0.2072091, 0.3468271, 0.6741206, 1.699456", \
-            "0.1515535, 0.1677806, 0.2070149, 0.2969664, 0.4922274, 0.8470989, 1.744884");
+            "0.05357861, 0.0659869, 0.09400417, 0.1478017, 0.2669194, 0.6460481, 1.699456", \
+            "0.08450706, 0.09842608, 0.1320897, 0.2072091, 0.3468271, 0.6741206, 1.699456", \
+            "0.1515535, 0.1677791, 0.2070149, 0.2969664, 0.4922274, 0.8470989, 1.744884");
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
@@ -168,7 +168,7 @@ library (gethra_mt__tt_025C_1v80) {
             "0.007469878, 0.009993262, 0.01744161, 0.03877996, 0.09588648, 0.248389, 0.655621", \
             "0.01274624, 0.01581256, 0.02232146, 0.04012821, 0.09589296, 0.2483908, 0.6556224", \
             "0.02244697, 0.02709975, 0.03650309, 0.05462177, 0.1003089, 0.2483912, 0.6556226", \
-            "0.0410877, 0.04804339, 0.06203422, 0.08791874, 0.1353535, 0.2578384, 0.6556224", \
+            "0.0410877, 0.04804339, 0.06203422, 0.08791874, 0.1353535, 0.2578384, 0.6556226", \
             "0.07909991, 0.08926263, 0.1098803, 0.1477457, 0.21481, 0.3359791, 0.671586", \
             "0.1585611, 0.1731045, 0.2034333, 0.2594695, 0.3570169, 0.5271867, 0.8371563");
         }
@@ -179,12 +179,12 @@ library (gethra_mt__tt_025C_1v80) {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
           values ( \
-            "0.01122615, 0.01276982, 0.01665454, 0.02653387, 0.05242354, 0.1212713, 0.3049916", \
-            "0.01114698, 0.01260405, 0.01642705, 0.02635255, 0.05232847, 0.1212318, 0.3049767", \
-            "0.01142294, 0.01277985, 0.01643763, 0.02623407, 0.0522147, 0.1211723, 0.3049536", \
-            "0.01245403, 0.01370769, 0.01715441, 0.02662106, 0.05231581, 0.1211709, 0.3049432", \
-            "0.0153272, 0.01643039, 0.01959901, 0.02857287, 0.0535408, 0.1217368, 0.3051602", \
-            "0.02266819, 0.02350876, 0.02618344, 0.03441535, 0.05821444, 0.1247548, 0.3066731", \
+            "0.01122615, 0.01276982, 0.01665454, 0.02653388, 0.05242353, 0.1212713, 0.3049916", \
+            "0.01114698, 0.01260405, 0.01642705, 0.02635271, 0.05232848, 0.1212318, 0.3049767", \
+            "0.01142294, 0.01277985, 0.01643763, 0.02623539, 0.05221466, 0.1211723, 0.3049536", \
+            "0.01245407, 0.01370768, 0.01715457, 0.02662106, 0.05231581, 0.1211709, 0.3049425", \
+            "0.01532652, 0.01643039, 0.01959901, 0.02857288, 0.05354082, 0.1217368, 0.3051602", \
+            "0.02266819, 0.02350876, 0.02618327, 0.03441536, 0.05821444, 0.1247548, 0.3066727", \
             "0.04049063, 0.04102626, 0.04293902, 0.04977581, 0.0716985, 0.1354161, 0.3134965");
         }
         fall_power (energy_7x7) {
@@ -196,8 +196,8 @@ library (gethra_mt__tt_025C_1v80) {
             "-0.004754703, -0.005972218, -0.009323308, -0.01858414, -0.04404435, -0.1126684, -0.2962665", \
             "-0.004088365, -0.005491373, -0.009114241, -0.01860192, -0.04410226, -0.1127014, -0.2962827", \
             "-0.001372176, -0.003006616, -0.007114588, -0.01734494, -0.04346773, -0.1123967, -0.2961446", \
-            "0.00596748, 0.004085598, -0.0006108397, -0.01204391, -0.03992908, -0.1103906, -0.295122", \
-            "0.02384195, 0.02171292, 0.0163811, 0.003451202, -0.02737348, -0.1019408, -0.2902511");
+            "0.005967479, 0.004085599, -0.0006108397, -0.0120439, -0.03992908, -0.1103906, -0.295122", \
+            "0.02384195, 0.02171292, 0.0163811, 0.003451188, -0.02737348, -0.1019408, -0.2902511");
         }
       }
     }

@@ -32,7 +32,7 @@ module gethra_mt__inv_1 (
     // Delays (ns): cell_rise, cell_fall of views/lib/gethra_mt__tt.lib at input slew 0.0531329 ns, load 0.00356533 pF
     // (the compare point of values.toml).
     specify
-        (A -=> Y) = (0.05547224, 0.0353222);
+        (A -=> Y) = (0.05547224, 0.03532219);
     endspecify
 endmodule
 `endcelldefine

@@ -451,7 +451,7 @@ def make_lib(corner: str, out_dir: Path | None = None, source: str = DEFAULT_SOU
     from gethra import kitbench, liberty, runid
     run_dir = Path(run_dir) if run_dir else paths.build("charz", corner)
     netlists = run_netlists(corner, source)
-    ident = runid.identify(SOURCES, netlists)
+    ident = runid.identify(corner, SOURCES, netlists)
     results = characterise_many(netlists, corner, run_dir)
     fo4 = measure_fo4(netlists, corner, run_dir / "fo4")
     path = lib_path(corner, out_dir)
@@ -464,7 +464,7 @@ def make_lib(corner: str, out_dir: Path | None = None, source: str = DEFAULT_SOU
 def up_to_date(corner: str, source: str = DEFAULT_SOURCE) -> bool:
     """The committed Liberty and kit bench files of a corner were made from today's inputs."""
     from gethra import kitbench, runid
-    ident = runid.identify(SOURCES, run_netlists(corner, source))
+    ident = runid.identify(corner, SOURCES, run_netlists(corner, source))
     try:
         made = [runid.parse(lib_path(corner).read_text()), kitbench.read(corner)["run"]]
     except (OSError, runid.IdentityError, kitbench.KitBenchError):

@@ -107,9 +107,11 @@ def inputs_hash(files: dict[str, str], tools: dict[str, str]) -> str:
     return h.hexdigest()
 
 
-def identify(sources: list[Path], netlists: dict[str, Path]) -> dict:
-    """The identity of a run about to start that reads `sources` and the netlists by cell."""
+def identify(corner: str, sources: list[Path], netlists: dict[str, Path]) -> dict:
+    """The identity of a run about to start at `corner` that reads `sources` and the netlists by
+    cell. The corner is one of its inputs: tt, sf and fs share their sources and netlists."""
     files = {relative(s): sha256(s) for s in sources}
+    files["corner"] = corner
     nets = {cell: {"path": relative(p), "sha256": netlist_hash(p)} for cell, p in netlists.items()}
     tools = {"ngspice": tool_version("ngspice"), "magic": tool_version("magic")}
     every = dict(files, **{f"netlist {c}": n["sha256"] for c, n in nets.items()})

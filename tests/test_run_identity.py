@@ -157,3 +157,9 @@ def test_make_targets_are_files_made_from_their_sources():
         if rel.startswith("gethra/tech/"):
             continue                 # in $(LAYOUT_SRC), made before the netlists
         assert rel in srcs, f"{rel} is a source of the run but not of the make target"
+
+
+def test_each_corner_has_its_own_inputs_hash():
+    """tt, sf and fs share sources and netlists (one extraction style): the corner is an input."""
+    hashes = [runid.parse(charz.lib_path(c).read_text())["inputs"] for c in ALL]
+    assert len(set(hashes)) == len(ALL)

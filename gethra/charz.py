@@ -103,13 +103,21 @@ def bench_ports(cell: str, netlist: Path) -> list[str]:
     return ports
 
 
+def netlist_bodies(netlists: list[Path]) -> list[str]:
+    """Deck lines of the subcircuits of the netlists, each netlist once."""
+    lines = []
+    for netlist in dict.fromkeys(Path(n).resolve() for n in netlists):
+        lines += [ngspice.netlist_body(netlist), ""]
+    return lines
+
+
 def circuit(cell: str, netlist: Path, vdd: float, tag: str = "") -> tuple[list[str], list[str]]:
-    """Deck lines of the cell under test with its sources and load; and its port names. `tag`
-    keeps the nodes and sources of several cells in one deck apart (n<tag>_a, v<tag>_a, ...)."""
+    """Deck lines of the cell under test with its sources and load (its subcircuit comes from
+    netlist_bodies); and its port names. `tag` keeps the nodes and sources of several cells in one
+    deck apart (n<tag>_a, v<tag>_a, ...)."""
     ports = bench_ports(cell, netlist)
     roles, c = data()["ports"], spec(cell)
-    lines = [ngspice.netlist_body(netlist), ""]
-    lines.append(f"x{tag}_dut " + " ".join(f"n{tag}_{p.lower()}" for p in ports) + f" {cell}")
+    lines = [f"x{tag}_dut " + " ".join(f"n{tag}_{p.lower()}" for p in ports) + f" {cell}"]
     for p in supplies(ports):
         if p in c.get("feedthrough", []):          # held at its level, pulsed once for its capacitance
             level = port_volts(roles[p], vdd)
@@ -152,11 +160,6 @@ def point_lines(cell: str, i: int, j: int, vdd: float, ports: list[str], tag: st
             meas.append(f"meas tran {w}{tag}_{p.lower()}_{i}_{j} integ i(v{tag}_{p.lower()}) {span}")
             names.append(f"{w}{tag}_{p.lower()}_{i}_{j}")
     return alters, meas, names
-
-
-def point_control(cell: str, i: int, j: int, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
-    """Control lines and result names of table point (slew i, load j) of one cell."""
-    return points_control([Dut(cell, Path(), "", ports)], i, j, vdd)
 
 
 def points_control(duts: list["Dut"], i: int, j: int, vdd: float) -> tuple[list[str], list[str]]:
@@ -209,10 +212,6 @@ def feedthrough_figures(cell: str, raw: dict, ports: list[str], vdd: float, tag:
     return out
 
 
-def leakage_control(cell: str, vdd: float, ports: list[str]) -> tuple[list[str], list[str]]:
-    return leakages_control([Dut(cell, Path(), "", ports)], vdd)
-
-
 def leakages_control(duts: list["Dut"], vdd: float) -> tuple[list[str], list[str]]:
     """DC operating points at each input state, at the leakage gmin of values.toml."""
     lines = [f"option gmin={settings()['gmin_leakage']}"]
@@ -254,13 +253,10 @@ def characterise_many(netlists: dict[str, Path], corner: str, run_dir: Path | No
     table point is one transient in which every cell sees the same slew and load."""
     run_dir = Path(run_dir) if run_dir else paths.build("charz", corner)
     vdd = ngspice.corner(corner)["vdd"]
-    lines, duts, seen = [], [], set()
+    lines, duts = netlist_bodies(list(netlists.values())), []
     for k, (cell, netlist) in enumerate(netlists.items()):
         tag = "" if k == 0 else str(k)
         more, ports = circuit(cell, Path(netlist), vdd, tag)
-        if Path(netlist).resolve() in seen:
-            more = more[2:]                      # the subcircuit is in the deck already
-        seen.add(Path(netlist).resolve())
         lines += more
         duts.append(Dut(cell, Path(netlist), tag, ports))
     control, names = ["set numdgt=10"], []
@@ -396,11 +392,8 @@ def measure_fo4(netlists: dict[str, Path], corner: str, run_dir: Path | None = N
     """FO4 delay of each cell at one corner, in one ngspice session (ns)."""
     run_dir = Path(run_dir) if run_dir else paths.build("charz", corner, "fo4")
     vdd, f = ngspice.corner(corner)["vdd"], data()["fo4"]
-    lines, meas, names, seen = [], [], [], set()
+    lines, meas, names = netlist_bodies(list(netlists.values())), [], []
     for k, (cell, netlist) in enumerate(netlists.items()):
-        if Path(netlist).resolve() not in seen:
-            lines += [ngspice.netlist_body(Path(netlist)), ""]
-            seen.add(Path(netlist).resolve())
         lines += fo4_circuit(cell, Path(netlist), vdd, str(k))
         more, got = fo4_meas(str(k), vdd)
         meas, names = meas + more, names + got
@@ -437,20 +430,17 @@ def run_netlists(corner: str, source: str = DEFAULT_SOURCE) -> dict[str, Path]:
     """The netlists of one corner's run: Gethra's characterised cells, then the kit cells,
     extracted at the corner's style (Gethra specification, 6.4)."""
     from gethra.signoff import kitcells
-    out = {cell: netlist_for(cell, corner, source) for cell in lib_cells()}
-    kit = {cell: kitcells.out_dir(corner) / f"{cell}.spice" for cell in data()["kit_cells"]}
-    if not all(p.is_file() for p in kit.values()):
-        kit = kitcells.extract(corner)
-    return out | kit
+    return {cell: netlist_for(cell, corner, source) for cell in lib_cells()} | kitcells.netlists(corner)
 
 
 def make_lib(corner: str, out_dir: Path | None = None, source: str = DEFAULT_SOURCE,
-             run_dir: Path | None = None, bench_dir: Path | None = None) -> Path:
+             run_dir: Path | None = None, bench_dir: Path | None = None,
+             netlists: dict[str, Path] | None = None) -> Path:
     """Characterise Gethra's cells and the kit cells at one corner in one ngspice session, measure
     their FO4 delays, and write the Liberty file and the kit bench file, each with its run identity."""
     from gethra import kitbench, liberty, runid
     run_dir = Path(run_dir) if run_dir else paths.build("charz", corner)
-    netlists = run_netlists(corner, source)
+    netlists = netlists or run_netlists(corner, source)
     ident = runid.identify(corner, SOURCES, netlists)
     results = characterise_many(netlists, corner, run_dir)
     fo4 = measure_fo4(netlists, corner, run_dir / "fo4")
@@ -461,10 +451,10 @@ def make_lib(corner: str, out_dir: Path | None = None, source: str = DEFAULT_SOU
     return path
 
 
-def up_to_date(corner: str, source: str = DEFAULT_SOURCE) -> bool:
+def up_to_date(corner: str, source: str = DEFAULT_SOURCE, netlists: dict[str, Path] | None = None) -> bool:
     """The committed Liberty and kit bench files of a corner were made from today's inputs."""
     from gethra import kitbench, runid
-    ident = runid.identify(corner, SOURCES, run_netlists(corner, source))
+    ident = runid.identify(corner, SOURCES, netlists or run_netlists(corner, source))
     try:
         made = [runid.parse(lib_path(corner).read_text()), kitbench.read(corner)["run"]]
     except (OSError, runid.IdentityError, kitbench.KitBenchError):
@@ -486,12 +476,13 @@ def main(argv: list[str] | None = None) -> int:
     corners = args.corner or corners_in_ci()
     for n, corner in enumerate(corners, 1):
         start = time.monotonic()
-        if not (args.out or args.force) and up_to_date(corner, args.source):
+        netlists = run_netlists(corner, args.source)
+        if not (args.out or args.force) and up_to_date(corner, args.source, netlists):
             lib_path(corner).touch()
             print(f"{lib_path(corner)}: {corner} up to date (its run identity records today's inputs); "
                   f"not characterised [{n}/{len(corners)}]")
             continue
-        path = make_lib(corner, args.out, args.source)
+        path = make_lib(corner, args.out, args.source, netlists=netlists)
         print(f"{path}: {corner} characterised in {time.monotonic() - start:.1f} s [{n}/{len(corners)}]")
     return 0
 

@@ -9,6 +9,7 @@ records it (gethra.runid), so writing the documents again changes nothing.
 """
 import re
 import sys
+from functools import cache
 from pathlib import Path
 
 from gethra import cells, charz, kitbench, liberty, paths, runid, tech
@@ -46,9 +47,16 @@ def interpolate(tbl: liberty.Group, slew: float, load: float) -> float:
     return top * (1 - ti) + bot * ti
 
 
+@cache
+def kit_text(path: Path) -> str:
+    """A kit file's text, read once per process (a kit Liberty file is about 13 MB)."""
+    return Path(path).read_text()
+
+
+@cache
 def kit_cell(lib_path: Path, cell: str) -> liberty.Group:
     """The cell group of a kit Liberty file, parsed alone (the file is large)."""
-    text = lib_path.read_text()
+    text = kit_text(lib_path)
     m = re.search(rf'cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
     if not m:
         raise liberty.LibertyError(f"{cell} is not in {lib_path.name}")
@@ -95,7 +103,7 @@ def kit_cells() -> list[str]:
 
 def kit_area(cell: str) -> float:
     """The kit cell's area from its SIZE in the kit LEF (um^2)."""
-    text = paths.kit(KIT_LEF).read_text()
+    text = kit_text(paths.kit(KIT_LEF))
     m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M | re.S)
     if not m:
         raise liberty.LibertyError(f"{cell} has no SIZE in the kit LEF")

@@ -176,13 +176,6 @@ def signal_lines(c: dict, res: dict) -> list[str]:
     return lines + ["      }", "    }"]
 
 
-def relative(path: str) -> str:
-    try:
-        return str(Path(path).resolve().relative_to(paths.ROOT))
-    except ValueError:
-        return Path(path).name
-
-
 def library_name(corner: str) -> str:
     """The library of one corner, named after its conditions as the kit names its libraries
     (Gethra specification, section 10.1): gethra_mt__tt_025C_1v80."""
@@ -194,7 +187,7 @@ def library_text(corner: str, results: dict, ident: dict | None = None) -> str:
     ident: the run identity of gethra.runid (written into the comment block)."""
     from gethra import runid
     c = tech.values()["corners"][corner]
-    sources = ", ".join(f"{cell} from {relative(r['netlist'])}" for cell, r in results.items())
+    sources = ", ".join(f"{cell} from {paths.relative(r['netlist'])}" for cell, r in results.items())
     lines = [f"/* {LIBRARY} at corner {corner} (models {c['models']}, {c['temperature']} C, {c['vdd']} V).",
              "   Written by `python3 -m gethra.charz lib` from one ngspice session per corner:",
              f"   {sources}."]

@@ -57,3 +57,15 @@ def build(*parts: str) -> Path:
     path = BUILD.joinpath(*parts)
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+def relative(path) -> str:
+    """A path for a file or a report: under the build folder as build/..., in the repository
+    relative to its root, elsewhere its name (no machine path goes into a committed file)."""
+    path = Path(path).resolve()
+    for base, prefix in ((BUILD.resolve(), "build/"), (ROOT, "")):
+        try:
+            return prefix + str(path.relative_to(base))
+        except ValueError:
+            continue
+    return path.name

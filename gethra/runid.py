@@ -51,17 +51,6 @@ def netlist_hash(path: Path) -> str:
     return hashlib.sha256("\n".join(head + sorted(body)).encode()).hexdigest()
 
 
-def relative(path: Path) -> str:
-    """A path under the build folder as build/..., one in the repository relative to its root."""
-    path = Path(path).resolve()
-    for base, prefix in ((paths.BUILD.resolve(), "build/"), (paths.ROOT, "")):
-        try:
-            return prefix + str(path.relative_to(base))
-        except ValueError:
-            continue
-    return path.name
-
-
 def git(*args: str) -> str:
     """git's answer in the repository, '' when git is missing or fails (the run is then named
     'unknown', never given another run's commit)."""
@@ -78,7 +67,7 @@ def git(*args: str) -> str:
 def commit(sources: list[Path]) -> str:
     """HEAD's commit, and whether the given sources differ from it."""
     head = git("rev-parse", "--short=12", "HEAD") or "unknown"
-    rels = [relative(s) for s in sources]
+    rels = [paths.relative(s) for s in sources]
     changed = git("status", "--porcelain", "--", *rels) if head != "unknown" else ""
     return head + (" with uncommitted changes to its sources" if changed else "")
 
@@ -110,9 +99,9 @@ def inputs_hash(files: dict[str, str], tools: dict[str, str]) -> str:
 def identify(corner: str, sources: list[Path], netlists: dict[str, Path]) -> dict:
     """The identity of a run about to start at `corner` that reads `sources` and the netlists by
     cell. The corner is one of its inputs: tt, sf and fs share their sources and netlists."""
-    files = {relative(s): sha256(s) for s in sources}
+    files = {paths.relative(s): sha256(s) for s in sources}
     files["corner"] = corner
-    nets = {cell: {"path": relative(p), "sha256": netlist_hash(p)} for cell, p in netlists.items()}
+    nets = {cell: {"path": paths.relative(p), "sha256": netlist_hash(p)} for cell, p in netlists.items()}
     tools = {"ngspice": tool_version("ngspice"), "magic": tool_version("magic")}
     every = dict(files, **{f"netlist {c}": n["sha256"] for c, n in nets.items()})
     return {"commit": commit(sources), "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),

@@ -71,7 +71,7 @@ def module_lines(cell: str, lib: liberty.Group | None, lib_name: str) -> list[st
 def verilog_text(lib_path: Path) -> str:
     lib = liberty.read(lib_path)
     liberty.check_numbers(lib)
-    name = liberty.relative(lib_path)
+    name = paths.relative(lib_path)
     lines = [f"// {LIBRARY}: Verilog models, written by `python3 -m gethra.verilog` from {name}.",
              "// Power and body ports only with USE_POWER_PINS defined.",
              "`timescale 1ns / 1ps", "`default_nettype none", ""]

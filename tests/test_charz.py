@@ -1,13 +1,12 @@
 """Unit checks of the characteriser (gethra.charz, gethra.ngspice): deck, conventions, failures."""
 import importlib.util
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from gethra import charz, liberty, ngspice, paths, tech
+from tests import faults
 
 CELL = "gethra_mt__inv_1"
 
@@ -27,12 +26,14 @@ def test_compare_point_is_a_table_point():
 def deck_text(corner="tt"):
     vdd = ngspice.corner(corner)["vdd"]
     netlist = charz.netlist_for(CELL, corner)
-    lines, ports = charz.circuit(CELL, netlist, vdd)
+    more, ports = charz.circuit(CELL, netlist, vdd)
+    lines = charz.netlist_bodies([netlist]) + more
+    duts = [charz.Dut(CELL, netlist, "", ports)]
     control = []
     for i in range(7):
         for j in range(7):
-            control += charz.point_control(CELL, i, j, vdd, ports)[0]
-    control += charz.leakage_control(CELL, vdd, ports)[0]
+            control += charz.points_control(duts, i, j, vdd)[0]
+    control += charz.leakages_control(duts, vdd)[0]
     return ngspice.deck("t", corner, lines, control)
 
 
@@ -197,19 +198,15 @@ def test_table_runs_use_both_clamps_and_the_span_between():
             where.add("below" if raw < b["step_min_ns"] else "above" if raw > b["step_max_ns"] else "inside")
     assert where == {"below", "above", "inside"}
     slew, load = s["slew_index_ns"][0], s["load_index_pf_drive1"][0]
-    control = charz.point_control(CELL, 0, 0, 1.8, ["A", "Y", "VDDV", "GNDV"])[0]
+    control = charz.points_control([charz.Dut(CELL, Path(), "", ["A", "Y", "VDDV", "GNDV"])], 0, 0, 1.8)[0]
     assert f"tran {charz.g(charz.step_ns(slew, load))}n " in "\n".join(control)
 
 
 def planted_charz(tmp_path: Path, patch: Path):
-    """A copy of gethra/charz.py (with its charz.toml) with `patch` applied, loaded as a module."""
-    copy = tmp_path / "gethra"
-    copy.mkdir()
-    for name in ("charz.py", "charz.toml"):
-        shutil.copy(Path(charz.__file__).with_name(name), copy / name)
-    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    spec = importlib.util.spec_from_file_location("charz_planted", copy / "charz.py")
+    """gethra/charz.py of a copy of the package with `patch` applied (tests/faults.py), loaded as a
+    module of its own."""
+    src = faults.patched_copy(faults.patch_text(patch), tmp_path)
+    spec = importlib.util.spec_from_file_location("charz_planted", src / "gethra" / "charz.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -219,8 +216,6 @@ def planted_charz(tmp_path: Path, patch: Path):
 def test_clamp_fault_is_caught(tmp_path, patch):
     """The planted clamp faults (deliberate test bugs, applied to a copy) change the step in at
     least one of the three cases of test_step_clamp_each_end_and_between."""
-    text = (FAULTS / patch).read_text()
-    assert text.startswith("Deliberate test bug")
     planted = planted_charz(tmp_path, FAULTS / patch)
     assert planted.step_ns is not charz.step_ns
     wrong = [case for case, (slew, load, want) in clamp_cases().items() if planted.step_ns(slew, load) != want]

@@ -34,6 +34,17 @@ def out_dir(corner: str, root: Path | None = None) -> Path:
     return (Path(root) if root else paths.BUILD / "pex") / corner / "kit"
 
 
+def netlists(corner: str, root: Path | None = None) -> dict[str, Path]:
+    """The kit cells' netlists at a corner, extracted again when one is missing or older than the
+    script or module that extracts it."""
+    cells = kit_cells()
+    found = {cell: out_dir(corner, root) / f"{cell}.spice" for cell in cells}
+    made_by = max(f.stat().st_mtime for f in (Path(__file__), Path(__file__).with_name("kit_extract.tcl")))
+    if all(p.is_file() and p.stat().st_mtime >= made_by for p in found.values()):
+        return found
+    return extract(corner, cells, root)
+
+
 def extract(corner: str, cells: list[str] | None = None, root: Path | None = None,
             timeout: int = 300) -> dict[str, Path]:
     """Extract the kit cells at the corner's style; returns cell -> netlist (devices checked)."""

@@ -1,8 +1,8 @@
 /* gethra_mt at corner ff (models ff, -40.0 C, 1.95 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/ff/gethra_mt__inv_1.spice.
-   Run: commit 7d94d380fb8f, 2026-12-17 13:37 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 48bbf64d9a0eef507bb8150b116d1e59b6f622a00f9d787be3ee24ecba3116dd (sources, netlists and tool versions).
+   Run: commit 0e40589d2f6d, 2026-12-17 14:13 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 e5c72e5286383d22779ee177367b81b1e7cf447352354f7055efb06194b77514 (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/ff/gethra_mt__inv_1.spice sha256 03df115481d0219b0587ad0a2184302b308139531b81f37ba4c8d114c3967f9f.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/ff/kit/sky130_fd_sc_hd__inv_1.spice sha256 85342cf0baf3ad987e3026a0f88a0b91a460e0f8006b6e168c1cb96057dd304b.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/ff/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 235f6c722e044c4a6f7749fd144a72e80d6eb0c48367b8181ee2cbf61d27d9f3.

@@ -1,8 +1,8 @@
 /* gethra_mt at corner sf (models sf, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/sf/gethra_mt__inv_1.spice.
-   Run: commit 7d94d380fb8f, 2026-12-17 13:37 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 91db47d7cc1b7c2ae7ed20e782401e58dcb50b07692af467b10480b3dcda2e60 (sources, netlists and tool versions).
+   Run: commit 0e40589d2f6d, 2026-12-17 14:13 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 06304d4f58401ea9ef1d1b202f7aa679db724a3b6fedf8f38cb703daef35eeb3 (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/sf/gethra_mt__inv_1.spice sha256 a1387cdae880e50bd93fea0cc699d64606b531862b2709c68f71db7343866d53.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/sf/kit/sky130_fd_sc_hd__inv_1.spice sha256 07058950fd6a50cf662acfbd5c3522b1c966e0e2e55f2b04732a2ba9fa77ee15.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/sf/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 4c57a82f4eb67f9f02e84b4fddb71de1c50c5630026d0359f5d4307c97aa9681.

@@ -1,8 +1,8 @@
 /* gethra_mt at corner ss (models ss, 100.0 C, 1.6 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/ss/gethra_mt__inv_1.spice.
-   Run: commit 7d94d380fb8f, 2026-12-17 13:37 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 79f7ac032eee72c1972b379bc4d529c33d04210f52e2a7b958c8ec90989e0d06 (sources, netlists and tool versions).
+   Run: commit 0e40589d2f6d, 2026-12-17 14:13 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 0a21b96d318b14e15ee5dc8025e7ecd05f1abea92d4aeeff7a22f7937b4e17f0 (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/ss/gethra_mt__inv_1.spice sha256 5389070d9135ea9ca1772fda3ac1d300d5c93f38f1476c9ab06b0158812ce07e.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/ss/kit/sky130_fd_sc_hd__inv_1.spice sha256 5c88d5015cb33c004b2e805e59e2f617beb88f5a8d877fd28be4cb38c045cc76.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/ss/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 76e743bea64b00f1206cd977e0a28b64c3cb3f021c71c289397c990ceb02bbdb.

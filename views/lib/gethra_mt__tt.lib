@@ -1,8 +1,8 @@
 /* gethra_mt at corner tt (models tt, 25.0 C, 1.8 V).
    Written by `python3 -m gethra.charz lib` from one ngspice session per corner:
    gethra_mt__inv_1 from build/pex/tt/gethra_mt__inv_1.spice.
-   Run: commit 7d94d380fb8f, 2026-12-17 13:37 UTC, ngspice-45, Magic 8.3.629.
-   Inputs: sha256 56ffd6e7042597ea23f871d119c570d47b0f4cf049f37cbba6ce03b6cc495179 (sources, netlists and tool versions).
+   Run: commit 0e40589d2f6d, 2026-12-17 14:13 UTC, ngspice-45, Magic 8.3.629.
+   Inputs: sha256 5b76b119a00b409e896b3623923d85eceedce29adc3e63b355b7d850292ebe0d (sources, netlists and tool versions).
    Netlist gethra_mt__inv_1: build/pex/tt/gethra_mt__inv_1.spice sha256 a1387cdae880e50bd93fea0cc699d64606b531862b2709c68f71db7343866d53.
    Netlist sky130_fd_sc_hd__inv_1: build/pex/tt/kit/sky130_fd_sc_hd__inv_1.spice sha256 07058950fd6a50cf662acfbd5c3522b1c966e0e2e55f2b04732a2ba9fa77ee15.
    Netlist sky130_fd_sc_hd__lpflow_clkinvkapwr_1: build/pex/tt/kit/sky130_fd_sc_hd__lpflow_clkinvkapwr_1.spice sha256 4c57a82f4eb67f9f02e84b4fddb71de1c50c5630026d0359f5d4307c97aa9681.

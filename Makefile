@@ -31,7 +31,7 @@ all: cells views lib verilog datasheets
 # Python packages the project imports (pyproject.toml); the EDA tools are checked, not installed.
 $(SETUP): pyproject.toml
 	@mkdir -p build
-	$(PY) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy pytest
+	$(PY) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy pytest matplotlib
 	$(PY) -m gethra.tools
 	@touch $@
 

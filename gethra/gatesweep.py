@@ -101,7 +101,7 @@ def points() -> list[dict]:
             + [{"sweep": "cv", "wh_over_wl": ref["wh_over_wl"], "cv_over_co": r} for r in sw["sweep_cv_over_co"]])
 
 
-def point_piece(cfg: rb.Config, lib: dict, vdd: float, m: dict, i: int, p: dict) -> tuple[list, list, list]:
+def point_piece(cfg: rb.Config, lib: dict, vdd: float, m: dict, i: int, p: dict) -> rb.Piece:
     """The together bench of one point: the end cells scaled, CV between VDDV and GNDV."""
     k = p["wh_over_wl"] * m["wl_um"] / m["wh_cells_um"]
     suffix = f"__sweep{i}"
@@ -113,8 +113,9 @@ def point_piece(cfg: rb.Config, lib: dict, vdd: float, m: dict, i: int, p: dict)
     tag = f"sweep_{cfg.name}_{i}"
     nets = rb.row_nets(cfg, tag)
     cap = [f"c_{tag}_cv {nets['VDDV']} {nets['GNDV']} {rb.g(p['cv_over_co'] * m['co_pf'])}p"] if p["cv_over_co"] else []
-    lines, meas, names = rb.together(cfg, mine, vdd, extra=cap, tag=tag)
-    return texts + lines, meas, names
+    piece = rb.together(cfg, mine, vdd, extra=cap, tag=tag)
+    piece.circuit = texts + piece.circuit
+    return piece
 
 
 def pieces(corner: str, lib: dict) -> tuple[list, object]:

@@ -197,6 +197,24 @@ def true_inv(name: str, a: str, y: str, lib: dict[str, Slice]) -> str:
 
 
 # ---------------------------------------------------------------- the benches
+#
+# The session runs, after the operating point, three transients (rowbench.toml [timeline]):
+#   short  the chain, ring and together benches (and the sweep), at a bounded time step;
+#   sleep  every sleep row from SL's rise to the read, the other benches' sources held still;
+#   wake   from the sleep state (the transient's own operating point with SL high), SL falling.
+# A bench is a Piece: its circuit, and per phase its measurements, result names and the alter
+# lines that set its sources before that phase.
+
+PHASES = ("short", "sleep", "wake")
+
+
+@dataclass
+class Piece:
+    circuit: list
+    meas: dict = field(default_factory=lambda: {p: [] for p in PHASES})
+    names: dict = field(default_factory=lambda: {p: [] for p in PHASES})
+    alters: dict = field(default_factory=lambda: {p: [] for p in PHASES})
+
 
 def ramp_ns() -> float:
     c = tech.values()["characterisation"]
@@ -207,12 +225,24 @@ def load_pf() -> float:
     return tech.values()["characterisation"]["compare_load_pf"]
 
 
-def pulse(vdd: float, start_high: bool) -> str:
-    """A source that takes one edge at first_edge and the other at second_edge."""
-    t, r = data()["timeline"], ramp_ns()
-    lo, hi = (vdd, 0.0) if start_high else (0.0, vdd)
-    pts = [(0, lo), (t["first_edge"], lo), (t["first_edge"] + r, hi), (t["second_edge"], hi), (t["second_edge"] + r, lo)]
-    return "PWL(" + " ".join(f"{g(a)}n {g(b)}" for a, b in pts) + ")"
+def pulse(v1: float, v2: float, at: float, width: float) -> str:
+    """PULSE from v1 to v2 at `at` (ns, a ramp of ramp_ns) and back after `width`, once."""
+    r = ramp_ns()
+    return f"PULSE({g(v1)} {g(v2)} {g(at)}n {g(r)}n {g(r)}n {g(width)}n 1e3)"
+
+
+def held(src: str, v: float) -> str:
+    """An alter line that holds a PULSE source at v."""
+    return f"alter @{src}[pulse] = [ {g(v)} {g(v)} 0 1n 1n 1n 1e3 ]"
+
+
+def inputs(tag: str, vdd: float) -> tuple[str, list[str]]:
+    """The input source of a short bench: high, falling at first_edge and rising again at
+    second_edge (so that the row inputs, behind a driver INV, rise first); held high after."""
+    t = data()["timeline"]
+    src = f"v_{tag}_in"
+    line = f"{src} {tag}_in 0 {pulse(vdd, 0.0, t['first_edge'], t['second_edge'] - t['first_edge'] - ramp_ns())}"
+    return line, [held(src, vdd)]
 
 
 def supply(tag: str, nets: dict, vdd: float, sl: str | None = None) -> list[str]:
@@ -226,27 +256,29 @@ def mid(vdd: float) -> float:
     return tech.values()["characterisation"]["delay_threshold"] * vdd
 
 
-def chain(cfg: Config, lib: dict, vdd: float) -> tuple[list[str], list[str], list[str]]:
-    """(circuit, meas, names): delay from the first input to the last output for each input edge."""
+def chain(cfg: Config, lib: dict, vdd: float) -> Piece:
+    """Delay from the first input to the last output for each input edge."""
     tag, n = f"{cfg.name}_chain", switch()["row_slices"]
     node = [f"{tag}_n{k}" for k in range(n + 1)]
-    lines = [f"v_{tag}_in {tag}_in 0 {pulse(vdd, start_high=True)}", true_inv(f"x_{tag}_drv", f"{tag}_in", node[0], lib)]
+    src, quiet = inputs(tag, vdd)
+    lines = [src, true_inv(f"x_{tag}_drv", f"{tag}_in", node[0], lib)]
     lines += supply(tag, row_nets(cfg, tag), vdd)
     lines += row_lines(cfg, tag, n, [(node[k], node[k + 1]) for k in range(n)], lib)
     lines += [f"c_{tag}_{k} {node[k]} 0 {g(load_pf())}p" for k in range(1, n + 1)]
     lines += [true_inv(f"x_{tag}_load", node[n], f"{tag}_ld", lib), f"c_{tag}_ld {tag}_ld 0 {g(load_pf())}p"]
-    meas, names = [], []
-    for edge, sense in (("rise", "rise"), ("fall", "fall")):
-        out = sense if n % 2 == 0 else ("fall" if sense == "rise" else "rise")
+    out = Piece(lines)
+    out.alters["sleep"] = quiet
+    for edge in ("rise", "fall"):
+        sense = edge if n % 2 == 0 else ("fall" if edge == "rise" else "rise")
         name = f"{tag}_{edge}"
-        meas.append(f"meas tran {name} trig v({node[0]}) val={g(mid(vdd))} {sense}=1 "
-                    f"targ v({node[n]}) val={g(mid(vdd))} {out}=1")
-        names.append(name)
-    return lines, meas, names
+        out.meas["short"].append(f"meas tran {name} trig v({node[0]}) val={g(mid(vdd))} {edge}=1 "
+                                 f"targ v({node[n]}) val={g(mid(vdd))} {sense}=1")
+        out.names["short"].append(name)
+    return out
 
 
-def ring(cfg: Config, lib: dict, vdd: float) -> tuple[list[str], list[str], list[str]]:
-    """(circuit, meas, names): the ring's period from its ring_from-th to ring_to-th rising edge."""
+def ring(cfg: Config, lib: dict, vdd: float) -> Piece:
+    """The ring's period from its ring_from-th to ring_to-th rising edge after its loop closes."""
     t = data()["timeline"]
     tag, n = f"{cfg.name}_ring", switch()["ring_stages"]
     node = [f"{tag}_n{k}" for k in range(n + 1)]
@@ -255,19 +287,24 @@ def ring(cfg: Config, lib: dict, vdd: float) -> tuple[list[str], list[str], list
     lines += [f"c_{tag}_{k} {node[k]} 0 {g(load_pf())}p" for k in range(1, n + 1)]
     lines += [f"s_{tag}_loop {node[n]} {node[0]} ring_ctl 0 sw_close",
               f"s_{tag}_hold {node[0]} 0 0 ring_ctl sw_open"]
-    a, b = f"{tag}_t{t['ring_from']}", f"{tag}_t{t['ring_to']}"
-    meas = [f"meas tran {a} when v({node[n]})={g(mid(vdd))} rise={t['ring_from']} td={g(t['ring_on'])}n",
-            f"meas tran {b} when v({node[n]})={g(mid(vdd))} rise={t['ring_to']} td={g(t['ring_on'])}n"]
-    return lines, meas, [a, b]
+    out = Piece(lines)
+    for k in (t["ring_from"], t["ring_to"]):
+        name = f"{tag}_t{k}"
+        out.meas["short"].append(f"meas tran {name} when v({node[n]})={g(mid(vdd))} rise={k} td={g(t['ring_on'])}n")
+        out.names["short"].append(name)
+    return out
 
 
-def ring_common() -> list[str]:
-    """The control of every ring's loop: closed from ring_on to ring_off, the hold open meanwhile."""
-    t, e = data()["timeline"], 0.01
-    pts = [(0, 0), (t["ring_on"], 0), (t["ring_on"] + e, 1), (t["ring_off"], 1), (t["ring_off"] + e, 0)]
-    return ["v_ring_ctl ring_ctl 0 PWL(" + " ".join(f"{g(a)}n {g(b)}" for a, b in pts) + ")",
-            ".model sw_close sw vt=0.5 vh=0 ron=1 roff=1e12",
-            ".model sw_open sw vt=-0.5 vh=0 ron=1 roff=1e12"]
+def ring_common() -> Piece:
+    """The control of every ring's loop: closed from ring_on to ring_off, the hold open meanwhile;
+    held open in the sleep and wake phases."""
+    t = data()["timeline"]
+    lines = [f"v_ring_ctl ring_ctl 0 PULSE(0 1 {g(t['ring_on'])}n 10p 10p {g(t['ring_off'] - t['ring_on'])}n 1e3)",
+             ".model sw_close sw vt=0.5 vh=0 ron=1 roff=1e12",
+             ".model sw_open sw vt=-0.5 vh=0 ron=1 roff=1e12"]
+    out = Piece(lines)
+    out.alters["sleep"] = [held("v_ring_ctl", 0.0)]
+    return out
 
 
 def rails_expr(nets: dict) -> str:
@@ -276,45 +313,49 @@ def rails_expr(nets: dict) -> str:
     return f"{v(nets['VDDV'])}-{v(nets['GNDV'])}"
 
 
-def together(cfg: Config, lib: dict, vdd: float, extra: list[str] | None = None,
-             tag: str | None = None) -> tuple[list[str], list[str], list[str]]:
-    """(circuit, meas, names): each output's delay per input edge, and the least VDDV - GNDV after
-    each edge. `extra` lines go into the circuit (the sweep's added capacitance)."""
+def together(cfg: Config, lib: dict, vdd: float, extra: list[str] | None = None, tag: str | None = None) -> Piece:
+    """Each output's delay per input edge, and the least VDDV - GNDV after each edge. `extra` lines
+    go into the circuit (the sweep's added capacitance)."""
     t = data()["timeline"]
     tag, n = tag or f"{cfg.name}_together", switch()["row_slices"]
     nets = row_nets(cfg, tag)
     a = [f"{tag}_a{k}" for k in range(1, n + 1)]
     y = [f"{tag}_y{k}" for k in range(1, n + 1)]
-    lines = [f"v_{tag}_in {tag}_in 0 {pulse(vdd, start_high=True)}"] + supply(tag, nets, vdd)
+    src, quiet = inputs(tag, vdd)
+    lines = [src] + supply(tag, nets, vdd)
     lines += [true_inv(f"x_{tag}_drv{k}", f"{tag}_in", a[k], lib) for k in range(n)]
     lines += row_lines(cfg, tag, n, list(zip(a, y)), lib)
     for k in range(n):
         lines += [f"c_{tag}_y{k} {y[k]} 0 {g(load_pf())}p", true_inv(f"x_{tag}_ld{k}", y[k], f"{tag}_l{k}", lib),
                   f"c_{tag}_l{k} {tag}_l{k} 0 {g(load_pf())}p"]
-    lines += (extra or [])
-    meas, names = [f"let {tag}_veff = {rails_expr(nets)}"], []
-    for edge, out in (("rise", "fall"), ("fall", "rise")):
+    out = Piece(lines + (extra or []))
+    out.alters["sleep"] = quiet
+    meas, names = out.meas["short"], out.names["short"]
+    meas.append(f"let {tag}_veff = {rails_expr(nets)}")
+    for edge, sense in (("rise", "fall"), ("fall", "rise")):
         for k in range(n):
             name = f"{tag}_{edge}{k + 1}"
-            meas.append(f"meas tran {name} trig v({a[k]}) val={g(mid(vdd))} {edge}=1 targ v({y[k]}) val={g(mid(vdd))} {out}=1")
+            meas.append(f"meas tran {name} trig v({a[k]}) val={g(mid(vdd))} {edge}=1 "
+                        f"targ v({y[k]}) val={g(mid(vdd))} {sense}=1")
             names.append(name)
     for i, start in enumerate((t["first_edge"], t["second_edge"])):
         name = f"{tag}_veff{i + 1}"
         meas.append(f"meas tran {name} min {tag}_veff from={g(start)}n to={g(start + t['second_edge'] - t['first_edge'])}n")
         names.append(name)
-    return lines, meas, names
+    return out
 
 
 def sleep_times(corner: str) -> dict[str, float]:
-    """(ns) SL's rise, the read at the end of the sleep (SL's fall), and the end of the run."""
+    """(ns) SL's rise and the read at the end of the sleep transient; SL's fall and the end of the
+    wake transient."""
     t = data()["timeline"]
     sleep_ns = data()["sleep"]["sleep_s"][corner] * 1e9
     settle = switch()["sleep_settle_s"].get(corner)
     if settle is not None and sleep_ns < settle * 1e9:
         raise BenchError(f"rowbench.toml [sleep] sleep_s at {corner} is shorter than values.toml sleep_settle_s")
     read = t["sleep_at"] + ramp_ns() + sleep_ns
-    fall = read + t["wake_after_read"]
-    return {"sl_rise": t["sleep_at"], "read": read, "sl_fall": fall, "end": fall + t["wake_window"], "sleep": sleep_ns}
+    return {"sl_rise": t["sleep_at"], "read": read, "sleep": sleep_ns,
+            "sl_fall": t["wake_at"], "end": t["wake_at"] + ramp_ns() + t["wake_window"]}
 
 
 def sleep_level(k: int, vdd: float) -> float:
@@ -322,21 +363,25 @@ def sleep_level(k: int, vdd: float) -> float:
     return vdd * (k % 2 == 0)
 
 
-def sleep(cfg: Config, lib: dict, vdd: float, corner: str) -> tuple[list[str], list[str], list[str]]:
-    """(circuit, meas, names) of the sleep and wake bench."""
+def sleep(cfg: Config, lib: dict, vdd: float, corner: str) -> Piece:
+    """The sleep bench and, for a switched row, the wake bench."""
     tag, n, r = f"{cfg.name}_sleep", switch()["row_slices"], ramp_ns()
     tm, sl = sleep_times(corner), data()["sleep"]
     nets = row_nets(cfg, tag)
     a = [f"{tag}_a{k}" for k in range(1, n + 1)]
-    pts = [(0, 0), (tm["sl_rise"], 0), (tm["sl_rise"] + r, vdd), (tm["sl_fall"], vdd), (tm["sl_fall"] + r, 0)]
-    sl_src = "PWL(" + " ".join(f"{g(x)}n {g(v)}" for x, v in pts) + ")"
-    lines = supply(tag, nets, vdd, sl_src)
+    lines = supply(tag, nets, vdd, "PULSE(0 0 0 1n 1n 1n 1e3)")
     lines += [f"v_{tag}_a{k} {a[k - 1]} 0 DC {g(sleep_level(k, vdd))}" for k in range(1, n + 1)]
     lines += row_lines(cfg, tag, n, [(a[k], f"{tag}_y{k + 1}") for k in range(n)], lib)
-    names = [f"{tag}_i"]
-    meas = [f"let {tag}_idd = -i(v_{tag}_vdd)", f"meas tran {tag}_i find {tag}_idd at={g(tm['read'])}n"]
+    out = Piece(lines)
+    idd = [f"let {tag}_idd = -i(v_{tag}_vdd)"]
+    out.meas["sleep"] = idd + [f"meas tran {tag}_i find {tag}_idd at={g(tm['read'])}n"]
+    out.names["sleep"] = [f"{tag}_i"]
     if not cfg.switched:
-        return lines, meas, names
+        return out
+    sl_src = f"v_{tag}_sl"
+    out.alters["sleep"] = [f"alter @{sl_src}[pulse] = [ 0 {g(vdd)} {g(tm['sl_rise'])}n {g(r)}n {g(r)}n 1e3 1e3 ]"]
+    out.alters["wake"] = [f"alter @{sl_src}[pulse] = [ {g(vdd)} 0 {g(tm['sl_fall'])}n {g(r)}n {g(r)}n 1e3 1e3 ]"]
+    meas, names = out.meas["sleep"], out.names["sleep"]
     meas.append(f"let {tag}_veff = {rails_expr(nets)}")
     for rail in ("VDDV", "GNDV"):
         if nets[rail] in (nets["VDD"], "0"):
@@ -349,20 +394,25 @@ def sleep(cfg: Config, lib: dict, vdd: float, corner: str) -> tuple[list[str], l
         op = "max" if rail == "VDDV" else "min"
         meas.append(f"meas tran {name} {op} v({nets[rail]}) from={g(tm['sl_rise'])}n to={g(tm['sl_rise'] + 100)}n")
         names.append(name)
+        start = f"{tag}_{rail.lower()}_start"
+        out.meas["wake"].append(f"meas tran {start} find v({nets[rail]}) at=0")
+        out.names["wake"].append(start)
     wake = switch()["wake_fraction"] * vdd
-    # ngspice keeps a measured result to 7 digits: an absolute time near the end of the sleep would
-    # lose 100 ns, so the wake-up time is measured as a difference (trig on SL, targ on the rails).
+    meas.append(f"meas tran {tag}_low min {tag}_veff from={g(tm['sl_rise'])}n to={g(tm['read'])}n")
+    names.append(f"{tag}_low")
     # A row whose rails never fell below the wake level (a switch that stays on) has no wake-up: its
     # wake stays -1, which gethra.rowbench.figures reads as such, instead of a failed measurement.
-    meas += [f"meas tran {tag}_low min {tag}_veff from={g(tm['sl_rise'])}n to={g(tm['read'])}n",
-             f"let {tag}_wake = -1",
-             f"if {tag}_low < {g(wake)}",
-             f"meas tran {tag}_wake trig v({nets['SL']}) val={g(mid(vdd))} fall=1 td={g(tm['read'])}n "
-             f"targ {tag}_veff val={g(wake)} rise=1 td={g(tm['sl_fall'])}n",
-             "end",
-             f"meas tran {tag}_inrush max {tag}_idd from={g(tm['sl_fall'])}n to={g(tm['end'])}n"]
-    names += [f"{tag}_low", f"{tag}_wake", f"{tag}_inrush"]
-    return lines, meas, names
+    out.meas["wake"] += idd + [
+        f"let {tag}_veff = {rails_expr(nets)}",
+        f"meas tran {tag}_first find {tag}_veff at=0",
+        f"let {tag}_wake = -1",
+        f"if {tag}_first < {g(wake)}",
+        f"meas tran {tag}_wake trig v({nets['SL']}) val={g(mid(vdd))} fall=1 "
+        f"targ {tag}_veff val={g(wake)} rise=1",
+        "end",
+        f"meas tran {tag}_inrush max {tag}_idd from={g(tm['sl_fall'])}n to={g(tm['end'])}n"]
+    out.names["wake"] += [f"{tag}_first", f"{tag}_wake", f"{tag}_inrush"]
+    return out
 
 
 def devices(lib: dict[str, Slice]) -> list[tuple[str, float]]:
@@ -374,50 +424,59 @@ def devices(lib: dict[str, Slice]) -> list[tuple[str, float]]:
     return sorted(found)
 
 
-def device_lines(lib: dict[str, Slice], vdd: float) -> tuple[list[str], list[str], list[str]]:
-    """(circuit, op lines, names): the on-current per um of width of each device type at the corner,
-    |Vgs| = |Vds| = VDD (W = 1 um), so that the report can say which of nMOS and pMOS a corner slows."""
-    circuit, lines, names = [], [], []
+def device_lines(lib: dict[str, Slice], vdd: float) -> tuple[list[str], list[str], list[str], list[str]]:
+    """(circuit, op lines, names, alters): the on-current per um of width of each device type at the
+    corner, |Vgs| = |Vds| = VDD (W = 1 um), so that the report can say which of nMOS and pMOS a
+    corner slows; then |Vds| = 0 for the transients (a device carrying its on-current through them
+    kept the sleep transient at its abstol from starting)."""
+    circuit, lines, names, alters = [], [], [], []
     for i, (model, l_um) in enumerate(devices(lib)):
         p = "pfet" in model
-        d, gt, b = ("0", "0", "drv") if p else ("drv", "drv", "0")
-        src = "drv" if p else "0"
+        gate, src, body = ("0", "drv", "drv") if p else ("drv", "0", "0")
         circuit += [f"v_dev{i} dev{i}_d 0 DC {g(0 if p else vdd)}",
-                    f"x_dev{i} dev{i}_d {gt} {src} {b} {model} w=1 l={g(l_um)}"]
+                    f"x_dev{i} dev{i}_d {gate} {src} {body} {model} w=1 l={g(l_um)}"]
         names.append(f"dev{i}_ion")
         lines.append(f"let dev{i}_ion = abs(i(v_dev{i}))")
-    return circuit, lines, names
+        alters.append(f"alter v_dev{i} dc={g(vdd if p else 0)}")
+    return circuit, lines, names, alters
 
 
-def pieces(cfg: Config, lib: dict, vdd: float, corner: str) -> list[tuple[list, list, list]]:
-    """Every bench of one configuration: (circuit, meas, names) each."""
+def pieces(cfg: Config, lib: dict, vdd: float, corner: str) -> list[Piece]:
+    """Every bench of one configuration."""
     return [chain(cfg, lib, vdd), ring(cfg, lib, vdd), together(cfg, lib, vdd), sleep(cfg, lib, vdd, corner)]
 
 
 def deck(corner: str, lib: dict[str, Slice], configs_: list[Config] | None = None,
-         extra: list[tuple[list, list, list]] = ()) -> tuple[str, list[str], list[str]]:
-    """The deck of one corner: (text, names of the operating point, names of the transient). `extra`
-    adds benches of other modules (the sweep of gethra.gatesweep) to the same transient."""
+         extra: list[Piece] = ()) -> tuple[str, list[str]]:
+    """The deck of one corner: (text, every result name). `extra` adds benches of other modules (the
+    sweep of gethra.gatesweep) to the short transient."""
     vdd = ngspice.corner(corner)["vdd"]
     configs_ = configs_ if configs_ is not None else list(configs().values())
-    circuit = list(dict.fromkeys(s.text for s in lib.values())) + [f"v_drv drv 0 DC {g(vdd)}"] + ring_common()
-    meas, names = [], []
-    for lines, m, n in [p for cfg in configs_ for p in pieces(cfg, lib, vdd, corner)] + list(extra):
-        circuit += lines
-        meas += m
-        names += n
-    dev_circuit, dev_lines, dev_names = device_lines(lib, vdd)
-    circuit += dev_circuit
+    every = [ring_common()] + [p for cfg in configs_ for p in pieces(cfg, lib, vdd, corner)] + list(extra)
+    dev_circuit, dev_lines, dev_names, dev_alters = device_lines(lib, vdd)
+    circuit = list(dict.fromkeys(s.text for s in lib.values())) + [f"v_drv drv 0 DC {g(vdd)}"] + dev_circuit
+    for p in every:
+        circuit += p.circuit
     op_names = [f"{cfg.name}_leak" for cfg in configs_] + dev_names
     op_lines = [f"let {cfg.name}_leak = -i(v_{cfg.name}_sleep_vdd)" for cfg in configs_] + dev_lines
-    tm, t = sleep_times(corner), data()["timeline"]
+    t, tm = data()["timeline"], sleep_times(corner)
     s = tech.values()["characterisation"]
+    step = f"{g(t['step'])}n"
+    trans = {"short": [f"tran {step} {g(t['short_end'])}n 0 {step}"],
+             "sleep": [f"option abstol={g(data()['sleep']['abstol'])} method={t['method']}",
+                       f"tran 0.01n {g(tm['read'])}n 0 {g(t['max_step'])}n"],
+             "wake": ["option method=trap", f"tran {step} {g(tm['end'])}n 0 {step}"]}
     control = ["set numdgt=10", f"option gmin={g(s['gmin_leakage'])}", "op", *op_lines,
-               "print " + " ".join(op_names),
-               f"option abstol={g(data()['sleep']['abstol'])} method={t['method']}",
-               f"tran 0.01n {g(tm['end'])}n 0 {g(t['max_step'])}n", *meas, "print " + " ".join(names)]
+               "print " + " ".join(op_names), *dev_alters]
+    names = list(op_names)
+    for phase in PHASES:
+        control += [a for p in every for a in p.alters[phase]] + trans[phase]
+        control += [m for p in every for m in p.meas[phase]]
+        got = [n for p in every for n in p.names[phase]]
+        control.append("print " + " ".join(got))
+        names += got
     text = ngspice.deck(f"switched-row benches at {corner} (gethra.rowbench)", corner, circuit, control)
-    return text, op_names, names
+    return text, names
 
 
 # ---------------------------------------------------------------- figures
@@ -505,7 +564,7 @@ def sleep_figures(c: str, raw: dict, times: list[float], vdd: float) -> dict:
         st = settle(times, volts)
         rails[rail.upper()] = {"samples_V": volts, "final_V": st.final, "settled": st.ok,
                                "settled_at_s": st.settled_at, "why": st.why,
-                               "peak_V": raw[f"{c}_sleep_{rail}_peak"]}
+                               "peak_V": raw[f"{c}_sleep_{rail}_peak"], "wake_start_V": raw[f"{c}_sleep_{rail}_start"]}
     wake = raw[f"{c}_sleep_wake"]
     return {"rails": rails, "sample_times_s": times, "low_V": raw[f"{c}_sleep_low"],
             "wake_s": wake if wake >= 0 else None, "inrush_A": raw[f"{c}_sleep_inrush"]}
@@ -569,25 +628,35 @@ def limit(key: str, corner: str) -> float | None:
 
 
 def problems(fig: dict) -> list[str]:
-    """What makes a run give no reading: a sleeping rail not settled at the read, in any configuration."""
-    out = []
+    """What makes a run give no reading, in any configuration: a sleeping rail not settled at the
+    read, or a wake bench that starts (from the DC operating point with SL high) away from the
+    settled sleep."""
+    out, frac = [], switch()["rail_settle_fraction"]
     for c, f in fig["configs"].items():
         for rail, r in f["sleep"].get("rails", {}).items():
             if not r["settled"]:
                 out.append(f"{c}: {rail} not settled at the read: {r['why']}")
+            elif not abs(r["wake_start_V"] - r["final_V"]) <= frac * abs(r["final_V"]):
+                out.append(f"{c}: {rail} starts the wake bench (its DC sleep state) at {r['wake_start_V']:.6g} V, "
+                           f"not within {frac:g} of the settled sleep's {r['final_V']:.6g} V")
     return out
 
 
 def judge(fig: dict, config: str | None = None) -> Verdict:
-    """The limits of values.toml [switch] on one configuration (the gated one by default) at the run's
-    corner; a limit that the table gives for other corners only does not apply."""
+    """One switched configuration (the gated one by default) at the run's corner: its row must sleep
+    (VDDV - GNDV falls below values.toml wake_fraction of VDD while SL is high), and its figures must
+    be within the limits of values.toml [switch] (a limit that the table gives for other corners only
+    does not apply). The limits bind the gated configuration; the others are judged when asked."""
     config = config or data()["roles"]["gated"]
     corner = fig["corner"]
     out = Verdict(corner, config, problems(fig))
-    got = compare(fig).get(config)
+    got, f = compare(fig).get(config), fig["configs"].get(config, {})
     if got is None:
         out.problems.append(f"no switched configuration {config} in the run")
         return out
+    if f["sleep"]["wake_s"] is None:
+        out.misses.append(f"did not sleep: VDDV - GNDV stayed at or above {f['sleep']['low_V']:.4g} V, "
+                          f"not below values.toml [switch] wake_fraction of VDD")
     for figure, key in LIMITS:
         lim = limit(key, corner)
         if lim is None:
@@ -611,14 +680,13 @@ def verdict(verdicts: list[Verdict]) -> list[str]:
 # ---------------------------------------------------------------- running
 
 def run_corner(corner: str, run_dir: Path, source=None, configs_: list[Config] | None = None,
-               extra: list[tuple[list, list, list]] = ()) -> tuple[dict, dict]:
+               extra: list[Piece] = ()) -> tuple[dict, dict]:
     """One ngspice session at `corner`: (figures, every printed result)."""
     configs_ = configs_ if configs_ is not None else list(configs().values())
     lib = netlists(corner, source)
-    text, op_names, tran_names = deck(corner, lib, configs_, extra)
-    raw = ngspice.run(text, Path(run_dir), op_names + tran_names)
-    op = {k: raw[k] for k in op_names}
-    return figures(corner, op, raw, configs_, lib), raw
+    text, names = deck(corner, lib, configs_, extra)
+    raw = ngspice.run(text, Path(run_dir), names)
+    return figures(corner, raw, raw, configs_, lib), raw
 
 
 def sources() -> list[Path]:

@@ -55,3 +55,11 @@ def pexsim_good(pexsim_expected) -> dict:
     CI corner, shared by tests/test_pexsim.py and tests/test_switchdc.py (tests/pexsim_run.py)."""
     from tests import pexsim_run
     return pexsim_run.good(pexsim_expected)
+
+
+@pytest.fixture(scope="session")
+def rowbench_ci() -> dict:
+    """The switched-row benches and the paper's sweep at every CI corner, one ngspice process per
+    corner (tests/rowbench_run.py), shared by tests/test_rowbench.py and tests/test_rowbench_bench.py."""
+    from tests import rowbench_run
+    return rowbench_run.run_ci()

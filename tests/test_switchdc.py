@@ -6,8 +6,8 @@ one ngspice process per CI corner for every bench. The damaged copies of section
 of tests/cases/faults/switch/, applied by tests/faults.py to a copy of the package) are extracted
 at tt and simulated together in one more ngspice process, beside two good switch cells:
 - a switch whose gate is tied to its on level (stuck_on_hdr, stuck_on_ftr): the asleep DC test
-  fails. The checklist's fault.switch_stuck_on names the sleep bench of section 6.3.1, which does
-  not exist yet (the next issue): this module does not mark that item;
+  fails. The checklist's fault.switch_stuck_on names the sleep bench of section 6.3.1: that case is
+  tests/test_rowbench.py::test_switch_stuck_on_fails_the_sleep_bench;
 - a switched row with its one switch cell left out (missing_hdr, missing_ftr), which leaves the
   virtual rail no other path: the row's DC test fails (fault.switch_missing).
 """
@@ -330,17 +330,6 @@ def test_switch_stuck_on_fails_asleep(damaged, cell):
     assert abs(raw[f"sw_{switchdc.tag(cell)}_off"]) > 1e3 * switchdc.limits(cell, "tt")["i_off_max"]
     other = {"gethra_mt__hdr_7": "gethra_mt__hdr_14", "gethra_mt__ftr_5": "gethra_mt__ftr_10"}[cell]
     assert switchdc.judge_switch("tt", other, raw).ok
-
-
-@pytest.mark.proves("fault.switch_stuck_on")
-@pytest.mark.listed_miss("the stuck-on switch fails the asleep DC test (test_switch_stuck_on_fails_asleep); "
-                         "the sleep bench of section 6.3.1 that fault.switch_stuck_on names is the next "
-                         "issue's (power gating measured) and is not built yet")
-def test_switch_stuck_on_fails_the_sleep_bench():
-    """Section 8: a switch whose gate is tied to its on level must fail the sleep bench. This case
-    looks for the bench and fails until it exists; it stays in as a listed miss."""
-    import importlib.util
-    assert importlib.util.find_spec("gethra.sleepbench") is not None, "no sleep bench (gethra.sleepbench)"
 
 
 @pytest.mark.proves("fault.switch_missing", "gate.pex_sim")

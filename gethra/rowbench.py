@@ -236,13 +236,20 @@ def held(src: str, v: float) -> str:
     return f"alter @{src}[pulse] = [ {g(v)} {g(v)} 0 1n 1n 1n 1e3 ]"
 
 
+def off(tag: str, src: str | None = None) -> list[str]:
+    """The alter lines that switch a short bench off for the sleep and wake transients: its row's
+    supply and its input source at 0 V. (With them on, the sleep transient at its abstol did not
+    start: ngspice found its time step too small at a sweep row's source.)"""
+    return [f"alter v_{tag}_vdd dc=0"] + ([held(src, 0.0)] if src else [])
+
+
 def inputs(tag: str, vdd: float) -> tuple[str, list[str]]:
     """The input source of a short bench: high, falling at first_edge and rising again at
-    second_edge (so that the row inputs, behind a driver INV, rise first); held high after."""
+    second_edge (so that the row inputs, behind a driver INV, rise first); switched off after."""
     t = data()["timeline"]
     src = f"v_{tag}_in"
     line = f"{src} {tag}_in 0 {pulse(vdd, 0.0, t['first_edge'], t['second_edge'] - t['first_edge'] - ramp_ns())}"
-    return line, [held(src, vdd)]
+    return line, off(tag, src)
 
 
 def supply(tag: str, nets: dict, vdd: float, sl: str | None = None) -> list[str]:
@@ -288,6 +295,7 @@ def ring(cfg: Config, lib: dict, vdd: float) -> Piece:
     lines += [f"s_{tag}_loop {node[n]} {node[0]} ring_ctl 0 sw_close",
               f"s_{tag}_hold {node[0]} 0 0 ring_ctl sw_open"]
     out = Piece(lines)
+    out.alters["sleep"] = off(tag)
     for k in (t["ring_from"], t["ring_to"]):
         name = f"{tag}_t{k}"
         out.meas["short"].append(f"meas tran {name} when v({node[n]})={g(mid(vdd))} rise={k} td={g(t['ring_on'])}n")
@@ -295,15 +303,17 @@ def ring(cfg: Config, lib: dict, vdd: float) -> Piece:
     return out
 
 
-def ring_common() -> Piece:
-    """The control of every ring's loop: closed from ring_on to ring_off, the hold open meanwhile;
-    held open in the sleep and wake phases."""
+def common(vdd: float) -> Piece:
+    """What the benches share: the supply of the drivers and loads on the true rails (node drv), and
+    the control of every ring's loop, closed from ring_on to ring_off with the hold open meanwhile;
+    both off in the sleep and wake phases."""
     t = data()["timeline"]
-    lines = [f"v_ring_ctl ring_ctl 0 PULSE(0 1 {g(t['ring_on'])}n 10p 10p {g(t['ring_off'] - t['ring_on'])}n 1e3)",
+    lines = [f"v_drv drv 0 DC {g(vdd)}",
+             f"v_ring_ctl ring_ctl 0 PULSE(0 1 {g(t['ring_on'])}n 10p 10p {g(t['ring_off'] - t['ring_on'])}n 1e3)",
              ".model sw_close sw vt=0.5 vh=0 ron=1 roff=1e12",
              ".model sw_open sw vt=-0.5 vh=0 ron=1 roff=1e12"]
     out = Piece(lines)
-    out.alters["sleep"] = [held("v_ring_ctl", 0.0)]
+    out.alters["sleep"] = ["alter v_drv dc=0", held("v_ring_ctl", 0.0)]
     return out
 
 
@@ -426,18 +436,20 @@ def devices(lib: dict[str, Slice]) -> list[tuple[str, float]]:
 
 def device_lines(lib: dict[str, Slice], vdd: float) -> tuple[list[str], list[str], list[str], list[str]]:
     """(circuit, op lines, names, alters): the on-current per um of width of each device type at the
-    corner, |Vgs| = |Vds| = VDD (W = 1 um), so that the report can say which of nMOS and pMOS a
-    corner slows; then |Vds| = 0 for the transients (a device carrying its on-current through them
-    kept the sleep transient at its abstol from starting)."""
-    circuit, lines, names, alters = [], [], [], []
+    corner, |Vgs| = |Vds| = VDD (W = 1 um) on a supply of their own (node dev), so that the report
+    can say which of nMOS and pMOS a corner slows; then every one of their sources at 0 V for the
+    transients (a device carrying its on-current through them kept the sleep transient at its
+    abstol from starting)."""
+    circuit, lines, names = [f"v_devs dev 0 DC {g(vdd)}"], [], []
+    alters = ["alter v_devs dc=0"]
     for i, (model, l_um) in enumerate(devices(lib)):
         p = "pfet" in model
-        gate, src, body = ("0", "drv", "drv") if p else ("drv", "0", "0")
+        gate, src, body = ("0", "dev", "dev") if p else ("dev", "0", "0")
         circuit += [f"v_dev{i} dev{i}_d 0 DC {g(0 if p else vdd)}",
                     f"x_dev{i} dev{i}_d {gate} {src} {body} {model} w=1 l={g(l_um)}"]
         names.append(f"dev{i}_ion")
         lines.append(f"let dev{i}_ion = abs(i(v_dev{i}))")
-        alters.append(f"alter v_dev{i} dc={g(vdd if p else 0)}")
+        alters.append(f"alter v_dev{i} dc=0")
     return circuit, lines, names, alters
 
 
@@ -452,9 +464,9 @@ def deck(corner: str, lib: dict[str, Slice], configs_: list[Config] | None = Non
     sweep of gethra.gatesweep) to the short transient."""
     vdd = ngspice.corner(corner)["vdd"]
     configs_ = configs_ if configs_ is not None else list(configs().values())
-    every = [ring_common()] + [p for cfg in configs_ for p in pieces(cfg, lib, vdd, corner)] + list(extra)
+    every = [common(vdd)] + [p for cfg in configs_ for p in pieces(cfg, lib, vdd, corner)] + list(extra)
     dev_circuit, dev_lines, dev_names, dev_alters = device_lines(lib, vdd)
-    circuit = list(dict.fromkeys(s.text for s in lib.values())) + [f"v_drv drv 0 DC {g(vdd)}"] + dev_circuit
+    circuit = list(dict.fromkeys(s.text for s in lib.values())) + dev_circuit
     for p in every:
         circuit += p.circuit
     op_names = [f"{cfg.name}_leak" for cfg in configs_] + dev_names

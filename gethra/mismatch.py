@@ -334,9 +334,10 @@ def document(res: dict, ident: dict, n: int) -> dict:
     mc = tech.values()["monte_carlo"]
     return {"corner": corner(), "models": mc["models"], "seed": mc["seed"], "samples_count": n,
             "configs": {"gated": gated.name, "unswitched": ref.name}, "run": ident,
-            "how": (f"one ngspice session: a nominal run ({data()['switch_param']}=0), then sample k "
-                    f"(from 0) by `setseed {mc['seed']} + k` and `mc_source`, its sleep bench from the "
-                    "nominal run's rail voltage at its read (.ic), SL high from t = 0"),
+            "how": (f"one ngspice session: two nominal runs ({data()['switch_param']}=0), the first "
+                    "asleep from awake rails, its rail voltage at the read the .ic of every later run; "
+                    f"then sample k (from 0) by `setseed {mc['seed']} + k` and `mc_source`; every sleep "
+                    "bench with SL high from t = 0"),
             "sample_times_s": sample_times(), **res}
 
 

@@ -27,7 +27,12 @@ Hooks written here, not in gethra/rowbench.py: `held_row` (the sleep bench's row
 source), `sleep_bench` (that row asleep from t = 0, its rails from a .ic) and `penalty`
 (rowbench.compare's chain penalty on two chain figures).
 
-Time per sample: from the run of the committed bench file (docs/power_gating/mismatch__tt_mm.json, timing).
+Time per sample, from the time stamps that the session prints between its runs (`shell date`), after
+the models' load: 0.53 s on average, 0.72 s at most; each nominal run 0.40-0.43 s; 27 s for the runs
+and 35 s for the whole session of 50 samples (`python3 -m gethra.mismatch`, tt_mm at tt, commit
+15ea5f685bcc, 2026-12-17, one ngspice thread on a machine busy with other runs; an earlier run of
+the same deck alone took 0.26 s a sample). The sleep from a .ic saves little here: a sleep of 0.1 s
+at the long steps of rowbench.toml [timeline] max_step costs few steps.
 """
 import statistics
 import sys

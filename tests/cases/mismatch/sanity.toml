@@ -5,7 +5,7 @@
 # The session's nominal run (mismatch off: the tt_mm section then gives the tt section's currents)
 # against rowbench's run. The benches are the same, the transient is not: rowbench's holds the rings
 # and the together benches too, and its time steps differ, which moved the chain delays by 0.3 %
-# and the penalty by 0.15 points in the run that the test's docstring names. Each band lies far
+# and the penalty by 0.14 points in the run that the test's docstring names. Each band lies far
 # inside a factor of 2.
 delay_rel = 0.01
 penalty_abs = 0.005

@@ -133,16 +133,22 @@ def sleep_bench(cfg: rb.Config, lib: dict, vdd: float) -> tuple[list[str], list[
     return lines, meas, names
 
 
-def one_run(prefix: str, leak: str, meas: list[str], names: list[str]) -> list[str]:
-    """The control lines of one run: a time stamp, the operating point, the transient; every
-    result printed as <prefix>_<name>."""
+def one_run(prefix: str, leak: str, short: tuple[list, list, list], asleep: tuple[list, list]) -> list[str]:
+    """The control lines of one run: a time stamp, the operating point, the short transient of the
+    chains (at rowbench.toml [timeline] step), the chains switched off, the sleep transient; every
+    result printed as <prefix>_<name>. `short` is (meas, names, alter lines that switch the chains
+    off), `asleep` (meas, names)."""
     s, t = tech.values()["characterisation"], rb.data()["timeline"]
-    end = sleep_ns() + t["wake_after_read"]
-    return [f"shell date +{prefix}_start=%s.%N",
-            f"option gmin={g(s['gmin_leakage'])} abstol={g(rb.data()['sleep']['abstol'])} method={t['method']}",
-            "op", f"let {prefix}_leak = {leak}", f"print {prefix}_leak",
-            f"tran 0.01n {g(end)}n 0 {g(t['max_step'])}n", *meas,
-            *[f"let {prefix}_{n} = {n}" for n in names], "print " + " ".join(f"{prefix}_{n}" for n in names)]
+    step = f"{g(t['step'])}n"
+    out = [f"shell date +{prefix}_start=%s.%N",
+           f"option gmin={g(s['gmin_leakage'])}", "op", f"let {prefix}_leak = {leak}", f"print {prefix}_leak"]
+    for meas, names, trans in ((short[0], short[1], [f"tran {step} {g(t['short_end'])}n 0 {step}"]),
+                               (asleep[0], asleep[1], short[2] + [
+                                   f"option abstol={g(rb.data()['sleep']['abstol'])} method={t['method']}",
+                                   f"tran 0.01n {g(sleep_ns())}n 0 {g(t['max_step'])}n"])):
+        out += [*trans, *meas, *[f"let {prefix}_{n} = {n}" for n in names],
+                "print " + " ".join(f"{prefix}_{n}" for n in names)]
+    return out
 
 
 def prefixes(n: int) -> list[str]:
@@ -153,19 +159,22 @@ def deck(lib: dict, n: int) -> tuple[str, list[str]]:
     """The session's deck and every name it prints."""
     vdd, (gated, ref) = ngspice.corner(corner())["vdd"], roles()
     circuit = list(dict.fromkeys(s.text for s in lib.values())) + [f"v_drv drv 0 DC {g(vdd)}"]
-    meas, names = [], []
-    for lines, m, nm in (rb.chain(gated, lib, vdd), rb.chain(ref, lib, vdd), sleep_bench(gated, lib, vdd)):
-        circuit += lines
-        meas += m
-        names += nm
-    circuit += held_row(ref, lib, vdd, "DC 0")
+    chains = [rb.chain(gated, lib, vdd), rb.chain(ref, lib, vdd)]
+    short = ([m for c in chains for m in c.meas["short"]], [n for c in chains for n in c.names["short"]],
+             [a for c in chains for a in c.alters["sleep"]] + ["alter v_drv dc=0"])
+    circuit += [line for c in chains for line in c.circuit]
+    lines, meas, names = sleep_bench(gated, lib, vdd)
+    circuit += lines + held_row(ref, lib, vdd, "DC 0")
+    asleep = (meas, names)
     leak = f"-i(v_{sleep_tag(ref)}_vdd)"
     param, last = data()["switch_param"], len(rb.data()["sleep"]["samples"]) - 1
-    control = ["set numdgt=10", f"alterparam {param}=0", "mc_source", *one_run(AWAKE, leak, meas, names)]
+    # mc_source reads the circuit again before each run: the chains' supplies, which one_run
+    # switches off for the sleep, are back on at the start of the next.
+    control = ["set numdgt=10", f"alterparam {param}=0", "mc_source", *one_run(AWAKE, leak, short, asleep)]
     control += [f"alterparam {ic_param(r)}=$&{AWAKE}_{sleep_tag(gated)}_{r.lower()}_s{last}" for r in sleeping(gated)]
-    control += ["mc_source", *one_run(NOMINAL, leak, meas, names), f"alterparam {param}=1"]
+    control += ["mc_source", *one_run(NOMINAL, leak, short, asleep), f"alterparam {param}=1"]
     for k in range(n):
-        control += [f"setseed {seed(k)}", "mc_source", *one_run(f"s{k}", leak, meas, names)]
+        control += [f"setseed {seed(k)}", "mc_source", *one_run(f"s{k}", leak, short, asleep)]
     control.append(f"shell date +{END}=%s.%N")
     mc = tech.values()["monte_carlo"]
     text = ngspice.deck(f"mismatch spread of the switched row, {n} samples at {mc['models']} (gethra.mismatch)",

@@ -40,10 +40,10 @@ def real() -> dict:
 
 
 @pytest.fixture(scope="module")
-def nominal() -> dict:
-    """rowbench's run at the same corner, the gated and the unswitched rows only."""
-    gated, ref = mm.roles()
-    fig, _ = rb.run_corner(mm.corner(), paths.build("mismatch_test", "rowbench"), None, [gated, ref])
+def nominal(rowbench_ci) -> dict:
+    """rowbench's run at the same corner (the session's run of every configuration)."""
+    gated, _ = mm.roles()
+    fig = rowbench_ci[mm.corner()]["fig"]
     return {"fig": fig, "compare": rb.compare(fig)[gated.name]}
 
 

@@ -21,15 +21,30 @@ spacing of its rising crossings (each checked against the mean), the sleep curre
 operating point and from the end of a transient (checked for settling). Cells are its own copies of
 the extracted subcircuits: a net that only capacitors touch (the substrate VSUBS, a rail tie's
 n-well w_...#) becomes a port joined to GND or VDD. It imports no project bench code: only
-gethra.tech (values), gethra.paths and gethra.charz.netlist_for (the extracted netlists).
+gethra.tech (values), gethra.paths and gethra.charz.netlist_for (the extracted netlists); the sweep
+reads the committed Liberty file as text.
 
 What it takes from the brief where the specification leaves a choice: a driver's output (a row
 input) carries no added capacitor; the ring's ninth INV sits in the second group (the C-only
 extraction has no rail resistance, so a slice's place in the row does not change the circuit);
 Veff's window starts where the drivers' ramp starts; an edge is named by the row input's (A) edge.
 
+The paper's sweep (section 6.1; `sweep`, for the comparison with gethra.gatesweep, whose code it
+does not read): a second deck per corner, in its own ngspice process, holds the unswitched together
+row and one switched together row per (WH/WL, CV/CO) point of pg_bench.toml [sweep], and runs one
+transient of [fast]. WL is row_slices x the summed W of the extracted INV's devices with drain or
+source on VDDV. Each point's end cells are copies of the extracted headers whose devices on VDDV are
+replaced, with one factor k = WH / (their summed W over both cells), by max(1, round(k x count))
+fingers of equal W summing to k x the cell's W, each the first such device's line with W, ad, as,
+pd, ps scaled by the ratio of W (its nets, model and L kept; the cells' extracted capacitors kept as
+they are). CO is row_slices x (compare_load_pf + the INV's input `capacitance` in the corner's
+Liberty file); CV / CO x CO is one capacitor from the row's VDDV to GNDV (ground). Per point: the
+edge whose switched delay (the largest A_k -> Y_k over the row) is larger, the degradation against
+the unswitched row at that edge, and Veff, the least VDDV in the windows of both edges.
+
 Run: `PYTHONPATH=$PWD python3 tests/bench/pg_bench.py [corner ...]` (default tt ss) prints the
-figures as JSON (SI units: s, Hz, V, A), with the corner, commit, date and run time of each.
+figures as JSON (SI units: s, Hz, V, A), with the corner, commit, date and run time of each;
+`... pg_bench.py --sweep [corner ...]` prints the sweep's points instead (W in um, C in pF).
 """
 import functools
 import json
@@ -166,6 +181,12 @@ class Deck:
         self.count = 0
         self.supplies = {}   # bench -> its DC supply sources
 
+    def add_cell(self, cell: Cell) -> None:
+        if cell.name in self.cells:
+            raise BenchError(f"the deck holds a subcircuit {cell.name} already")
+        self.cells[cell.name] = cell
+        self.lines += cell.lines
+
     def inst(self, cell: str, nets: dict[str, str]) -> None:
         c = self.cells[cell]
         self.count += 1
@@ -185,9 +206,11 @@ class Deck:
     def inv(self, nets: dict, a: str, y: str) -> None:
         self.inst(settings()["cells"]["inv"], {**nets, "A": a, "Y": y})
 
-    def row(self, bench: str, name: str, switched: bool, pins: list[tuple[str, str]], groups: list[int]) -> dict:
+    def row(self, bench: str, name: str, switched: bool, pins: list[tuple[str, str]], groups: list[int],
+            ends: tuple[str, str] | None = None) -> dict:
         """A row of slices: left end, tap, group, tap, group, ..., tap, right end; its own VDD source
-        (and SL source when switched). pins: (A, Y) of each INV, left to right."""
+        (and SL source when switched). pins: (A, Y) of each INV, left to right. ends: the end cells
+        of a switched row in place of the headers of pg_bench.toml [cells]."""
         if sum(groups) != len(pins):
             raise BenchError(f"row {name}: {len(pins)} INVs for groups {groups}")
         cells, vdd = settings()["cells"], f"{name}_vdd"
@@ -196,7 +219,10 @@ class Deck:
         self.source(bench, name + "_vdd", vdd, self.vdd)
         if switched:
             self.lines.append(f"v{name}_sl {name}_sl 0 PWL(0 0 1 0)")
-        ends = (cells["header_left"], cells["header_right"]) if switched else (cells["railtie"],) * 2
+        if not switched:
+            ends = (cells["railtie"],) * 2
+        elif ends is None:
+            ends = (cells["header_left"], cells["header_right"])
         self.inst(ends[0], nets)
         k = 0
         for n in groups:
@@ -231,15 +257,21 @@ def ring(deck: Deck, side: str) -> None:
 
 
 def together(deck: Deck, side: str, drv: dict) -> None:
-    r = f"t{side}"
+    together_row(deck, f"t{side}", side == "s", drv)
+
+
+def together_row(deck: Deck, r: str, switched: bool, drv: dict, ends: tuple[str, str] | None = None) -> dict:
+    """The together bench's row r: every INV's input from its own driver INV fed by vin, every output
+    loaded by compare_load_pf and a load INV whose output carries compare_load_pf. Returns its nets."""
     n = sum(row_groups("groups"))
     pins = [(f"{r}_a{k}", f"{r}_y{k}") for k in range(1, n + 1)]
-    deck.row("fast", r, side == "s", pins, row_groups("groups"))
+    nets = deck.row("fast", r, switched, pins, row_groups("groups"), ends)
     for k, (a, y) in enumerate(pins, 1):
         deck.inv(drv, "vin", a)
         deck.cap(y)
         deck.inv(drv, y, f"{r}_l{k}")
         deck.cap(f"{r}_l{k}")
+    return nets
 
 
 def sleep_row(deck: Deck, side: str) -> None:
@@ -274,19 +306,27 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "[ " + " ".join(f"{g(t)}n {g(v)}" for t, v in points) + " ]"
 
 
+def vin_edges(deck: Deck) -> str:
+    """The drivers' ramp: up at the first edge (the row inputs fall), down at the second."""
+    ft, v, ramp = fast_times(deck), deck.vdd, deck.ramp
+    t1, t2 = ft["A_fall"], ft["A_rise"]
+    return f"alter @vvin[pwl] = {pwl([(0, 0), (t1, 0), (t1 + ramp, v), (t2, v), (t2 + ramp, 0)])}"
+
+
+def fast_tran(deck: Deck) -> str:
+    f = settings()["fast"]
+    return f"tran {g(f['step_ns'])}n {g(fast_times(deck)['stop'])}n 0 {g(f['max_step_ns'])}n"
+
+
 def control(deck: Deck) -> list[str]:
     s, v, ramp = settings(), deck.vdd, deck.ramp
-    f, w, z, r = s["fast"], s["wake"], s["sleep"], s["ring"]
-    ft = fast_times(deck)
-    t1, t2 = ft["A_fall"], ft["A_rise"]
-    lines = [".control", "set wr_singlescale", "set wr_vecnames",
-             f"alter @vvin[pwl] = {pwl([(0, 0), (t1, 0), (t1 + ramp, v), (t2, v), (t2 + ramp, 0)])}"]
+    w, z, r = s["wake"], s["sleep"], s["ring"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", vin_edges(deck)]
     for side in SIDES:
         k0, k1, edge = r["kick_start_ns"], r["kick_start_ns"] + r["kick_ns"], r["kick_edge_ns"]
         kick = [(0, 0), (k0, 0), (k0 + edge, r["kick_a"]), (k1, r["kick_a"]), (k1 + edge, 0)]
         lines.append(f"alter @ir{side}_kick[pwl] = {pwl(kick)}")
-    lines += [f"tran {g(f['step_ns'])}n {g(ft['stop'])}n 0 {g(f['max_step_ns'])}n",
-              "wrdata fast.txt " + " ".join(fast_vectors()), "destroy all"]
+    lines += [fast_tran(deck), "wrdata fast.txt " + " ".join(fast_vectors()), "destroy all"]
     # every fast row dead from here on: supplies, ramp and kicks at 0
     lines += [f"alter v{n} dc = 0" for n in deck.supplies["fast"]]
     lines += ["alter @vvin[pwl] = [ 0 0 1 0 ]"] + [f"alter @ir{side}_kick[pwl] = [ 0 0 1 0 ]" for side in SIDES]
@@ -320,14 +360,14 @@ def fast_vectors() -> list[str]:
 OUTPUTS = ("fast.txt", "sleep_op.txt", "wake.txt", "sleep_tran.txt")
 
 
-def run_ngspice(text: str, run_dir: Path) -> float:
+def run_ngspice(text: str, run_dir: Path, outputs: tuple[str, ...] = OUTPUTS) -> float:
     exe = shutil.which("ngspice")
     if not exe:
         raise BenchError("ngspice is not on PATH: the bench cannot run")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(f"set num_threads={tech.values()['characterisation']['ngspice_threads']}\n")
     (run_dir / "pg.cir").write_text(text)
-    for name in OUTPUTS:
+    for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
     start = time.monotonic()
     try:
@@ -442,20 +482,27 @@ def ring_figures(w: dict, deck: Deck) -> dict:
     return out
 
 
-def together_figures(w: dict, deck: Deck) -> dict:
+def row_figures(w: dict, deck: Deck, r: str, rail: str | None, what: str) -> dict:
+    """The together row r: per input edge, the largest A_k 50 % -> Y_k 50 % over its INVs (and which
+    INV), and with a rail vector the least of it in the edge's window (GNDV is ground)."""
     t, half, n = w["time"], deck.vdd / 2, sum(row_groups("groups"))
+    d, worst, veff = {}, {}, {}
+    for e, span in edge_windows(deck).items():
+        each = [delay(t, vec(w, f"v({r}_a{k})"), vec(w, f"v({r}_y{k})"), e, span, half, 1,
+                      f"{what} {e} INV {k}") for k in range(1, n + 1)]
+        d[e], worst[e] = max(each), 1 + int(np.argmax(each))
+        if rail:
+            veff[e] = float(np.min(window(t, vec(w, rail), *span)))
+    return {"delay_s": d, "worst_inv": worst, "veff_V": veff}
+
+
+def together_figures(w: dict, deck: Deck) -> dict:
     out = {}
     for side, name in SIDES.items():
-        rail = vec(w, f"v(t{side}_vddv)" if side == "s" else f"v(t{side}_vdd)")   # GNDV is ground
-        d, worst, veff = {}, {}, {}
-        for e, span in edge_windows(deck).items():
-            each = [delay(t, vec(w, f"v(t{side}_a{k})"), vec(w, f"v(t{side}_y{k})"), e, span, half, 1,
-                          f"together {name} {e} INV {k}") for k in range(1, n + 1)]
-            d[e], worst[e] = max(each), 1 + int(np.argmax(each))
-            veff[e] = float(np.min(window(t, rail, *span)))
-        least = min(veff.values())
-        out[name] = {"delay_s": d, "worst_inv": worst, "veff_V": veff, "veff_least_V": least,
-                     "veff_fraction": least / deck.vdd}
+        rail = f"v(t{side}_vddv)" if side == "s" else f"v(t{side}_vdd)"
+        f = row_figures(w, deck, f"t{side}", rail, f"together {name}")
+        least = min(f["veff_V"].values())
+        out[name] = {**f, "veff_least_V": least, "veff_fraction": least / deck.vdd}
     out["penalty"] = {e: out["switched"]["delay_s"][e] / out["unswitched"]["delay_s"][e] - 1 for e in EDGES}
     return out
 
@@ -513,6 +560,10 @@ def commit() -> str:
     return p.stdout.strip() or "unknown"
 
 
+def run_info(command: str) -> dict:
+    return {"command": command, "commit": commit(), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
 def measure(corner: str, run_dir: Path) -> dict:
     """The figures of every bench at `corner` (SI units), from one ngspice process in run_dir."""
     deck = Deck(corner)
@@ -524,16 +575,184 @@ def measure(corner: str, run_dir: Path) -> dict:
     wake = wake_figures(w["wake.txt"], deck, settings()["wake"]["start_ns"] * 1e-9, "wake")
     return {"corner": corner, "vdd_V": deck.vdd, "chain": chain_figures(fast, deck), "ring": ring_figures(fast, deck),
             "together": together_figures(fast, deck), "sleep": sleep, "wake": wake,
-            "run": {"command": "python3 tests/bench/pg_bench.py " + corner, "commit": commit(),
-                    "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                    "ngspice_s": round(seconds, 1)}}
+            "run": {**run_info("python3 tests/bench/pg_bench.py " + corner), "ngspice_s": round(seconds, 1)}}
+
+
+# ---- the paper's sweep (Gethra specification, section 6.1) ----------------------------------------
+
+def device_params(tokens: list[str]) -> tuple[list[str], str, dict[str, str]]:
+    """An X line of a device: its nets (drain, gate, source, body), model and parameters."""
+    plain = [t for t in tokens[1:] if "=" not in t]
+    if len(plain) != 5:
+        raise BenchError(f"device {tokens[0]}: {len(plain) - 1} nets, the bench reads drain gate source body")
+    return plain[:4], plain[4], dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+
+
+def number(params: dict[str, str], key: str, what: str) -> float:
+    try:
+        return float(params[key])
+    except (KeyError, ValueError):
+        raise BenchError(f"{what}: no readable {key}= ({params.get(key)!r})") from None
+
+
+def rail_devices(cell: Cell) -> list[int]:
+    """Indices in cell.lines of the devices with drain or source on the switched rail."""
+    rail = settings()["sweep"]["rail"]
+    out = [k for k, l in enumerate(cell.lines[1:-1], 1)
+           if l[0] in "xX" and rail in device_params(l.split())[0][0::2]]
+    if not out:
+        raise BenchError(f"{cell.name}: no device with drain or source on {rail}")
+    return out
+
+
+def rail_width(cell: Cell) -> float:
+    """The summed W (um) of the cell's devices with drain or source on the switched rail."""
+    return sum(number(device_params(cell.lines[k].split())[2], "w", cell.name) for k in rail_devices(cell))
+
+
+def remake_switch(cell: Cell, k: float, name: str) -> Cell:
+    """The end cell `cell` as subcircuit `name` with its switch devices (drain or source on the rail)
+    replaced by max(1, round(k x their count)) fingers of equal W summing to k x their summed W, each
+    a copy of the first switch device's line (its nets, model, L) with W, ad, as, pd, ps scaled by
+    the ratio of W."""
+    sw = rail_devices(cell)
+    nets, model, first = device_params(cell.lines[sw[0]].split())
+    w0 = number(first, "w", cell.name)
+    count = max(1, round(k * len(sw)))
+    w = k * rail_width(cell) / count
+    least = tech.values()["process"]["min_w_um"].get(model.split("__")[-1])
+    if least is None:
+        raise BenchError(f"{cell.name}: model {model} has no values.toml [process.min_w_um]")
+    if w < least:
+        raise BenchError(f"{cell.name} at k = {k:.4g}: a finger of {w:.4g} um, narrower than {least} um")
+    scaled = {**first, "w": g(w)}
+    scaled.update({p: g(number(first, p, cell.name) * w / w0) for p in ("ad", "as", "pd", "ps")})
+    finger = " ".join(nets + [model] + [f"{p}={v}" for p, v in scaled.items()])
+    fingers = [f"XSW{j} {finger}" for j in range(count)]
+    body = [l for j, l in enumerate(cell.lines[1:-1], 1) if j not in sw]
+    return Cell(name, cell.ports, cell.roles, [f".subckt {name} " + " ".join(cell.ports)] + fingers + body + [".ends"])
+
+
+def liberty_group(text: str, kind: str, name: str, what: str) -> str:
+    """The body of the one group `kind (name) { ... }` in text."""
+    found = list(re.finditer(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text))
+    if len(found) != 1:
+        raise BenchError(f"{what}: {len(found)} groups {kind} ({name}), the bench reads one")
+    depth, k = 1, found[0].end()
+    while depth:
+        if k >= len(text):
+            raise BenchError(f"{what}: group {kind} ({name}) is not closed")
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        k += 1
+    return text[found[0].end():k - 1]
+
+
+def input_cap_pf(corner: str) -> float:
+    """`capacitance` of the INV's input pin in the corner's Liberty file, in pF."""
+    sw = settings()["sweep"]
+    path = paths.VIEWS / sw["liberty"].format(corner=corner)
+    if not path.is_file():
+        raise BenchError(f"no Liberty file {paths.relative(path)}")
+    text, what = path.read_text(), paths.relative(path)
+    unit = re.findall(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", text)
+    scale = {"pf": 1.0, "ff": 1e-3}
+    if len(unit) != 1 or unit[0][1].lower() not in scale:
+        raise BenchError(f"{what}: capacitive_load_unit {unit}, the bench reads one in pf or ff")
+    pin = liberty_group(liberty_group(text, "cell", settings()["cells"]["inv"], what), "pin", sw["input_pin"], what)
+    cap = re.findall(r"\bcapacitance\s*:\s*([^;]+);", pin)
+    try:
+        value = float(cap[0]) if len(cap) == 1 else None
+    except ValueError:
+        value = None
+    if value is None or not value > 0:
+        raise BenchError(f"{what}: pin {sw['input_pin']} has capacitance {cap}, the bench reads one above 0")
+    return value * float(unit[0][0]) * scale[unit[0][1].lower()]
+
+
+def sweep_rows(deck: Deck, points) -> list[dict]:
+    """WL, CO and, per point, the re-made end cells (added to the deck) and CV."""
+    cells, n = settings()["cells"], sum(row_groups("groups"))
+    wl = n * rail_width(deck.cells[cells["inv"]])
+    co = n * (deck.load + input_cap_pf(deck.corner))
+    ends = (deck.cells[cells["header_left"]], deck.cells[cells["header_right"]])
+    have = sum(rail_width(c) for c in ends)
+    rows = []
+    for p, (wh_wl, cv_co) in enumerate(points):
+        if not (wh_wl > 0 and cv_co >= 0):
+            raise BenchError(f"sweep point {p}: WH/WL {wh_wl} must be above 0 and CV/CO {cv_co} not below")
+        made = [remake_switch(c, wh_wl * wl / have, f"{c.name}__p{p}") for c in ends]
+        for c in made:
+            deck.add_cell(c)
+        wh = sum(rail_width(c) for c in made)
+        if abs(wh - wh_wl * wl) > 1e-9 * wh_wl * wl:
+            raise BenchError(f"sweep point {p}: the re-made switches hold {wh} um, not {wh_wl * wl} um")
+        rows.append({"row": f"w{p}", "ends": tuple(c.name for c in made), "wh_over_wl": wh_wl,
+                     "cv_over_co": cv_co, "wh_um": wh, "cv_pf": cv_co * co, "wl_um": wl, "co_pf": co,
+                     "fingers": [len(rail_devices(c)) for c in made]})
+    return rows
+
+
+def build_sweep(deck: Deck, points) -> list[dict]:
+    """The unswitched together row (wu) and one switched together row per point, all driven by vin."""
+    deck.source("fast", "drv", "drv", deck.vdd)
+    drv = deck.true_rail("drv")
+    deck.lines.append("vvin vin 0 PWL(0 0 1 0)")
+    rows = sweep_rows(deck, points)
+    together_row(deck, "wu", False, drv)
+    for r in rows:
+        nets = together_row(deck, r["row"], True, drv, r["ends"])
+        if r["cv_pf"] > 0:
+            deck.lines.append(f"c{r['row']}_cv {nets['VDDV']} {nets['GNDV']} {g(r['cv_pf'])}p")
+    return rows
+
+
+def row_vectors(r: str, switched: bool) -> list[str]:
+    n = sum(row_groups("groups"))
+    out = [f"v({r}_a{k})" for k in range(1, n + 1)] + [f"v({r}_y{k})" for k in range(1, n + 1)]
+    return out + ([f"v({r}_vddv)"] if switched else [])
+
+
+def sweep_control(deck: Deck, rows: list[dict]) -> list[str]:
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", vin_edges(deck), fast_tran(deck),
+             "wrdata sweep_wu.txt " + " ".join(row_vectors("wu", False))]
+    lines += [f"wrdata sweep_{r['row']}.txt " + " ".join(row_vectors(r["row"], True)) for r in rows]
+    return lines + [".endc", ".end", ""]
+
+
+def sweep(corner: str, run_dir: Path, points=None) -> list[dict]:
+    """Delay and Veff of the together row at each (WH/WL, CV/CO) point (default pg_bench.toml [sweep]
+    points) against the unswitched row, from one ngspice process (one transient) in run_dir."""
+    points = settings()["sweep"]["points"] if points is None else points
+    deck = Deck(corner)
+    rows = build_sweep(deck, points)
+    files = ("sweep_wu.txt",) + tuple(f"sweep_{r['row']}.txt" for r in rows)
+    run_ngspice("\n".join(deck.lines + sweep_control(deck, rows)), Path(run_dir), files)
+    un = row_figures(load(Path(run_dir) / files[0]), deck, "wu", None, "sweep unswitched")["delay_s"]
+    out = []
+    for r, name in zip(rows, files[1:]):
+        f = row_figures(load(Path(run_dir) / name), deck, r["row"], f"v({r['row']}_vddv)",
+                        f"sweep WH/WL {r['wh_over_wl']} CV/CO {r['cv_over_co']}")
+        edge = max(EDGES, key=lambda e: f["delay_s"][e])
+        veff = min(f["veff_V"].values())
+        point = {k: v for k, v in r.items() if k not in ("row", "ends")}
+        out.append({**point, "edge": edge, "delay_s": f["delay_s"][edge], "unswitched_delay_s": un[edge],
+                    "degradation": f["delay_s"][edge] / un[edge] - 1, "veff_V": veff,
+                    "veff_drop": 1 - veff / deck.vdd, "delay_by_edge_s": f["delay_s"], "veff_by_edge_V": f["veff_V"],
+                    "unswitched_delay_by_edge_s": un})
+    return out
 
 
 def main(argv: list[str]) -> int:
+    do_sweep = "--sweep" in argv
+    corners = [a for a in argv if a != "--sweep"] or ["tt", "ss"]
     out = {}
-    for corner in argv or ["tt", "ss"]:
+    for corner in corners:
         start = time.monotonic()
-        out[corner] = measure(corner, paths.build("bench", f"pg_{corner}"))
+        if do_sweep:
+            out[corner] = {"points": sweep(corner, paths.build("bench", f"sweep_{corner}")),
+                           "run": run_info(f"python3 tests/bench/pg_bench.py --sweep {corner}")}
+        else:
+            out[corner] = measure(corner, paths.build("bench", f"pg_{corner}"))
         out[corner]["run"]["total_s"] = round(time.monotonic() - start, 1)
     print(json.dumps(out, indent=1))
     return 0

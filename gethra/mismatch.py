@@ -142,7 +142,9 @@ def one_run(prefix: str, leak: str, short: tuple[list, list, list], asleep: tupl
     step = f"{g(t['step'])}n"
     out = [f"shell date +{prefix}_start=%s.%N",
            f"option gmin={g(s['gmin_leakage'])}", "op", f"let {prefix}_leak = {leak}", f"print {prefix}_leak"]
-    for meas, names, trans in ((short[0], short[1], [f"tran {step} {g(t['short_end'])}n 0 {step}"]),
+    # The chains' second edge settles within one edge spacing: their transient ends there.
+    chain_end = 2 * t["second_edge"] - t["first_edge"]
+    for meas, names, trans in ((short[0], short[1], [f"tran {step} {g(chain_end)}n 0 {step}"]),
                                (asleep[0], asleep[1], short[2] + [
                                    f"option abstol={g(rb.data()['sleep']['abstol'])} method={t['method']}",
                                    f"tran 0.01n {g(sleep_ns())}n 0 {g(t['max_step'])}n"])):
@@ -183,7 +185,7 @@ def deck(lib: dict, n: int) -> tuple[str, list[str]]:
     if nominal not in text:
         raise BenchError(f"the deck has no line {nominal!r} to put the mismatch models in")
     text = text.replace(nominal, models_line(), 1)
-    every = [f"{p}_{x}" for p in prefixes(n) for x in ["leak", "start", *names]] + [END]
+    every = [f"{p}_{x}" for p in prefixes(n) for x in ["leak", "start", *short[1], *names]] + [END]
     return text, every
 
 

@@ -112,6 +112,17 @@ def test_samples_outside_a_limit_are_the_ones_past_it(real):
         assert f["worst"]["value"] == max(s[figure] for s in doc["samples"]) == f["spread"]["greatest"]
 
 
+def test_samples_past_a_limit_go_on_the_unmet_list(real, unmet_figure):
+    """A limit of values.toml [switch] that some samples miss is a figure not met (section 6.2: the
+    main target is tolerance of process spread and mismatch): its samples go on the unmet list."""
+    doc = real["doc"]
+    for figure, f in doc["figures"].items():
+        if f["outside"]:
+            unmet_figure(f"switched row {mm.roles()[0].name} {figure} under mismatch at {mm.corner()}",
+                         f"samples {f['outside']} of {real['n']} above values.toml [switch] {f['limit_key']} "
+                         f"{f['limit']:g}; worst sample {f['worst']['sample']} at {f['worst']['value']:.4g}")
+
+
 def test_nominal_run_equals_rowbench_within_bands(real, nominal):
     b, gated, ref = BANDS["nominal"], *mm.roles()
     mine, fig = real["doc"]["nominal"], nominal["fig"]["configs"]

@@ -105,3 +105,57 @@ def test_wakeup_and_inrush_against_the_independent_bench(rowbench_ci, independen
     ind = independent[corner]["wake"]
     assert math.isclose(sw["sleep"]["wake_s"], ind["time_s"], rel_tol=WAKE_REL), (sw["sleep"]["wake_s"], ind["time_s"])
     assert math.isclose(sw["sleep"]["inrush_A"], ind["inrush_A"], rel_tol=WAKE_REL)
+
+
+# ---------------------------------------------------------------- the paper's sweep (section 6.1)
+
+@pytest.fixture(scope="module")
+def independent_sweep() -> dict:
+    """The independent bench's sweep points (tests/bench/pg_bench.toml [sweep]) at every CI corner."""
+    with ThreadPoolExecutor(max_workers=tech.values()["gates"]["ci_cores"]) as pool:
+        got = pool.map(lambda c: pg_bench.sweep(c, paths.build("bench", f"pg_sweep_{c}")), CI)
+        return dict(zip(CI, got))
+
+
+def sweep_pairs(rowbench_ci, independent_sweep, corner: str, kind: str) -> list[tuple[dict, dict]]:
+    """(gethra.gatesweep's point, the independent bench's) for every independent point on the sweep
+    of `kind` ("wh": CV/CO at its reference; "cv": WH/WL at its reference)."""
+    ref = tech.values()["reference_figures"]
+    cfg = rb.data()["roles"]["gated"]
+    mine = rowbench_ci[corner]["sweep"][cfg]["points"]
+    pairs = []
+    for q in independent_sweep[corner]:
+        on = q["cv_over_co"] == ref["cv_over_co"] if kind == "wh" else q["wh_over_wl"] == ref["wh_over_wl"]
+        if on:
+            p = [p for p in mine if p["sweep"] == kind and p["wh_over_wl"] == q["wh_over_wl"]
+                 and p["cv_over_co"] == q["cv_over_co"]]
+            assert len(p) == 1, (kind, q["wh_over_wl"], q["cv_over_co"])
+            pairs.append((p[0], q))
+    assert len(pairs) >= 3, f"fewer than three independent points on the {kind} sweep"
+    return pairs
+
+
+def check_sweep_pair(p: dict, q: dict):
+    assert math.isclose(p["wh_um"], q["wh_um"], rel_tol=1e-6) and math.isclose(p["cv_pf"], q["cv_pf"], rel_tol=1e-6)
+    assert EDGES[p["edge"]] == q["edge"], (p["edge"], q["edge"])
+    assert math.isclose(p["delay_s"], q["delay_s"], rel_tol=DELAY_REL), (p, q)
+    assert abs(p["degradation"] - q["degradation"]) <= 10 * PENALTY_ABS, (p["degradation"], q["degradation"])
+    assert math.isclose(p["veff_V"], q["veff_V"], rel_tol=VEFF_REL)
+    assert abs(p["veff_drop"] - q["veff_drop"]) <= VEFF_REL
+
+
+@pytest.mark.proves("measure.veff_vs_wh")
+@pytest.mark.parametrize("corner", CI)
+def test_sweep_against_wh_over_wl_against_the_independent_bench(rowbench_ci, independent_sweep, corner):
+    """Delay degradation and Veff against WH/WL (CV/CO at the reference): the same WH and CV, the
+    same slower edge, delays and Veff within the bench tolerances."""
+    for p, q in sweep_pairs(rowbench_ci, independent_sweep, corner, "wh"):
+        check_sweep_pair(p, q)
+
+
+@pytest.mark.proves("measure.veff_vs_cv")
+@pytest.mark.parametrize("corner", CI)
+def test_sweep_against_cv_over_co_against_the_independent_bench(rowbench_ci, independent_sweep, corner):
+    """Delay degradation and Veff against CV/CO (WH/WL at the reference)."""
+    for p, q in sweep_pairs(rowbench_ci, independent_sweep, corner, "cv"):
+        check_sweep_pair(p, q)

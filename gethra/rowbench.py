@@ -513,11 +513,13 @@ def settle(times: list[float], volts: list[float]) -> Settle:
     v1, v2, v3 = (volts[i] for i in idx)
     d1, d2 = v2 - v1, v3 - v2
     flat = sl["flat_fraction"] * frac * abs(v3)
-    if abs(d1) <= flat and abs(d2) <= flat:
-        final = v3
-    elif d1 != 0 and 0 <= d2 / d1 < 1:
+    # A geometric tail first, however small its steps: a rail that falls slowly looks flat over a
+    # short sleep (a 1 us sleep read as flat a VDDV still at 1.7 V on its way to 0.07 V).
+    if d1 != 0 and 0 <= d2 / d1 < 1:
         r = d2 / d1
         final = v3 + d2 * r / (1 - r)
+    elif abs(d1) <= flat and abs(d2) <= flat:
+        final = v3
     else:
         return Settle(None, False, None, f"the tail {v1:.6g}, {v2:.6g}, {v3:.6g} V is neither flat nor geometric")
     band = frac * abs(final)

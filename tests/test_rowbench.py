@@ -294,9 +294,12 @@ def test_no_ngspice_fails(monkeypatch, rowbench_ci):
         ngspice.run(text, paths.BUILD / "rowbench_test" / "no_ngspice", names)
 
 
-def test_run_that_ends_before_the_rails_settle_is_no_reading(monkeypatch, rowbench_ci):
+def test_run_that_ends_before_the_rails_settle_is_no_reading(monkeypatch):
     """A sleep of 1 us (with sleep_settle_s lowered to match, in this test only): the header row's
-    VDDV is still falling at the read, so the run has a problem, and no verdict passes."""
+    VDDV is still near VDD, falling at the read, so the run has a problem and no verdict passes. Over
+    so short a sleep the rail's tail moves less than the flat band of rowbench.toml [sleep], and the
+    check that catches it is the other one: the wake bench's DC sleep state lies far from the rail
+    at the read. (A run of 2026-12-17 gave 0.073 V against 1.70 V.)"""
     d, sw = copy.deepcopy(rb.data()), copy.deepcopy(rb.switch())
     d["sleep"]["sleep_s"]["tt"] = 1e-6
     sw["sleep_settle_s"]["tt"] = 1e-6
@@ -306,7 +309,8 @@ def test_run_that_ends_before_the_rails_settle_is_no_reading(monkeypatch, rowben
     fig, _ = rb.run_corner("tt", paths.BUILD / "rowbench_test" / "short_sleep", None, cfgs)
     probs = rb.problems(fig)
     print(f"[rowbench test] 1 us sleep: {probs}")
-    assert probs and all("not settled" in p for p in probs)
+    assert probs and all(p.startswith("header: VDDV ") for p in probs), probs
+    assert all("not settled" in p or "starts the wake bench" in p for p in probs), probs
     assert not rb.judge(fig).ok
 
 
@@ -340,3 +344,11 @@ def test_switch_stuck_on_fails_the_sleep_bench(stuck_on, rowbench_ci, config):
         assert rb.compare(stuck_on)[config]["sleep_fraction"] > 100 * rb.limit("sleep_fraction_max", "tt")
     good = rb.judge(rowbench_ci["tt"]["fig"], config)
     assert not any(m.startswith("did not sleep") for m in good.misses), good.misses
+
+
+def test_settle_a_slow_fall_over_a_short_sleep_is_not_flat():
+    """A rail still falling with a time constant far longer than the sleep moves little between its
+    tail samples; read as a geometric tail its final voltage lies far below, so it has not settled."""
+    times, volts = samples(lambda t: 0.07 + 1.7 * math.exp(-t / 10.0))
+    st = rb.settle(times, volts)
+    assert not st.ok and st.final < 1.0, st

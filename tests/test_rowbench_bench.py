@@ -45,8 +45,8 @@ def gated(rowbench_ci, corner: str) -> tuple[dict, dict, dict]:
 def test_the_independent_bench_rows_are_the_gated_configuration():
     """pg_bench builds the header row of the routed block: the same row ends as rowbench's gated one."""
     cfg = rb.configs()[rb.data()["roles"]["gated"]]
-    cells = pg_bench.settings()["cells"]
-    assert cfg.ends == [cells["header_left"], cells["header_right"]]
+    s = pg_bench.settings()
+    assert cfg.ends == s["configs"][s["report"]["top_level"]]["ends"]
 
 
 @pytest.mark.proves("measure.speed_penalty")

@@ -1,17 +1,20 @@
 """Independent power-gating bench: the switched-row benches of Gethra specification, section 6.3.1
-(chain, ring, together, sleep, wake), each on a row switched by its headers and on the same row with
-rail ties at both ends, re-simulated from the extracted cells for the comparison tests of
-gethra.rowbench.
+(chain, ring, together, sleep, wake), each on a row of every switched configuration of pg_bench.toml
+[configs] (the end cells at the row's two ends and the rail they switch: VDDV under headers, GNDV
+under footers) and on the same row with rail ties at both ends, re-simulated from the extracted cells
+for the comparison tests of gethra.rowbench.
 
 What it runs: one ngspice process per corner (`ngspice -b`, one thread through a `.spiceinit` in the
-run folder) loads the corner's models once; one deck holds every row, and its `.control` block runs
-(1) one transient of the chain, ring and together rows, (2) a DC operating point of the sleep rows
-(SL at vdd, gmin of values.toml), (3) a transient of the wake that starts from that operating point,
-(4) a transient of sleep_settle_s (values.toml [switch]; abstol 1e-15, gear) in which SL rises
-and the row settles asleep. From (2) on, the chain, ring and together rows and their drivers have
-their supplies at 0 V. The wake is not taken from the end of (4): one transient cannot resolve a
-0.09 ns edge at 0.1 s (ngspice merges its breakpoints); (4) shows instead that the operating point
-is the settled state (both readings are reported).
+run folder) loads the corner's models once; one deck holds every row of every configuration and of
+the unswitched row, and its `.control` block runs (1) one transient of the chain, ring and together
+rows, (2) a DC operating point of the sleep rows (SL at vdd, gmin of values.toml), (3) a transient of
+the wake that starts from that operating point, (4) a transient of sleep_settle_s (values.toml
+[switch]; abstol 1e-15, gear) in which SL rises and the rows settle asleep. Each row has its own VDD
+source and its own SL source; the rows share only ground, the drivers' supply and the ramp source
+(ideal sources). From (2) on, the chain, ring and together rows and their drivers have their supplies
+at 0 V. The wake is not taken from the end of (4): one transient cannot resolve a 0.09 ns edge at
+0.1 s (ngspice merges its breakpoints); (4) shows instead that the operating point is the settled
+state (both readings are reported).
 
 How it differs in method from a `meas`-based bench: no `meas` statement is used; every analysis
 writes its vectors with `wrdata`, and the figures are read from the waveforms with numpy: threshold
@@ -24,6 +27,11 @@ n-well w_...#) becomes a port joined to GND or VDD. It imports no project bench 
 gethra.tech (values), gethra.paths and gethra.charz.netlist_for (the extracted netlists); the sweep
 reads the committed Liberty file as text.
 
+The switched rail: Veff is VDDV - GNDV, where the rail a configuration does not switch is its true
+rail (a header row's GNDV is ground, a footer row's VDDV is its VDD); asleep, a header row's VDDV
+falls and a footer row's GNDV rises; the wake ends when VDDV - GNDV first reaches wake_fraction of
+vdd. The settled rail reported is the switched one (key vddv_... or gndv_...).
+
 What it takes from the brief where the specification leaves a choice: a driver's output (a row
 input) carries no added capacitor; the ring's ninth INV sits in the second group (the C-only
 extraction has no rail resistance, so a slice's place in the row does not change the circuit);
@@ -31,20 +39,27 @@ Veff's window starts where the drivers' ramp starts; an edge is named by the row
 
 The paper's sweep (section 6.1; `sweep`, for the comparison with gethra.gatesweep, whose code it
 does not read): a second deck per corner, in its own ngspice process, holds the unswitched together
-row and one switched together row per (WH/WL, CV/CO) point of pg_bench.toml [sweep], and runs one
-transient of [fast]. WL is row_slices x the summed W of the extracted INV's devices with drain or
-source on VDDV. Each point's end cells are copies of the extracted headers whose devices on VDDV are
-replaced, with one factor k = WH / (their summed W over both cells), by max(1, round(k x count))
-fingers of equal W summing to k x the cell's W, each the first such device's line with W, ad, as,
-pd, ps scaled by the ratio of W (its nets, model and L kept; the cells' extracted capacitors kept as
-they are). CO is row_slices x (compare_load_pf + the INV's input `capacitance` in the corner's
-Liberty file); CV / CO x CO is one capacitor from the row's VDDV to GNDV (ground). Per point: the
+row and one switched together row of the configuration pg_bench.toml [sweep] config (the header row)
+per (WH/WL, CV/CO) point of [sweep], and runs one transient of [fast]. WL is row_slices x the summed
+W of the extracted INV's devices with drain or source on the switched rail. Each point's end cells
+are copies of the extracted end cells whose devices on that rail are replaced, with one factor
+k = WH / (their summed W over both cells), by max(1, round(k x count)) fingers of equal W summing
+to k x the cell's W, each the first such device's line with W, ad, as, pd, ps scaled by the ratio
+of W (its nets, model and L kept; the cells' extracted capacitors kept as they are). CO is row_slices x (compare_load_pf + the INV's input `capacitance` in the corner's
+Liberty file); CV / CO x CO is one capacitor from the row's VDDV to GNDV. Per point: the
 edge whose switched delay (the largest A_k -> Y_k over the row) is larger, the degradation against
-the unswitched row at that edge, and Veff, the least VDDV in the windows of both edges.
+the unswitched row at that edge, and Veff, the least VDDV - GNDV in the windows of both edges.
 
 Run: `PYTHONPATH=$PWD python3 tests/bench/pg_bench.py [corner ...]` (default tt ss) prints the
 figures as JSON (SI units: s, Hz, V, A), with the corner, commit, date and run time of each;
+`... pg_bench.py --configs header,footer [corner ...]` runs only the configurations named;
 `... pg_bench.py --sweep [corner ...]` prints the sweep's points instead (W in um, C in pF).
+
+Shape of `measure`'s answer: {"corner", "vdd_V", "configs": {name: {"ends", "rail", "chain", "ring",
+"together", "sleep", "wake"}}, "run"}, each configuration's benches holding its switched row beside
+the unswitched row as the bench has always reported them; and, when the configuration [report]
+top_level (the header row) is among those run, its "chain", "ring", "together", "sleep" and "wake"
+also at the top level.
 """
 import functools
 import json
@@ -63,7 +78,6 @@ import numpy as np
 from gethra import charz, paths, tech
 
 HERE = Path(__file__).resolve().parent
-SIDES = {"s": "switched", "u": "unswitched"}
 EDGES = ("A_fall", "A_rise")   # the drivers' ramp rises first, so the row inputs fall first
 # A line of ngspice's output that fails the run (case-insensitive).
 BAD = re.compile(r"\berror\b|singular matrix|failed|transient op started|aborted|no such vector|"
@@ -88,6 +102,48 @@ def row_groups(kind: str) -> list[int]:
     if sum(got) != want:
         raise BenchError(f"pg_bench.toml [row] {kind} {got} holds {sum(got)} INVs, values.toml {want}")
     return got
+
+
+@dataclass(frozen=True)
+class Side:
+    """The rows of one kind in every bench: the unswitched rows (tag "u", rail ties at both ends) or
+    those of a switched configuration of pg_bench.toml [configs] (tag "s<k>", k its place there)."""
+    tag: str
+    config: str | None      # the configuration's name; None for the unswitched rows
+    rail: str | None        # the switched rail (VDDV or GNDV); None for the unswitched rows
+    ends: tuple[str, str]   # the cells at the row's left and right ends
+
+
+def unswitched() -> Side:
+    tie = settings()["cells"]["railtie"]
+    return Side("u", None, None, (tie, tie))
+
+
+def configs() -> dict[str, Side]:
+    """Every switched configuration of pg_bench.toml [configs], in its order there."""
+    rails, out = settings()["rails"], {}
+    for k, (name, c) in enumerate(settings()["configs"].items()):
+        if c.get("rail") not in rails:
+            raise BenchError(f"configuration {name}: rail {c.get('rail')!r} is not one of [rails] {list(rails)}")
+        ends = c.get("ends")
+        if not (isinstance(ends, list) and len(ends) == 2 and all(isinstance(e, str) for e in ends)):
+            raise BenchError(f"configuration {name}: ends {ends!r}, the bench reads [left, right]")
+        out[name] = Side(f"s{k}", name, c["rail"], tuple(ends))
+    return out
+
+
+def chosen(names=None) -> list[Side]:
+    """The switched configurations named (default: every one of [configs]), in the order given."""
+    every = configs()
+    names = list(every) if names is None else list(names)
+    if not names:
+        raise BenchError("no configuration to run")
+    unknown = [n for n in names if n not in every]
+    if unknown:
+        raise BenchError(f"configurations {unknown} are not in pg_bench.toml [configs] {list(every)}")
+    if len(set(names)) != len(names):
+        raise BenchError(f"a configuration is named twice in {names}")
+    return [every[n] for n in names]
 
 
 def sleep_s(corner: str) -> float:
@@ -132,6 +188,8 @@ def copy_cell(cell: str, corner: str) -> Cell:
     if end is None:
         raise BenchError(f"no .ends after .subckt {cell} in {paths.relative(path)}")
     ports = lines[start].split()[2:]
+    if cell not in s["ports"]:
+        raise BenchError(f"pg_bench.toml [ports] has no ports for {cell}")
     if ports != s["ports"][cell]:
         raise BenchError(f"{cell} at {corner}: ports {ports}, the bench wires {s['ports'][cell]}")
     body = [l.split("$")[0].split() for l in lines[start + 1:end]]
@@ -165,7 +223,7 @@ def inner_role(net: str, cell: str) -> str:
 # ---- the deck ------------------------------------------------------------------------------------
 
 class Deck:
-    def __init__(self, corner: str):
+    def __init__(self, corner: str, sides: list[Side]):
         self.corner = corner
         c = tech.values()["corners"][corner]
         self.vdd = c["vdd"]
@@ -173,13 +231,17 @@ class Deck:
         self.ramp = ch["compare_slew_ns"] / (ch["slew_upper_threshold"] - ch["slew_lower_threshold"])
         self.load = ch["compare_load_pf"]
         lib = paths.kit("sky130A/libs.tech/combined/sky130.lib.spice")
-        self.cells = {n: copy_cell(n, corner) for n in settings()["cells"].values()}
+        names = list(settings()["cells"].values()) + [e for s in sides for e in s.ends]
+        self.cells = {n: copy_cell(n, corner) for n in dict.fromkeys(names)}
+        for side in sides:
+            check_ends(side)
         self.lines = [f"* independent power-gating bench, corner {corner}", f".lib {lib} {c['models']}",
                       f".temp {c['temperature']}"]
         for cell in self.cells.values():
             self.lines += cell.lines
         self.count = 0
         self.supplies = {}   # bench -> its DC supply sources
+        self.nets = {}       # row -> the row net each port role joins
 
     def add_cell(self, cell: Cell) -> None:
         if cell.name in self.cells:
@@ -206,23 +268,22 @@ class Deck:
     def inv(self, nets: dict, a: str, y: str) -> None:
         self.inst(settings()["cells"]["inv"], {**nets, "A": a, "Y": y})
 
-    def row(self, bench: str, name: str, switched: bool, pins: list[tuple[str, str]], groups: list[int],
+    def row(self, bench: str, name: str, side: Side, pins: list[tuple[str, str]], groups: list[int],
             ends: tuple[str, str] | None = None) -> dict:
         """A row of slices: left end, tap, group, tap, group, ..., tap, right end; its own VDD source
-        (and SL source when switched). pins: (A, Y) of each INV, left to right. ends: the end cells
-        of a switched row in place of the headers of pg_bench.toml [cells]."""
+        (and SL source when switched). Each virtual rail is its true rail ([rails]) except the side's
+        switched rail, a net of its own. pins: (A, Y) of each INV, left to right. ends: end cells in
+        place of the side's (the sweep's re-made ones)."""
         if sum(groups) != len(pins):
             raise BenchError(f"row {name}: {len(pins)} INVs for groups {groups}")
         cells, vdd = settings()["cells"], f"{name}_vdd"
-        nets = {"VDD": vdd, "VPB": vdd, "GND": "0", "VNB": "0", "GNDV": "0",
-                "VDDV": f"{name}_vddv" if switched else vdd, "SL": f"{name}_sl" if switched else "0"}
+        nets = {"VDD": vdd, "VPB": vdd, "GND": "0", "VNB": "0", "SL": "0"}
+        nets.update({v: nets[true] for v, true in settings()["rails"].items()})
         self.source(bench, name + "_vdd", vdd, self.vdd)
-        if switched:
+        if side.rail:
+            nets[side.rail], nets["SL"] = f"{name}_{side.rail.lower()}", f"{name}_sl"
             self.lines.append(f"v{name}_sl {name}_sl 0 PWL(0 0 1 0)")
-        if not switched:
-            ends = (cells["railtie"],) * 2
-        elif ends is None:
-            ends = (cells["header_left"], cells["header_right"])
+        ends = ends or side.ends
         self.inst(ends[0], nets)
         k = 0
         for n in groups:
@@ -232,40 +293,54 @@ class Deck:
             k += n
         self.inst(cells["tap"], nets)
         self.inst(ends[1], nets)
+        self.nets[name] = nets
         return nets
 
 
-def chain(deck: Deck, side: str, drv: dict) -> None:
-    r = f"c{side}"
+def check_ends(side: Side) -> None:
+    """A switched row's end cells show its switched rail as a port and tie every other virtual rail
+    (no such port): the row's wiring rests on it."""
+    if not side.rail:
+        return
+    for cell in side.ends:
+        ports = settings()["ports"][cell]
+        tied = [r for r in settings()["rails"] if r != side.rail and r in ports]
+        if side.rail not in ports or tied:
+            raise BenchError(f"configuration {side.config}: end cell {cell} has ports {ports}; the bench "
+                             f"wants {side.rail} and none of the other virtual rails {tied}")
+
+
+def chain(deck: Deck, side: Side, drv: dict) -> None:
+    r = f"c{side.tag}"
     nodes = [f"{r}_n{k}" for k in range(9)]
     deck.inv(drv, "vin", nodes[0])
-    deck.row("fast", r, side == "s", list(zip(nodes[:-1], nodes[1:])), row_groups("groups"))
+    deck.row("fast", r, side, list(zip(nodes[:-1], nodes[1:])), row_groups("groups"))
     for n in nodes[1:]:
         deck.cap(n)
     deck.inv(drv, nodes[-1], f"{r}_ld")
     deck.cap(f"{r}_ld")
 
 
-def ring(deck: Deck, side: str) -> None:
-    r = f"r{side}"
+def ring(deck: Deck, side: Side) -> None:
+    r = f"r{side.tag}"
     groups = row_groups("ring_groups")
     nodes = [f"{r}_n{k}" for k in range(1, sum(groups) + 1)]
-    deck.row("fast", r, side == "s", list(zip([nodes[-1]] + nodes[:-1], nodes)), groups)
+    deck.row("fast", r, side, list(zip([nodes[-1]] + nodes[:-1], nodes)), groups)
     for n in nodes:
         deck.cap(n)
     deck.lines.append(f"i{r}_kick 0 {nodes[0]} PWL(0 0 1 0)")
 
 
-def together(deck: Deck, side: str, drv: dict) -> None:
-    together_row(deck, f"t{side}", side == "s", drv)
+def together(deck: Deck, side: Side, drv: dict) -> None:
+    together_row(deck, f"t{side.tag}", side, drv)
 
 
-def together_row(deck: Deck, r: str, switched: bool, drv: dict, ends: tuple[str, str] | None = None) -> dict:
+def together_row(deck: Deck, r: str, side: Side, drv: dict, ends: tuple[str, str] | None = None) -> dict:
     """The together bench's row r: every INV's input from its own driver INV fed by vin, every output
     loaded by compare_load_pf and a load INV whose output carries compare_load_pf. Returns its nets."""
     n = sum(row_groups("groups"))
     pins = [(f"{r}_a{k}", f"{r}_y{k}") for k in range(1, n + 1)]
-    nets = deck.row("fast", r, switched, pins, row_groups("groups"), ends)
+    nets = deck.row("fast", r, side, pins, row_groups("groups"), ends)
     for k, (a, y) in enumerate(pins, 1):
         deck.inv(drv, "vin", a)
         deck.cap(y)
@@ -274,19 +349,23 @@ def together_row(deck: Deck, r: str, switched: bool, drv: dict, ends: tuple[str,
     return nets
 
 
-def sleep_row(deck: Deck, side: str) -> None:
-    r = f"z{side}"
+def sleep_row(deck: Deck, side: Side) -> None:
+    r = f"z{side.tag}"
     n = sum(row_groups("groups"))
     deck.source("sleep", r + "_hi", f"{r}_hi", deck.vdd)
     pins = [("0" if k % 2 else f"{r}_hi", f"{r}_y{k}") for k in range(1, n + 1)]
-    deck.row("sleep", r, side == "s", pins, row_groups("groups"))
+    deck.row("sleep", r, side, pins, row_groups("groups"))
 
 
-def build(deck: Deck) -> None:
+def build(deck: Deck, sides: list[Side]) -> None:
+    """Every bench's row for each side (the unswitched one first), the chain and together rows driven
+    from one ramp source through driver INVs on a supply of their own."""
     deck.source("fast", "drv", "drv", deck.vdd)
     drv = deck.true_rail("drv")
     deck.lines.append("vvin vin 0 PWL(0 0 1 0)")
-    for side in SIDES:
+    for side in sides:
+        deck.lines.append(f"* {side.config or 'unswitched'} ({side.ends[0]}, {side.ends[1]}): "
+                          f"rows c{side.tag} r{side.tag} t{side.tag} z{side.tag}")
         chain(deck, side, drv)
         ring(deck, side)
         together(deck, side, drv)
@@ -318,49 +397,68 @@ def fast_tran(deck: Deck) -> str:
     return f"tran {g(f['step_ns'])}n {g(fast_times(deck)['stop'])}n 0 {g(f['max_step_ns'])}n"
 
 
-def control(deck: Deck) -> list[str]:
+def control(deck: Deck, sides: list[Side]) -> list[str]:
     s, v, ramp = settings(), deck.vdd, deck.ramp
     w, z, r = s["wake"], s["sleep"], s["ring"]
+    switched = [side for side in sides if side.rail]
     lines = [".control", "set wr_singlescale", "set wr_vecnames", vin_edges(deck)]
-    for side in SIDES:
+    for side in sides:
         k0, k1, edge = r["kick_start_ns"], r["kick_start_ns"] + r["kick_ns"], r["kick_edge_ns"]
         kick = [(0, 0), (k0, 0), (k0 + edge, r["kick_a"]), (k1, r["kick_a"]), (k1 + edge, 0)]
-        lines.append(f"alter @ir{side}_kick[pwl] = {pwl(kick)}")
-    lines += [fast_tran(deck), "wrdata fast.txt " + " ".join(fast_vectors()), "destroy all"]
+        lines.append(f"alter @ir{side.tag}_kick[pwl] = {pwl(kick)}")
+    lines += [fast_tran(deck)]
+    lines += [f"wrdata fast_{side.tag}.txt " + " ".join(fast_vectors(deck, side)) for side in sides]
     # every fast row dead from here on: supplies, ramp and kicks at 0
-    lines += [f"alter v{n} dc = 0" for n in deck.supplies["fast"]]
-    lines += ["alter @vvin[pwl] = [ 0 0 1 0 ]"] + [f"alter @ir{side}_kick[pwl] = [ 0 0 1 0 ]" for side in SIDES]
-    lines += [f"option gmin={g(tech.values()['characterisation']['gmin_leakage'])}",
-              f"alter @vzs_sl[pwl] = [ 0 {g(v)} 1 {g(v)} ]", "op",
-              "wrdata sleep_op.txt v(zs_vddv) i(vzs_vdd) i(vzu_vdd)", "destroy all"]
+    lines += ["destroy all"] + [f"alter v{n} dc = 0" for n in deck.supplies["fast"]]
+    lines += ["alter @vvin[pwl] = [ 0 0 1 0 ]"] + [f"alter @ir{side.tag}_kick[pwl] = [ 0 0 1 0 ]" for side in sides]
+    keep = "wrdata {} " + " ".join(sleep_vectors(deck, sides))
+    lines += [f"option gmin={g(tech.values()['characterisation']['gmin_leakage'])}"]
+    lines += [f"alter @vz{side.tag}_sl[pwl] = [ 0 {g(v)} 1 {g(v)} ]" for side in switched]
+    lines += ["op", keep.format("sleep_op.txt"), "destroy all"]
     w0 = w["start_ns"]
-    lines += [f"alter @vzs_sl[pwl] = {pwl([(0, v), (w0, v), (w0 + ramp, 0)])}",
-              f"tran {g(w['step_ns'])}n {g(w0 + ramp + w['window_ns'])}n 0 {g(w['max_step_ns'])}n",
-              "wrdata wake.txt v(zs_vddv) v(zs_sl) i(vzs_vdd)", "destroy all"]
+    lines += [f"alter @vz{side.tag}_sl[pwl] = {pwl([(0, v), (w0, v), (w0 + ramp, 0)])}" for side in switched]
+    lines += [f"tran {g(w['step_ns'])}n {g(w0 + ramp + w['window_ns'])}n 0 {g(w['max_step_ns'])}n",
+              keep.format("wake.txt"), "destroy all"]
     z0, stop_s = z["start_ns"], sleep_s(deck.corner)
-    lines += [f"option abstol={g(z['abstol'])}", f"option method={z['method']}",
-              f"alter @vzs_sl[pwl] = {pwl([(0, 0), (z0, 0), (z0 + ramp, v)])}",
-              f"tran {g(stop_s * z['step_fraction'])} {g(stop_s)} 0 {g(stop_s * z['max_step_fraction'])}",
-              "wrdata sleep_tran.txt v(zs_vddv) v(zs_sl) i(vzs_vdd)", "destroy all"]
+    lines += [f"option abstol={g(z['abstol'])}", f"option method={z['method']}"]
+    lines += [f"alter @vz{side.tag}_sl[pwl] = {pwl([(0, 0), (z0, 0), (z0 + ramp, v)])}" for side in switched]
+    lines += [f"tran {g(stop_s * z['step_fraction'])} {g(stop_s)} 0 {g(stop_s * z['max_step_fraction'])}",
+              keep.format("sleep_tran.txt"), "destroy all"]
     return lines + [".endc", ".end", ""]
 
 
-def fast_vectors() -> list[str]:
-    n = sum(row_groups("groups"))
-    out = ["v(vin)"]
-    for side in SIDES:
-        out += [f"v(c{side}_n0)", f"v(c{side}_n{n})", f"v(r{side}_n1)", f"v(t{side}_vdd)"]
-        out += [f"v(t{side}_vddv)"] if side == "s" else []
-        out += [f"v(t{side}_a{k})" for k in range(1, n + 1)] + [f"v(t{side}_y{k})" for k in range(1, n + 1)]
+def rail_vectors(nets: dict) -> list[str]:
+    """The voltages of the row's VDDV and GNDV nets that are not ground (its VDD where VDDV is tied)."""
+    return [f"v({n})" for n in dict.fromkeys(nets[r] for r in settings()["rails"]) if n != "0"]
+
+
+def fast_vectors(deck: Deck, side: Side) -> list[str]:
+    n, c, t = sum(row_groups("groups")), f"c{side.tag}", f"t{side.tag}"
+    out = ["v(vin)", f"v({c}_n0)", f"v({c}_n{n})", f"v(r{side.tag}_n1)"] + rail_vectors(deck.nets[t])
+    return out + [f"v({t}_a{k})" for k in range(1, n + 1)] + [f"v({t}_y{k})" for k in range(1, n + 1)]
+
+
+def sleep_vectors(deck: Deck, sides: list[Side]) -> list[str]:
+    """Per sleep row: the current of its VDD source, and when switched its rails and SL."""
+    out = []
+    for side in sides:
+        z = f"z{side.tag}"
+        out.append(f"i(v{z}_vdd)")
+        if side.rail:
+            out += rail_vectors(deck.nets[z]) + [f"v({z}_sl)"]
     return out
+
+
+def fast_outputs(sides: list[Side]) -> tuple[str, ...]:
+    return tuple(f"fast_{side.tag}.txt" for side in sides)
 
 
 # ---- the runner ----------------------------------------------------------------------------------
 
-OUTPUTS = ("fast.txt", "sleep_op.txt", "wake.txt", "sleep_tran.txt")
+SLEEP_OUTPUTS = ("sleep_op.txt", "wake.txt", "sleep_tran.txt")
 
 
-def run_ngspice(text: str, run_dir: Path, outputs: tuple[str, ...] = OUTPUTS) -> float:
+def run_ngspice(text: str, run_dir: Path, outputs: tuple[str, ...]) -> float:
     exe = shutil.which("ngspice")
     if not exe:
         raise BenchError("ngspice is not on PATH: the bench cannot run")
@@ -445,16 +543,40 @@ def delay(t, a, y, edge: str, span: tuple, half: float, stages: int, what: str) 
     return ty - ta
 
 
-def chain_figures(w: dict, deck: Deck) -> dict:
-    t, half, n = w["time"], deck.vdd / 2, sum(row_groups("groups"))
+def both(sw: Side) -> tuple[tuple[str, Side], tuple[str, Side]]:
+    return ("switched", sw), ("unswitched", unswitched())
+
+
+def label(side: Side) -> str:
+    return side.config or "unswitched"
+
+
+def node(w: dict, net: str) -> np.ndarray:
+    """The voltage of `net` in the waveforms w (zeros for ground)."""
+    if net == "0":
+        return np.zeros(len(next(iter(w.values()))))
+    return vec(w, f"v({net})")
+
+
+def veff(w: dict, nets: dict) -> np.ndarray:
+    """VDDV - GNDV of a row (each its own net when switched, else the true rail it is tied to)."""
+    return node(w, nets["VDDV"]) - node(w, nets["GNDV"])
+
+
+def chain_figures(fast: dict, deck: Deck, sw: Side) -> dict:
+    """The chain's delay per input edge on the switched row of `sw` and on the unswitched row (fast:
+    the waveforms of each side's tag), the penalty of each edge and the judged one (the edge whose
+    switched delay is the larger)."""
+    half, n = deck.vdd / 2, sum(row_groups("groups"))
     out = {}
-    for side, name in SIDES.items():
-        a, y = vec(w, f"v(c{side}_n0)"), vec(w, f"v(c{side}_n{n})")
-        out[name] = {"delay_s": {e: delay(t, a, y, e, span, half, n, f"chain {name} {e}")
+    for name, side in both(sw):
+        w = fast[side.tag]
+        a, y = vec(w, f"v(c{side.tag}_n0)"), vec(w, f"v(c{side.tag}_n{n})")
+        out[name] = {"delay_s": {e: delay(w["time"], a, y, e, span, half, n, f"chain {label(side)} {e}")
                                  for e, span in edge_windows(deck).items()}}
-    sw, un = out["switched"]["delay_s"], out["unswitched"]["delay_s"]
-    out["penalty"] = {e: sw[e] / un[e] - 1 for e in EDGES}
-    judged = max(EDGES, key=lambda e: sw[e])
+    sw_d, un_d = out["switched"]["delay_s"], out["unswitched"]["delay_s"]
+    out["penalty"] = {e: sw_d[e] / un_d[e] - 1 for e in EDGES}
+    judged = max(EDGES, key=lambda e: sw_d[e])
     out["judged_edge"], out["judged_penalty"] = judged, out["penalty"][judged]
     return out
 
@@ -473,81 +595,85 @@ def ring_period(t, v, half: float, what: str) -> float:
     return float(mean)
 
 
-def ring_figures(w: dict, deck: Deck) -> dict:
+def ring_figures(fast: dict, deck: Deck, sw: Side) -> dict:
     out = {}
-    for side, name in SIDES.items():
-        p = ring_period(w["time"], vec(w, f"v(r{side}_n1)"), deck.vdd / 2, f"ring {name}")
+    for name, side in both(sw):
+        w = fast[side.tag]
+        p = ring_period(w["time"], vec(w, f"v(r{side.tag}_n1)"), deck.vdd / 2, f"ring {label(side)}")
         out[name] = {"period_s": p, "frequency_Hz": 1 / p}
     out["frequency_drop"] = 1 - out["switched"]["frequency_Hz"] / out["unswitched"]["frequency_Hz"]
     return out
 
 
-def row_figures(w: dict, deck: Deck, r: str, rail: str | None, what: str) -> dict:
+def row_figures(w: dict, deck: Deck, r: str, nets: dict | None, what: str) -> dict:
     """The together row r: per input edge, the largest A_k 50 % -> Y_k 50 % over its INVs (and which
-    INV), and with a rail vector the least of it in the edge's window (GNDV is ground)."""
+    INV), and given the row's nets the least VDDV - GNDV in the edge's window."""
     t, half, n = w["time"], deck.vdd / 2, sum(row_groups("groups"))
-    d, worst, veff = {}, {}, {}
+    d, worst, least = {}, {}, {}
     for e, span in edge_windows(deck).items():
         each = [delay(t, vec(w, f"v({r}_a{k})"), vec(w, f"v({r}_y{k})"), e, span, half, 1,
                       f"{what} {e} INV {k}") for k in range(1, n + 1)]
         d[e], worst[e] = max(each), 1 + int(np.argmax(each))
-        if rail:
-            veff[e] = float(np.min(window(t, vec(w, rail), *span)))
-    return {"delay_s": d, "worst_inv": worst, "veff_V": veff}
+        if nets:
+            least[e] = float(np.min(window(t, veff(w, nets), *span)))
+    return {"delay_s": d, "worst_inv": worst, "veff_V": least}
 
 
-def together_figures(w: dict, deck: Deck) -> dict:
+def together_figures(fast: dict, deck: Deck, sw: Side) -> dict:
     out = {}
-    for side, name in SIDES.items():
-        rail = f"v(t{side}_vddv)" if side == "s" else f"v(t{side}_vdd)"
-        f = row_figures(w, deck, f"t{side}", rail, f"together {name}")
+    for name, side in both(sw):
+        r = f"t{side.tag}"
+        f = row_figures(fast[side.tag], deck, r, deck.nets[r], f"together {label(side)}")
         least = min(f["veff_V"].values())
         out[name] = {**f, "veff_least_V": least, "veff_fraction": least / deck.vdd}
     out["penalty"] = {e: out["switched"]["delay_s"][e] / out["unswitched"]["delay_s"][e] - 1 for e in EDGES}
     return out
 
 
-def wake_figures(w: dict, deck: Deck, start_s: float, what: str) -> dict:
-    """Wake-up time from SL's 50 % fall to VDDV - GNDV (GNDV is ground) first at the wake fraction of
-    vdd, and the largest current drawn from the row's VDD in the window after SL starts to fall."""
-    s = settings()["wake"]
-    t, vddv, sl, i = w["time"], vec(w, "v(zs_vddv)"), vec(w, "v(zs_sl)"), -vec(w, "i(vzs_vdd)")
+def wake_figures(w: dict, deck: Deck, start_s: float, sw: Side) -> dict:
+    """Wake-up time of the sleep row of `sw` from SL's 50 % fall to VDDV - GNDV first at the wake
+    fraction of vdd, and the largest current drawn from the row's VDD in the window after SL starts
+    to fall; VDDV - GNDV and the switched rail when SL falls."""
+    s, z = settings()["wake"], f"z{sw.tag}"
+    what, nets = f"wake {label(sw)}", deck.nets[z]
+    t, ve, sl, i = w["time"], veff(w, nets), vec(w, f"v({z}_sl)"), -vec(w, f"i(v{z}_vdd)")
     end = start_s + s["window_ns"] * 1e-9
     if t[-1] < end * (1 - 1e-9):
         raise BenchError(f"{what}: the run ends at {t[-1]:.6g} s, before {end:.6g} s")
     t_sl = first_cross(t, sl, deck.vdd / 2, False, start_s, end, f"{what} SL")
     level = tech.values()["switch"]["wake_fraction"] * deck.vdd
-    at_sl = float(np.interp(t_sl, t, vddv))
+    at_sl = float(np.interp(t_sl, t, ve))
     if at_sl >= level:
-        raise BenchError(f"{what}: VDDV is {at_sl:.4g} V when SL falls, already at {level:.4g} V")
-    t_up = first_cross(t, vddv, level, True, t_sl, end, f"{what} VDDV")
-    return {"time_s": t_up - t_sl, "inrush_A": float(np.max(window(t, i, start_s, end))),
-            "vddv_at_sl_V": at_sl}
+        raise BenchError(f"{what}: VDDV - GNDV is {at_sl:.4g} V when SL falls, already at {level:.4g} V")
+    t_up = first_cross(t, ve, level, True, t_sl, end, f"{what} VDDV - GNDV")
+    return {"time_s": t_up - t_sl, "inrush_A": float(np.max(window(t, i, start_s, end))), "veff_at_sl_V": at_sl,
+            f"{sw.rail.lower()}_at_sl_V": float(np.interp(t_sl, t, node(w, nets[sw.rail])))}
 
 
-def sleep_figures(op: dict, tr: dict, deck: Deck) -> dict:
-    """Leakage of the unswitched row and the switched row's current and VDDV asleep: at the DC
-    operating point, and at the end of the sleep transient, which must have settled (its reading at
-    settle_check_fraction of the run within settle_rel of the end's)."""
-    z = settings()["sleep"]
-    leak, sleep_dc = -float(vec(op, "i(vzu_vdd)")[0]), -float(vec(op, "i(vzs_vdd)")[0])
+def sleep_figures(op: dict, tr: dict, deck: Deck, sw: Side) -> dict:
+    """Leakage of the unswitched row and the current and switched rail (VDDV or GNDV) of the sleep
+    row of `sw` asleep: at the DC operating point, and at the end of the sleep transient, which must
+    have settled (its reading at settle_check_fraction of the run within settle_rel of the end's)."""
+    z, row = settings()["sleep"], f"z{sw.tag}"
+    rail, what = deck.nets[row][sw.rail], f"sleep {label(sw)}"
+    leak, sleep_dc = -float(vec(op, "i(vzu_vdd)")[0]), -float(vec(op, f"i(v{row}_vdd)")[0])
     t, t_end = tr["time"], sleep_s(deck.corner)
     if t[-1] < t_end * (1 - 1e-9):
         raise BenchError(f"the sleep transient ends at {t[-1]:.6g} s, before {t_end:.6g} s")
     t_chk = z["settle_check_fraction"] * t_end
     at = {}
-    for key, name, sign in (("current_A", "i(vzs_vdd)", -1), ("vddv_V", "v(zs_vddv)", 1)):
-        v = sign * vec(tr, name)
+    for key, v in (("current_A", -vec(tr, f"i(v{row}_vdd)")), ("rail_V", node(tr, rail))):
         end, chk = float(v[-1]), float(np.interp(t_chk, t, v))
         if abs(end - chk) > z["settle_rel"] * abs(end):
-            raise BenchError(f"sleep transient: {key} {chk:.4g} at {t_chk:.4g} s and {end:.4g} at {t_end:.4g} s "
+            raise BenchError(f"{what} transient: {key} {chk:.4g} at {t_chk:.4g} s and {end:.4g} at {t_end:.4g} s "
                              f"differ by more than {z['settle_rel']} of the end's (not settled)")
         at[key] = end
     if not leak > 0:
         raise BenchError(f"the unswitched row draws {leak:.4g} A at DC: no leakage to compare with")
+    key = sw.rail.lower()
     return {"leakage_A": leak, "current_dc_A": sleep_dc, "current_tran_A": at["current_A"],
             "fraction_dc": sleep_dc / leak, "fraction_tran": at["current_A"] / leak,
-            "vddv_dc_V": float(vec(op, "v(zs_vddv)")[0]), "vddv_tran_V": at["vddv_V"]}
+            f"{key}_dc_V": float(node(op, rail)[0]), f"{key}_tran_V": at["rail_V"]}
 
 
 # ---- the bench -----------------------------------------------------------------------------------
@@ -564,18 +690,36 @@ def run_info(command: str) -> dict:
     return {"command": command, "commit": commit(), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
 
 
-def measure(corner: str, run_dir: Path) -> dict:
-    """The figures of every bench at `corner` (SI units), from one ngspice process in run_dir."""
-    deck = Deck(corner)
-    build(deck)
-    seconds = run_ngspice("\n".join(deck.lines + control(deck)), Path(run_dir))
-    w = {n: load(Path(run_dir) / n) for n in OUTPUTS}
-    fast = w["fast.txt"]
-    sleep = sleep_figures(w["sleep_op.txt"], w["sleep_tran.txt"], deck)
-    wake = wake_figures(w["wake.txt"], deck, settings()["wake"]["start_ns"] * 1e-9, "wake")
-    return {"corner": corner, "vdd_V": deck.vdd, "chain": chain_figures(fast, deck), "ring": ring_figures(fast, deck),
-            "together": together_figures(fast, deck), "sleep": sleep, "wake": wake,
-            "run": {**run_info("python3 tests/bench/pg_bench.py " + corner), "ngspice_s": round(seconds, 1)}}
+BENCHES = ("chain", "ring", "together", "sleep", "wake")
+
+
+def measure(corner: str, run_dir: Path, configs=None) -> dict:
+    """The figures of every bench at `corner` (SI units) for each switched configuration named in
+    `configs` (default: every one of pg_bench.toml [configs]) beside the unswitched row, from one
+    ngspice process in run_dir: {"configs": {name: {...}}}, and the [report] top_level
+    configuration's benches also at the top level when it was run."""
+    sides = [unswitched()] + chosen(configs)
+    deck = Deck(corner, sides)
+    build(deck, sides)
+    files = fast_outputs(sides) + SLEEP_OUTPUTS
+    seconds = run_ngspice("\n".join(deck.lines + control(deck, sides)), Path(run_dir), files)
+    w = {n: load(Path(run_dir) / n) for n in files}
+    fast = {side.tag: w[f"fast_{side.tag}.txt"] for side in sides}
+    start = settings()["wake"]["start_ns"] * 1e-9
+    figs = {}
+    for sw in sides[1:]:
+        figs[sw.config] = {"ends": list(sw.ends), "rail": sw.rail,
+                           "chain": chain_figures(fast, deck, sw), "ring": ring_figures(fast, deck, sw),
+                           "together": together_figures(fast, deck, sw),
+                           "sleep": sleep_figures(w["sleep_op.txt"], w["sleep_tran.txt"], deck, sw),
+                           "wake": wake_figures(w["wake.txt"], deck, start, sw)}
+    out = {"corner": corner, "vdd_V": deck.vdd, "configs": figs}
+    top = settings()["report"]["top_level"]
+    if top in figs:
+        out.update({k: figs[top][k] for k in BENCHES})
+    picked = "" if configs is None else " --configs " + ",".join(configs)
+    out["run"] = {**run_info(f"python3 tests/bench/pg_bench.py{picked} {corner}"), "ngspice_s": round(seconds, 1)}
+    return out
 
 
 # ---- the paper's sweep (Gethra specification, section 6.1) ----------------------------------------
@@ -595,9 +739,8 @@ def number(params: dict[str, str], key: str, what: str) -> float:
         raise BenchError(f"{what}: no readable {key}= ({params.get(key)!r})") from None
 
 
-def rail_devices(cell: Cell) -> list[int]:
+def rail_devices(cell: Cell, rail: str) -> list[int]:
     """Indices in cell.lines of the devices with drain or source on the switched rail."""
-    rail = settings()["sweep"]["rail"]
     out = [k for k, l in enumerate(cell.lines[1:-1], 1)
            if l[0] in "xX" and rail in device_params(l.split())[0][0::2]]
     if not out:
@@ -605,21 +748,21 @@ def rail_devices(cell: Cell) -> list[int]:
     return out
 
 
-def rail_width(cell: Cell) -> float:
+def rail_width(cell: Cell, rail: str) -> float:
     """The summed W (um) of the cell's devices with drain or source on the switched rail."""
-    return sum(number(device_params(cell.lines[k].split())[2], "w", cell.name) for k in rail_devices(cell))
+    return sum(number(device_params(cell.lines[k].split())[2], "w", cell.name) for k in rail_devices(cell, rail))
 
 
-def remake_switch(cell: Cell, k: float, name: str) -> Cell:
+def remake_switch(cell: Cell, k: float, name: str, rail: str) -> Cell:
     """The end cell `cell` as subcircuit `name` with its switch devices (drain or source on the rail)
     replaced by max(1, round(k x their count)) fingers of equal W summing to k x their summed W, each
     a copy of the first switch device's line (its nets, model, L) with W, ad, as, pd, ps scaled by
     the ratio of W."""
-    sw = rail_devices(cell)
+    sw = rail_devices(cell, rail)
     nets, model, first = device_params(cell.lines[sw[0]].split())
     w0 = number(first, "w", cell.name)
     count = max(1, round(k * len(sw)))
-    w = k * rail_width(cell) / count
+    w = k * rail_width(cell, rail) / count
     least = tech.values()["process"]["min_w_um"].get(model.split("__")[-1])
     if least is None:
         raise BenchError(f"{cell.name}: model {model} has no values.toml [process.min_w_um]")
@@ -669,53 +812,58 @@ def input_cap_pf(corner: str) -> float:
     return value * float(unit[0][0]) * scale[unit[0][1].lower()]
 
 
-def sweep_rows(deck: Deck, points) -> list[dict]:
+def sweep_side() -> Side:
+    """The configuration whose end cells the sweep re-makes (pg_bench.toml [sweep] config)."""
+    return chosen([settings()["sweep"]["config"]])[0]
+
+
+def sweep_rows(deck: Deck, points, side: Side) -> list[dict]:
     """WL, CO and, per point, the re-made end cells (added to the deck) and CV."""
-    cells, n = settings()["cells"], sum(row_groups("groups"))
-    wl = n * rail_width(deck.cells[cells["inv"]])
+    cells, n, rail = settings()["cells"], sum(row_groups("groups")), side.rail
+    wl = n * rail_width(deck.cells[cells["inv"]], rail)
     co = n * (deck.load + input_cap_pf(deck.corner))
-    ends = (deck.cells[cells["header_left"]], deck.cells[cells["header_right"]])
-    have = sum(rail_width(c) for c in ends)
+    ends = [deck.cells[c] for c in side.ends]
+    have = sum(rail_width(c, rail) for c in ends)
     rows = []
     for p, (wh_wl, cv_co) in enumerate(points):
         if not (wh_wl > 0 and cv_co >= 0):
             raise BenchError(f"sweep point {p}: WH/WL {wh_wl} must be above 0 and CV/CO {cv_co} not below")
-        made = [remake_switch(c, wh_wl * wl / have, f"{c.name}__p{p}") for c in ends]
+        made = [remake_switch(c, wh_wl * wl / have, f"{c.name}__p{p}{'lr'[j]}", rail) for j, c in enumerate(ends)]
         for c in made:
             deck.add_cell(c)
-        wh = sum(rail_width(c) for c in made)
+        wh = sum(rail_width(c, rail) for c in made)
         if abs(wh - wh_wl * wl) > 1e-9 * wh_wl * wl:
             raise BenchError(f"sweep point {p}: the re-made switches hold {wh} um, not {wh_wl * wl} um")
         rows.append({"row": f"w{p}", "ends": tuple(c.name for c in made), "wh_over_wl": wh_wl,
                      "cv_over_co": cv_co, "wh_um": wh, "cv_pf": cv_co * co, "wl_um": wl, "co_pf": co,
-                     "fingers": [len(rail_devices(c)) for c in made]})
+                     "fingers": [len(rail_devices(c, rail)) for c in made]})
     return rows
 
 
-def build_sweep(deck: Deck, points) -> list[dict]:
+def build_sweep(deck: Deck, points, side: Side) -> list[dict]:
     """The unswitched together row (wu) and one switched together row per point, all driven by vin."""
     deck.source("fast", "drv", "drv", deck.vdd)
     drv = deck.true_rail("drv")
     deck.lines.append("vvin vin 0 PWL(0 0 1 0)")
-    rows = sweep_rows(deck, points)
-    together_row(deck, "wu", False, drv)
+    rows = sweep_rows(deck, points, side)
+    together_row(deck, "wu", unswitched(), drv)
     for r in rows:
-        nets = together_row(deck, r["row"], True, drv, r["ends"])
+        nets = together_row(deck, r["row"], side, drv, r["ends"])
         if r["cv_pf"] > 0:
             deck.lines.append(f"c{r['row']}_cv {nets['VDDV']} {nets['GNDV']} {g(r['cv_pf'])}p")
     return rows
 
 
-def row_vectors(r: str, switched: bool) -> list[str]:
+def row_vectors(deck: Deck, r: str) -> list[str]:
     n = sum(row_groups("groups"))
     out = [f"v({r}_a{k})" for k in range(1, n + 1)] + [f"v({r}_y{k})" for k in range(1, n + 1)]
-    return out + ([f"v({r}_vddv)"] if switched else [])
+    return out + rail_vectors(deck.nets[r])
 
 
 def sweep_control(deck: Deck, rows: list[dict]) -> list[str]:
     lines = [".control", "set wr_singlescale", "set wr_vecnames", vin_edges(deck), fast_tran(deck),
-             "wrdata sweep_wu.txt " + " ".join(row_vectors("wu", False))]
-    lines += [f"wrdata sweep_{r['row']}.txt " + " ".join(row_vectors(r["row"], True)) for r in rows]
+             "wrdata sweep_wu.txt " + " ".join(row_vectors(deck, "wu"))]
+    lines += [f"wrdata sweep_{r['row']}.txt " + " ".join(row_vectors(deck, r["row"])) for r in rows]
     return lines + [".endc", ".end", ""]
 
 
@@ -723,26 +871,34 @@ def sweep(corner: str, run_dir: Path, points=None) -> list[dict]:
     """Delay and Veff of the together row at each (WH/WL, CV/CO) point (default pg_bench.toml [sweep]
     points) against the unswitched row, from one ngspice process (one transient) in run_dir."""
     points = settings()["sweep"]["points"] if points is None else points
-    deck = Deck(corner)
-    rows = build_sweep(deck, points)
+    side = sweep_side()
+    deck = Deck(corner, [side])
+    rows = build_sweep(deck, points, side)
     files = ("sweep_wu.txt",) + tuple(f"sweep_{r['row']}.txt" for r in rows)
     run_ngspice("\n".join(deck.lines + sweep_control(deck, rows)), Path(run_dir), files)
     un = row_figures(load(Path(run_dir) / files[0]), deck, "wu", None, "sweep unswitched")["delay_s"]
     out = []
     for r, name in zip(rows, files[1:]):
-        f = row_figures(load(Path(run_dir) / name), deck, r["row"], f"v({r['row']}_vddv)",
+        f = row_figures(load(Path(run_dir) / name), deck, r["row"], deck.nets[r["row"]],
                         f"sweep WH/WL {r['wh_over_wl']} CV/CO {r['cv_over_co']}")
         edge = max(EDGES, key=lambda e: f["delay_s"][e])
-        veff = min(f["veff_V"].values())
+        least = min(f["veff_V"].values())
         point = {k: v for k, v in r.items() if k not in ("row", "ends")}
         out.append({**point, "edge": edge, "delay_s": f["delay_s"][edge], "unswitched_delay_s": un[edge],
-                    "degradation": f["delay_s"][edge] / un[edge] - 1, "veff_V": veff,
-                    "veff_drop": 1 - veff / deck.vdd, "delay_by_edge_s": f["delay_s"], "veff_by_edge_V": f["veff_V"],
+                    "degradation": f["delay_s"][edge] / un[edge] - 1, "veff_V": least,
+                    "veff_drop": 1 - least / deck.vdd, "delay_by_edge_s": f["delay_s"], "veff_by_edge_V": f["veff_V"],
                     "unswitched_delay_by_edge_s": un})
     return out
 
 
 def main(argv: list[str]) -> int:
+    argv, picked = list(argv), None
+    if "--configs" in argv:
+        k = argv.index("--configs")
+        if k + 1 >= len(argv):
+            raise BenchError("--configs wants a comma-separated list of configurations")
+        picked = argv[k + 1].split(",")
+        del argv[k:k + 2]
     do_sweep = "--sweep" in argv
     corners = [a for a in argv if a != "--sweep"] or ["tt", "ss"]
     out = {}
@@ -752,7 +908,7 @@ def main(argv: list[str]) -> int:
             out[corner] = {"points": sweep(corner, paths.build("bench", f"sweep_{corner}")),
                            "run": run_info(f"python3 tests/bench/pg_bench.py --sweep {corner}")}
         else:
-            out[corner] = measure(corner, paths.build("bench", f"pg_{corner}"))
+            out[corner] = measure(corner, paths.build("bench", f"pg_{corner}"), picked)
         out[corner]["run"]["total_s"] = round(time.monotonic() - start, 1)
     print(json.dumps(out, indent=1))
     return 0

@@ -35,76 +35,88 @@ def independent() -> dict:
         return dict(zip(CI, got))
 
 
-def gated(rowbench_ci, corner: str) -> tuple[dict, dict, dict]:
-    """(the gated configuration's figures, the unswitched row's, the comparison of the gated one)."""
+SWITCHED = rb.switched_configs()
+
+
+def pair(rowbench_ci, independent, corner: str, config: str) -> tuple[dict, dict, dict, dict]:
+    """(rowbench's figures of the configuration, of the unswitched row, its comparison, the
+    independent bench's figures of the same configuration)."""
     fig = rowbench_ci[corner]["fig"]
-    roles = rb.data()["roles"]
-    return fig["configs"][roles["gated"]], fig["configs"][roles["unswitched"]], rb.compare(fig)[roles["gated"]]
+    ind = independent[corner]["configs"][config]
+    return (fig["configs"][config], fig["configs"][rb.data()["roles"]["unswitched"]], rb.compare(fig)[config], ind)
 
 
-def test_the_independent_bench_rows_are_the_gated_configuration():
-    """pg_bench builds the header row of the routed block: the same row ends as rowbench's gated one."""
-    cfg = rb.configs()[rb.data()["roles"]["gated"]]
-    s = pg_bench.settings()
-    assert cfg.ends == s["configs"][s["report"]["top_level"]]["ends"]
+def test_the_independent_bench_has_every_switched_configuration():
+    """pg_bench builds every switched configuration of rowbench.toml with the same row ends."""
+    s = pg_bench.settings()["configs"]
+    assert sorted(s) == sorted(SWITCHED)
+    for name in SWITCHED:
+        assert rb.configs()[name].ends == s[name]["ends"], name
 
 
 @pytest.mark.proves("measure.speed_penalty")
+@pytest.mark.parametrize("config", SWITCHED)
 @pytest.mark.parametrize("corner", CI)
-def test_speed_penalty_against_the_independent_bench(rowbench_ci, independent, corner):
+def test_speed_penalty_against_the_independent_bench(rowbench_ci, independent, corner, config):
     """The chain's delays per input edge, the penalty of each edge and the judged one (the edge whose
     switched delay is the slower), and the ring's frequency drop."""
-    sw, un, cmp = gated(rowbench_ci, corner)
-    ind = independent[corner]["chain"]
+    sw, un, cmp, ind = pair(rowbench_ci, independent, corner, config)
+    chain = ind["chain"]
     for edge, e in EDGES.items():
-        assert math.isclose(sw["chain"][f"{edge}_s"], ind["switched"]["delay_s"][e], rel_tol=DELAY_REL), edge
-        assert math.isclose(un["chain"][f"{edge}_s"], ind["unswitched"]["delay_s"][e], rel_tol=DELAY_REL), edge
-        assert abs(cmp[f"penalty_{edge}"] - ind["penalty"][e]) <= PENALTY_ABS, (edge, cmp, ind["penalty"])
-    assert EDGES[cmp["penalty_edge"]] == ind["judged_edge"]
-    assert abs(cmp["penalty"] - ind["judged_penalty"]) <= PENALTY_ABS
-    ring = independent[corner]["ring"]
+        assert math.isclose(sw["chain"][f"{edge}_s"], chain["switched"]["delay_s"][e], rel_tol=DELAY_REL), edge
+        assert math.isclose(un["chain"][f"{edge}_s"], chain["unswitched"]["delay_s"][e], rel_tol=DELAY_REL), edge
+        assert abs(cmp[f"penalty_{edge}"] - chain["penalty"][e]) <= PENALTY_ABS, (edge, cmp, chain["penalty"])
+    assert EDGES[cmp["penalty_edge"]] == chain["judged_edge"]
+    assert abs(cmp["penalty"] - chain["judged_penalty"]) <= PENALTY_ABS
+    ring = ind["ring"]
     assert math.isclose(sw["ring"]["period_s"], ring["switched"]["period_s"], rel_tol=DELAY_REL)
     assert abs(cmp["ring_drop"] - ring["frequency_drop"]) <= PENALTY_ABS
-    print(f"[rowbench bench] {corner}: penalty {cmp['penalty']:.5f} ({cmp['penalty_edge']}) against "
-          f"{ind['judged_penalty']:.5f} ({ind['judged_edge']})")
+    print(f"[rowbench bench] {corner} {config}: penalty {cmp['penalty']:.5f} ({cmp['penalty_edge']}) against "
+          f"{chain['judged_penalty']:.5f} ({chain['judged_edge']})")
 
 
+@pytest.mark.parametrize("config", SWITCHED)
 @pytest.mark.parametrize("corner", CI)
-def test_together_and_veff_against_the_independent_bench(rowbench_ci, independent, corner):
+def test_together_and_veff_against_the_independent_bench(rowbench_ci, independent, corner, config):
     """The together bench's latest output per edge and the least VDDV - GNDV."""
-    sw, un, cmp = gated(rowbench_ci, corner)
-    ind = independent[corner]["together"]
+    sw, un, cmp, ind = pair(rowbench_ci, independent, corner, config)
+    tog = ind["together"]
     for edge, e in EDGES.items():
-        assert math.isclose(sw["together"][f"{edge}_s"], ind["switched"]["delay_s"][e], rel_tol=DELAY_REL), edge
-        assert math.isclose(un["together"][f"{edge}_s"], ind["unswitched"]["delay_s"][e], rel_tol=DELAY_REL), edge
-    assert math.isclose(sw["together"]["veff_V"], ind["switched"]["veff_least_V"], rel_tol=VEFF_REL)
-    assert math.isclose(cmp["veff_fraction"], ind["switched"]["veff_fraction"], rel_tol=VEFF_REL)
+        assert math.isclose(sw["together"][f"{edge}_s"], tog["switched"]["delay_s"][e], rel_tol=DELAY_REL), edge
+        assert math.isclose(un["together"][f"{edge}_s"], tog["unswitched"]["delay_s"][e], rel_tol=DELAY_REL), edge
+    assert math.isclose(sw["together"]["veff_V"], tog["switched"]["veff_least_V"], rel_tol=VEFF_REL)
+    assert math.isclose(cmp["veff_fraction"], tog["switched"]["veff_fraction"], rel_tol=VEFF_REL)
 
 
 @pytest.mark.proves("measure.sleep_current")
+@pytest.mark.parametrize("config", SWITCHED)
 @pytest.mark.parametrize("corner", CI)
-def test_sleep_current_against_the_independent_bench(rowbench_ci, independent, corner):
+def test_sleep_current_against_the_independent_bench(rowbench_ci, independent, corner, config):
     """The unswitched row's leakage, the switched row's current after the settled sleep, the sleep
-    fraction and the settled VDDV, against the independent bench's transient and DC readings."""
-    sw, un, cmp = gated(rowbench_ci, corner)
-    ind = independent[corner]["sleep"]
-    assert math.isclose(un["leak_A"], ind["leakage_A"], rel_tol=0.01)
+    fraction and the settled virtual rail, against the independent bench's transient and DC
+    readings: the header rows and the footer rows side by side (section 1.2)."""
+    sw, un, cmp, ind = pair(rowbench_ci, independent, corner, config)
+    sleep = ind["sleep"]
+    assert math.isclose(un["leak_A"], sleep["leakage_A"], rel_tol=0.01)
     for key in ("current_tran_A", "current_dc_A"):
-        assert math.isclose(sw["sleep"]["i_A"], ind[key], rel_tol=SLEEP_REL), (key, sw["sleep"]["i_A"], ind[key])
+        assert math.isclose(sw["sleep"]["i_A"], sleep[key], rel_tol=SLEEP_REL), (key, sw["sleep"]["i_A"], sleep[key])
     for key in ("fraction_tran", "fraction_dc"):
-        assert math.isclose(cmp["sleep_fraction"], ind[key], rel_tol=SLEEP_REL), key
-    vddv = sw["sleep"]["rails"]["VDDV"]
-    assert math.isclose(vddv["final_V"], ind["vddv_tran_V"], rel_tol=0.02)
-    assert math.isclose(vddv["wake_start_V"], ind["vddv_dc_V"], rel_tol=0.02)
+        assert math.isclose(cmp["sleep_fraction"], sleep[key], rel_tol=SLEEP_REL), key
+    rail = rb.configs()[config].switched
+    mine = sw["sleep"]["rails"][rail]
+    assert math.isclose(mine["final_V"], sleep[f"{rail.lower()}_tran_V"], rel_tol=0.02)
+    assert math.isclose(mine["wake_start_V"], sleep[f"{rail.lower()}_dc_V"], rel_tol=0.02)
 
 
 @pytest.mark.proves("measure.wakeup")
+@pytest.mark.parametrize("config", SWITCHED)
 @pytest.mark.parametrize("corner", CI)
-def test_wakeup_and_inrush_against_the_independent_bench(rowbench_ci, independent, corner):
-    sw, _, _ = gated(rowbench_ci, corner)
-    ind = independent[corner]["wake"]
-    assert math.isclose(sw["sleep"]["wake_s"], ind["time_s"], rel_tol=WAKE_REL), (sw["sleep"]["wake_s"], ind["time_s"])
-    assert math.isclose(sw["sleep"]["inrush_A"], ind["inrush_A"], rel_tol=WAKE_REL)
+def test_wakeup_and_inrush_against_the_independent_bench(rowbench_ci, independent, corner, config):
+    """Wake-up time and peak inrush per switch size and configuration."""
+    sw, _, _, ind = pair(rowbench_ci, independent, corner, config)
+    wake = ind["wake"]
+    assert math.isclose(sw["sleep"]["wake_s"], wake["time_s"], rel_tol=WAKE_REL), (sw["sleep"]["wake_s"], wake["time_s"])
+    assert math.isclose(sw["sleep"]["inrush_A"], wake["inrush_A"], rel_tol=WAKE_REL)
 
 
 # ---------------------------------------------------------------- the paper's sweep (section 6.1)

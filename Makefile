@@ -1,5 +1,5 @@
 # Gethra flow. `make` builds every cell and view (the main job); `make test` runs the tests.
-# Targets read like the flow: cells, drc, lvs, pex, lib, pnr, corners.
+# Targets read like the flow: cells, drc, lvs, pex, lib, pnr, gating, corners.
 #
 # The outputs are real files (or stamps under build/) that depend on the sources they are made
 # from, so a second `make` with nothing changed runs nothing. A Liberty file records the hash of
@@ -20,13 +20,16 @@ PEX_SRC := $(wildcard gethra/signoff/pex.py gethra/signoff/simbase.py gethra/sig
 	gethra/signoff/magic_extract.tcl gethra/signoff/kitcells.py gethra/signoff/kit_extract.tcl)
 CHARZ_SRC := $(wildcard gethra/charz.py gethra/charz.toml gethra/ngspice.py gethra/liberty.py \
 	gethra/kitbench.py gethra/switchbench.py gethra/benchfile.py gethra/runid.py gethra/signoff/pexsim.toml)
+# What the power-gating report and the switch datasheets read of the switched-row benches.
+REPORT_SRC := $(wildcard docs/power_gating/*.json gethra/pgreport.py gethra/pgdata.py gethra/pgplot.py \
+	gethra/pgreport.toml gethra/rowbench.toml gethra/gatesweep.toml gethra/tech/values.toml gethra/tech/template.toml)
 LIBS := $(patsubst %,views/lib/gethra_mt__%.lib,$(CI_CORNERS))
 MORE_LIBS := $(patsubst %,views/lib/gethra_mt__%.lib,$(MORE_CORNERS))
 VERILOG := views/verilog/gethra_mt.v
 
-.PHONY: all setup cells views arrays drc lvs pex pexsim lib verilog datasheets pnr corners signoff test clean
+.PHONY: all setup cells views arrays drc lvs pex pexsim lib verilog datasheets report pnr gating corners signoff test clean
 
-all: cells views lib verilog datasheets
+all: cells views lib verilog datasheets report
 
 # Python packages the project imports (pyproject.toml); the EDA tools are checked, not installed.
 $(SETUP): pyproject.toml
@@ -84,18 +87,40 @@ $(VERILOG): views/lib/gethra_mt__tt.lib gethra/verilog.py
 
 datasheets: build/.datasheets
 build/.datasheets: $(LIBS) $(wildcard $(MORE_LIBS) docs/kit_bench/*.json docs/switch_bench/*.json) gethra/datasheet.py \
-	gethra/runid.py gethra/signoff/pexsim.toml build/.cells
+	gethra/runid.py gethra/signoff/pexsim.toml build/.cells $(REPORT_SRC)
 	$(PY) -m gethra.datasheet
+	@touch $@
+
+# docs/power_gating.md and its plots, written from the committed bench files of the switched-row
+# benches (docs/power_gating/*.json) only: no simulation. It writes a file only where its text or
+# bytes change, so `make` on an unchanged checkout rewrites no committed file.
+report: build/.report
+build/.report: $(REPORT_SRC) | $(SETUP)
+	$(PY) -m gethra.pgreport
 	@touch $@
 
 pnr: cells lib
 	$(PY) -m gethra.pnr
 
-# Liberty and the kit bench at the corners that CI does not run (ff, sf, fs; Gethra specification,
-# section 6.3); then the datasheets again, which show every corner.
+# The switched-row benches at the CI corners (Gethra specification, section 6.3.1, with the paper's
+# sweep of 6.1): docs/power_gating/rowbench__<corner>.json; then the datasheets (the switch cells'
+# speed penalty and sleep-current reduction) and the power-gating report.
+# TODO (main author): gethra/mismatch.py is not on main yet; when it is, run
+# `$(PY) -m gethra.mismatch` here, after the benches and before the report, so that the report shows
+# docs/power_gating/mismatch__tt_mm.json (until then the report says the mismatch run was not run).
+gating: build/.cells
+	$(PY) -m gethra.rowbench
+	$(PY) -m gethra.datasheet
+	$(PY) -m gethra.pgreport
+
+# Liberty, the kit bench and the switched-row benches at the corners that CI does not run (ff, sf,
+# fs; Gethra specification, section 6.3); then the datasheets and the power-gating report again,
+# which show every corner.
 corners: build/.cells
 	$(PY) -m gethra.charz lib --corner ff --corner sf --corner fs
+	$(PY) -m gethra.rowbench --corner ff --corner sf --corner fs
 	$(PY) -m gethra.datasheet
+	$(PY) -m gethra.pgreport
 
 signoff: drc lvs pexsim
 

@@ -7,8 +7,10 @@ same conditions. Three columns per corner: Gethra, the kit cell on Gethra's benc
 (Gethra specification, section 6.4). A switch cell's datasheet (section 4.3.1) gives its devices from
 the slice template, its switch width per um^2, its gate length and why (section 4.3.2), and per
 corner its Liberty figures beside the switch bench file of the same run (docs/switch_bench: Ron,
-Ioff), with every switch's sleep leakage side by side. Every figure names the run that made it, as
-its Liberty file records it (gethra.runid), so writing the documents again changes nothing.
+Ioff), with every switch's sleep leakage side by side, and, from the switched-row bench files
+(docs/power_gating, gethra.rowbench), the speed penalty and the sleep-current reduction of each row
+with the cell at its end. Every figure names the run that made it, as its Liberty file or bench
+file records it (gethra.runid), so writing the documents again changes nothing.
 """
 import re
 import sys
@@ -324,7 +326,7 @@ def spine_report() -> str:
         "capacitance only (no wire resistance) and no LOD parameters.",
         "",
         "Not measured here: the speed penalty against an unswitched row and sleep current (Gethra",
-        "specification, section 6.3); they stay on the unmet list.",
+        "specification, section 6.3): the switched-row benches give them in `docs/power_gating.md`.",
         "",
     ]
     return "\n".join(lines)
@@ -467,8 +469,40 @@ def switch_datasheet(cell) -> list[str]:
               "Every header and footer with its switch off, from the same runs (the footer, `nfet_01v8` with "
               "no high-threshold nMOS in the kit, beside the header; Gethra specification, section 1.2):", ""]
     lines += sleep_leakage_table()
-    lines += ["Not measured here: the sleep current of a switched row, its speed penalty and wake-up "
-              "(Gethra specification, section 6.3.1); they stay on the unmet list.", ""]
+    lines += switched_row_lines(cell.name)
+    return lines
+
+
+def switched_row_lines(name: str) -> list[str]:
+    """The cell in a switched row (Gethra specification, section 6.3.1): for each configuration of
+    gethra/rowbench.toml with the cell at a row end, per corner whose bench file is committed, the
+    speed penalty and the sleep current against the unswitched row, naming the run."""
+    from gethra import pgdata, pgreport
+    docs = {c: d for c, d in pgdata.every_rowbench().items() if d is not None}
+    rows = []
+    for config in pgreport.config_names():
+        for corner, doc in docs.items():
+            f = doc["figures"]["configs"][config]
+            if name not in f["ends"]:
+                continue
+            pen, frac = (pgdata.value(doc, config, k) for k in ("compare.penalty", "compare.sleep_fraction"))
+            edge = pgdata.value(doc, config, "compare.penalty_edge")
+            rows.append([config, pgreport.ends(doc, config), corner, f"{pen * 100:.2f} ({edge})",
+                         "no reading" if frac is None else f"{frac:.3e}",
+                         "no reading" if frac is None else f"{1 / frac:.4g}",
+                         pgreport.run_name(corner, doc)])
+    if not rows:
+        raise pgdata.ReportError(f"{name}: no configuration of gethra/rowbench.toml has it at a row end")
+    lines = ["## In a switched row", "",
+             "From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbench.py): a row of "
+             f"{pgreport.rb.switch()['row_slices']} INV slices with this cell at a row end, against the same row "
+             "between rail ties. Speed penalty: the chain's delay over the unswitched row's, less one, at the input "
+             "edge whose switched delay is the slower. Sleep fraction: the sleeping row's current over the "
+             "unswitched row's leakage; the sleep-current reduction is its inverse. Every configuration of "
+             "gethra/rowbench.toml [configs] with this cell at a row end, at every corner whose bench file "
+             "`docs/power_gating/rowbench__<corner>.json` is committed; more in `docs/power_gating.md`.", ""]
+    lines += pgreport.table(["configuration", "row ends", "corner", "speed penalty (%)", "sleep fraction",
+                             "sleep-current reduction", "run"], rows)
     return lines
 
 

@@ -16,7 +16,8 @@ make          # builds the library: every cell (.mag, GDS, LEF), Liberty, Verilo
 make test     # runs the tests (pytest) and prints the unmet list at the end
 ```
 
-Both install the Python packages the project imports (gdstk, numpy, scipy, pytest) with pip on
+Both install the Python packages the project imports (gdstk, numpy, scipy, pytest, and
+matplotlib, which draws the plots of `docs/power_gating.md` with its Agg canvas) with pip on
 first use and stop with a clear message when a reference tool is missing (`python3 -m gethra.tools`).
 `.ci/run` is CI's entry: it calls `make test` pinned (taskset) to the `ci_cores` cores of
 values.toml, prints the count, and judges the run's time with `gethra/citime.py` (Gethra
@@ -40,9 +41,11 @@ from the registries here, so none is replaced.
 | `make pexsim` | the extracted INV against its Verilog model; the stated DC tests of the INV row, of each switch cell (on-current at a stated drop, off-leakage) and of the switched rows, at tt and ss |
 | `make lib` | one characterisation run per CI corner: Gethra's extracted cells and the kit cells `sky130_fd_sc_hd__inv_1` and `lpflow_clkinvkapwr_1` (extracted from the kit GDS at run time, devices checked against the kit netlist) in one ngspice session, the switch cells (leakage on and off, SL capacitance, on-resistance and off-current) in a second, then the FO4 delays in a third: `views/lib/gethra_mt__<corner>.lib`, `docs/kit_bench/kit_bench__<corner>.json` and `docs/switch_bench/switch_bench__<corner>.json`, each recording its run (commit, date, tool versions, netlist hashes) |
 | `make verilog` | `views/verilog/gethra_mt.v`, specify delays from the Liberty file; the switch cells' switched rail follows its true rail unless SL turns it off (with USE_POWER_PINS) |
-| `make datasheets` | `docs/datasheets/<cell>.md` and `docs/spine.md`: per corner, Gethra beside each kit cell on Gethra's bench and in the kit Liberty, with FO4; for a switch cell its size, width per area, gate length and why, Ron, Ioff and leakage per corner, and every switch's sleep leakage side by side; each names the run its Liberty file records |
+| `make datasheets` | `docs/datasheets/<cell>.md` and `docs/spine.md`: per corner, Gethra beside each kit cell on Gethra's bench and in the kit Liberty, with FO4; for a switch cell its size, width per area, gate length and why, Ron, Ioff and leakage per corner, every switch's sleep leakage side by side, and the speed penalty and sleep-current reduction of each switched row with the cell at its end (`docs/power_gating/rowbench__<corner>.json`); each names the run its Liberty file or bench file records |
 | `make pnr` | the routed blocks of `gethra/pnr/block.toml`, one per kind of row: `gethra_spine` on header rows (`gethra_mt__hdr_7` and `gethra_mt__hdr_14` at the row ends, SL a block input, one VDDV net per row pair), `gethra_spine_ftr` on footer rows (`gethra_mt__ftr_5` and `gethra_mt__ftr_10`, one GNDV net per row pair) and `gethra_spine_tie` on unswitched rows (`gethra_mt__railtie_1` at both ends, SL tied to GND). Each: OpenROAD place and route, Magic merged GDS, DRC and LVS, the rows read from the DEF, the netlist and the extraction; on `gethra_spine` also OpenSTA at tt and ss and a transient of the extracted block that puts the rows to sleep and wakes them at tt and ss. `python3 -m gethra.pnr BLOCK` runs one block |
-| `make corners` | the same run at ff, sf and fs (`views/lib`, `docs/kit_bench`, `docs/switch_bench`), then the datasheets (CI re-characterises them to compare, it does not run the target) |
+| `make gating` | the switched-row benches at tt and ss (`python3 -m gethra.rowbench`, Gethra specification, section 6.3.1): every configuration of `gethra/rowbench.toml` (header row, footer row, one per switch size, the unswitched row) built from the extracted slices, chain, ring, together, sleep and wake benches and the paper's sweep (section 6.1) in one ngspice session per corner: `docs/power_gating/rowbench__<corner>.json`; then the datasheets and the report |
+| `make report` | `docs/power_gating.md` and the sweep's plots `docs/power_gating/*.png` from the committed bench files only (`python3 -m gethra.pgreport`, no simulation): every configuration side by side per corner, the gated configuration against the three limits of values.toml [switch] and the one that binds, the worst corner of each figure with the simulated on-currents, the paper's sweep beside its reference figures, process spread and mismatch (or "not run"); part of `make`, and it writes no file whose content is unchanged |
+| `make corners` | the same runs at ff, sf and fs (`views/lib`, `docs/kit_bench`, `docs/switch_bench`, and the switched-row benches `docs/power_gating/rowbench__<corner>.json`), then the datasheets and the power-gating report (CI re-characterises them to compare, it does not run the target) |
 
 Every output is a file made from the sources it depends on: a second `make` with nothing changed
 runs nothing. A Liberty file records a hash of the inputs of the run that made it; when `make`
@@ -77,6 +80,10 @@ gethra.charz lib --force` characterises regardless.
   `gethra/coverage.py`: which gates of section 7 apply to each kind of cell and which cells a gate
   case covers; a cell item is proven only through all of them, and `tests/test_coverage.py` fails
   when a cell of `gethra.cells.all_cells()` is missing from a gate's own case list.
+- `gethra/rowbench.py` with `rowbench.toml`: the switched-row benches; `gethra/gatesweep.py` with
+  `gatesweep.toml`: the paper's sweep; `gethra/pgreport.py` with `pgreport.toml`, `gethra/pgdata.py`
+  (reads and checks the bench files) and `gethra/pgplot.py` (the plots, matplotlib): the report
+  `docs/power_gating.md`.
 - `gethra/citime.py`: the CI time limit of section 7.8 and the cores of CI.
 - `schematics/`: hand-written SPICE schematics. `tests/`: pytest; `tests/cases/` inputs written here.
 

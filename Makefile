@@ -103,13 +103,12 @@ pnr: cells lib
 	$(PY) -m gethra.pnr
 
 # The switched-row benches at the CI corners (Gethra specification, section 6.3.1, with the paper's
-# sweep of 6.1): docs/power_gating/rowbench__<corner>.json; then the datasheets (the switch cells'
-# speed penalty and sleep-current reduction) and the power-gating report.
-# TODO (main author): gethra/mismatch.py is not on main yet; when it is, run
-# `$(PY) -m gethra.mismatch` here, after the benches and before the report, so that the report shows
-# docs/power_gating/mismatch__tt_mm.json (until then the report says the mismatch run was not run).
+# sweep of 6.1): docs/power_gating/rowbench__<corner>.json; the mismatch spread of the gated row at
+# tt_mm (section 6.2): docs/power_gating/mismatch__tt_mm.json; then the datasheets (the switch
+# cells' speed penalty and sleep-current reduction) and the power-gating report.
 gating: build/.cells
 	$(PY) -m gethra.rowbench
+	$(PY) -m gethra.mismatch
 	$(PY) -m gethra.datasheet
 	$(PY) -m gethra.pgreport
 

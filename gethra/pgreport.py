@@ -8,6 +8,7 @@ simulated on-currents say of it, the paper's sweep, process spread and mismatch.
 the run that made it. A file whose text or bytes are unchanged is not written again, so a second run
 rewrites nothing. What the report reads and how it lays the rows out is in gethra/pgreport.toml.
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -44,14 +45,14 @@ def run_lines(docs: dict[str, dict | None], mm: dict | None) -> list[str]:
             lines.append(f"- {c}: not run (no `{rel}`; `make corners` runs it).")
             continue
         r = d["run"]
-        lines.append(f"- {c}: `{rel}`, written by `{command(c)}`: commit {r['commit']}, {r['date']}, "
+        lines.append(f"- {c}: `{rel}`, from the run of `{command(c)}`: commit {r['commit']}, {r['date']}, "
                      f"{r['ngspice']}, {r['magic']}, inputs sha256 {r['inputs'][:12]}.")
     rel = paths.relative(pd.folder() / data()["mismatch"]["file"])
     if mm is None:
         lines.append(f"- mismatch ({tech.values()['monte_carlo']['models']}): not run (no `{rel}`).")
     else:
         r = mm["run"]
-        lines.append(f"- mismatch ({tech.values()['monte_carlo']['models']}): `{rel}`, written by "
+        lines.append(f"- mismatch ({tech.values()['monte_carlo']['models']}): `{rel}`, from the run of "
                      f"`{data()['commands']['mismatch']}`: commit {r['commit']}, {r['date']}.")
     return lines
 
@@ -287,9 +288,9 @@ def why(row: dict, config: str, worst: str, docs: dict[str, dict]) -> str:
     for name, vals in ms.items():
         at = pd.worst_corner(vals, cause["expect"])
         found.append(at)
-        unit = " A/um" if "/" not in name else ""
+        shown = f"{vals[at]:.3g}" if "/" in name else f"{vals[at] * 1e6:.1f} uA/um" if at else ""
         parts.append(f"{name} is the same at every corner" if at is None else
-                     f"{name} is {cause['expect']} at {at} ({vals[at]:.3g}{unit})")
+                     f"{name} is {cause['expect']} at {at} ({shown})")
     verdict = ("which agrees" if all(f == worst for f in found) else
                "which agrees in part" if worst in found else
                "which does not agree: the on-currents alone do not explain it")
@@ -384,10 +385,11 @@ def sweep_lines(docs: dict[str, dict], written: dict[str, str]) -> list[str]:
     lines += mapping_quote()
     for config in gatesweep.data()["configs"]:
         rows = [[c, f"{d['sweep'][config]['wl_um']:.4g}", f"{d['sweep'][config]['wh_cells_um']:.4g}",
+                 f"{d['sweep'][config]['wh_cells_um'] / d['sweep'][config]['wl_um']:.3g}",
                  f"{d['sweep'][config]['co_pf']:.4g}"] for c, d in docs.items()]
         lines += [f"The `{config}` row at each CI corner: WL, the drawn switch width of its end cells, and CO "
                   "(CV at each point is CV/CO times CO):", ""]
-        lines += table(["corner", "WL (um)", "WH of the drawn end cells (um)", "CO (pF)"], rows)
+        lines += table(["corner", "WL (um)", "WH of the drawn end cells (um)", "drawn WH / WL", "CO (pF)"], rows)
         for sweep, title in (("wh", "WH/WL"), ("cv", "CV/CO")):
             lines += [f"### Against {title} (`{config}` row)", "",
                       f"![delay degradation and Veff drop against {title}]({written[config, sweep]})", "",
@@ -411,7 +413,7 @@ def spread_lines(docs: dict[str, dict | None]) -> list[str]:
         rows.append([c] + [fmt(pd.value(d, gated, k) * s, f) if pd.value(d, gated, k) is not None else "no reading"
                            for k, _, s, f in figs] + [run_name(c, d)])
     run = {c: d for c, d in docs.items() if d is not None}
-    lines = ["## Process spread and mismatch", "",
+    lines = ["## Process spread and mismatch", "", "### Process spread", "",
              f"Section 6.2. The gated configuration `{gated}` at the five corners of values.toml (a corner not run "
              "says so):", ""]
     lines += table(["corner"] + [label for _, label, _, _ in figs] + ["run"], rows)
@@ -430,7 +432,9 @@ def spread_lines(docs: dict[str, dict | None]) -> list[str]:
 
 
 def mismatch(where: Path | None = None) -> dict | None:
-    """The mismatch file of gethra.mismatch, checked; None when it was not run."""
+    """The mismatch file of gethra.mismatch, checked; None when it was not run. Its limits must be
+    today's values.toml [switch] limits at its corner, and every sample outside a limit must be
+    listed by number (and none inside)."""
     m = data()["mismatch"]
     p = Path(where or pd.folder()) / m["file"]
     if not p.is_file():
@@ -439,34 +443,68 @@ def mismatch(where: Path | None = None) -> dict | None:
     name = paths.relative(p)
     pd.need(doc, m["keys"], name)
     pd.need(doc["run"], ("commit", "date"), f"{name} run")
+    if doc["configs"].get("gated") != rb.data()["roles"]["gated"]:
+        raise ReportError(f"{name}: samples of {doc['configs'].get('gated')!r}, not of the gated configuration")
+    if not isinstance(doc["samples"], list) or len(doc["samples"]) != doc["samples_count"]:
+        raise ReportError(f"{name}: samples_count {doc['samples_count']} is not the count of its samples")
     for fig in m["figures"]:
-        pd.need(doc["spread"].get(fig), m["stats"], f"{name} spread {fig}")
-        pd.need(doc["worst"].get(fig), m["worst_keys"], f"{name} worst {fig}")
-        if not all(pd.is_number(doc["spread"][fig][k]) for k in m["stats"]):
-            raise ReportError(f"{name} spread {fig}: not every figure is a number")
-    if not isinstance(doc["outside"], (list, dict)):
-        raise ReportError(f"{name}: 'outside' is no list")
+        f = doc["figures"].get(fig)
+        pd.need(f, m["figure_keys"], f"{name} figures {fig}")
+        pd.need(f["spread"], m["stats"], f"{name} {fig} spread")
+        pd.need(f["worst"], m["worst_keys"], f"{name} {fig} worst")
+        if not all(pd.is_number(f["spread"][k]) for k in m["stats"]) or not pd.is_number(doc["nominal"].get(fig)):
+            raise ReportError(f"{name} {fig}: not every figure is a number")
+        check_mismatch_limit(doc, fig, name)
     return doc
+
+
+def check_mismatch_limit(doc: dict, fig: str, name: str) -> None:
+    f = doc["figures"][fig]
+    lim = pd.limit(f["limit_key"], doc["corner"])
+    if lim is None or not math.isclose(lim, f["limit"], rel_tol=1e-9):
+        raise ReportError(f"{name} {fig}: limit {f['limit']} is not values.toml [switch] {f['limit_key']} at "
+                          f"{doc['corner']} ({lim}): the file is stale (run `python3 -m gethra.mismatch`)")
+    values = {}
+    for s in doc["samples"]:
+        if not isinstance(s, dict) or not pd.is_number(s.get(fig)) or not isinstance(s.get("sample"), int):
+            raise ReportError(f"{name}: a sample has no number {fig}")
+        values[s["sample"]] = s[fig]
+    past = sorted(k for k, v in values.items() if v > lim)
+    if sorted(f["outside"]) != past:
+        raise ReportError(f"{name} {fig}: outside lists {f['outside']}, the samples past {lim:g} are {past}")
+    how = data()["mismatch"]["worst"]
+    worst = pd.worst_corner(values, how)
+    ends = {"least": min(values.values()), "greatest": max(values.values())}
+    if (worst is not None and not math.isclose(f["worst"]["value"], values[worst], rel_tol=1e-6)) \
+            or f["worst"]["value"] != values.get(f["worst"]["sample"]) \
+            or any(not math.isclose(f["spread"][k], v, rel_tol=1e-6) for k, v in ends.items()):
+        raise ReportError(f"{name} {fig}: the worst sample or the spread's ends are not those of its samples")
 
 
 def mismatch_lines(mm: dict | None) -> list[str]:
     mc = tech.values()["monte_carlo"]
     m = data()["mismatch"]
+    rel = paths.relative(pd.folder() / m["file"])
+    head = "### Mismatch"
     if mm is None:
-        return [f"Mismatch ({tech.values()['switch']['mc_samples']} samples at models {mc['models']}, seed "
-                f"{mc['seed']}): not run (no `{paths.relative(pd.folder() / m['file'])}`; "
-                f"`{m and data()['commands']['mismatch']}`).", ""]
+        return [head, "", f"Mismatch ({tech.values()['switch']['mc_samples']} samples at models {mc['models']}, "
+                f"seed {mc['seed']}): not run (no `{rel}`; `{data()['commands']['mismatch']}`).", ""]
     rows = []
     for fig in m["figures"]:
-        s, w = mm["spread"][fig], mm["worst"][fig]
-        rows.append([fig] + [f"{s[k]:.4g}" for k in m["stats"]] + [f"sample {w['sample']}: {w['value']:.4g}"])
-    outside = mm["outside"]
-    listed = (", ".join(str(x) for x in outside) if isinstance(outside, list)
-              else "; ".join(f"{k}: {', '.join(str(x) for x in v)}" for k, v in outside.items()))
-    return ([f"Mismatch at models {mc['models']}, seed {mc['seed']} (`{data()['commands']['mismatch']}`, commit "
-             f"{mm['run']['commit']}, {mm['run']['date']}):", ""]
-            + table(["figure"] + m["stats"] + ["worst sample"], rows)
-            + [f"Samples outside a limit of values.toml [switch] at tt: {listed or 'none'}.", ""])
+        f = mm["figures"][fig]
+        s, w = f["spread"], f["worst"]
+        outside = ", ".join(str(k) for k in f["outside"]) or "none"
+        rows.append([fig, f"{mm['nominal'][fig]:.4g}"] + [f"{s[k]:.4g}" for k in m["stats"]]
+                    + [f"sample {w['sample']}: {w['value']:.4g}", f"{f['limit']:g} ({f['limit_key']})", outside])
+    return ([head, "",
+             f"The gated configuration `{rb.data()['roles']['gated']}` over "
+             f"{mm['samples_count']} mismatch samples at models {mm['models']}, seed {mm['seed']}, at the {mm['corner']} "
+             f"corner's temperature, VDD and extraction: `{rel}`, from the run of `{data()['commands']['mismatch']}`, commit "
+             f"{mm['run']['commit']}, {mm['run']['date']}. How it was run (the file's account): {mm['how']}.", ""]
+            + table(["figure", "nominal"] + m["stats"] + ["worst sample", f"limit at {mm['corner']} (values.toml [switch])",
+                                                           "samples outside the limit, by number"], rows)
+            + ["Samples are numbered from 0 (sample k ran `setseed <seed + k>`); a sample outside a limit is listed, "
+               "never dropped.", ""])
 
 
 # ---------------------------------------------------------------- the report
@@ -477,7 +515,9 @@ def report(docs: dict[str, dict | None], mm: dict | None, written: dict[str, str
     lines = ["# Power gating: switched rows, the paper's sweep, spread and mismatch", "",
              f"Written by `{data()['commands']['report']}` from the committed bench files in "
              f"`{data()['files']['folder']}/` (no simulation; gethra/pgreport.toml). Gethra specification, "
-             "sections 6.1, 6.2, 6.3 and 6.3.1; limits in values.toml [switch]. The runs:", ""]
+             "sections 6.1, 6.2, 6.3 and 6.3.1; limits in values.toml [switch]. `make gating` runs the benches "
+             "at the CI corners and the mismatch samples, `make corners` the benches at the other corners. "
+             "The runs:", ""]
     lines += run_lines(docs, mm) + [""]
     lines += config_lines(run)
     lines += side_lines(run)

@@ -190,35 +190,114 @@ def test_an_unsettled_rail_is_no_reading(tmp_path):
 
 # ---------------------------------------------------------------- the mismatch file
 
-def mismatch_doc(outside) -> dict:
-    return {"run": {"commit": "0123456789ab", "date": "2026-12-17 18:00 UTC"}, "samples": {},
-            "spread": {f: {"least": 0.1, "greatest": 0.3, "mean": 0.2, "std": 0.05} for f in ("penalty", "sleep_fraction")},
-            "worst": {f: {"sample": 7, "value": 0.3} for f in ("penalty", "sleep_fraction")},
-            "outside": outside}
+MISMATCH = pgdata.folder() / pgdata.data()["mismatch"]["file"]
+
+
+def mismatch_doc() -> dict:
+    return json.loads(MISMATCH.read_text())
 
 
 def test_mismatch_absent_says_not_run(tmp_path):
     folder = copy_committed_then(tmp_path, committed())
-    (folder / pgdata.data()["mismatch"]["file"]).unlink(missing_ok=True)
+    (folder / MISMATCH.name).unlink(missing_ok=True)
     text = pgreport.build(folder)[paths.ROOT / pgdata.data()["files"]["report"]].decode()
     assert "): not run (no `docs/power_gating/mismatch__tt_mm.json`" in text
 
 
-@pytest.mark.parametrize("bad", ["{not json", {"run": {"commit": "x", "date": "y"}}])
+def drop(doc, *path):
+    tree = doc
+    for k in path[:-1]:
+        tree = tree[k]
+    del tree[path[-1]]
+    return doc
+
+
+@pytest.mark.parametrize("bad", [
+    "{not json",
+    lambda: drop(mismatch_doc(), "figures", "penalty", "worst"),
+    lambda: drop(mismatch_doc(), "figures", "sleep_fraction", "spread", "std"),
+    lambda: drop(mismatch_doc(), "run"),
+    lambda: drop(mismatch_doc(), "samples", 3),
+    lambda: drop(mismatch_doc(), "samples", 7, "penalty"),
+])
 def test_mismatch_garbled_fails(tmp_path, bad):
     folder = copy_committed_then(tmp_path, committed())
-    folder_with(folder, {}, bad)
+    folder_with(folder, {}, bad if isinstance(bad, str) else bad())
     with pytest.raises(ReportError):
         pgreport.build(folder)
 
 
-def test_mismatch_shown_with_its_worst_and_outside_samples(tmp_path):
+def set_sample(doc, fig, k, v):
+    """Sample k's figure set to v, with the worst sample and the spread's ends made to agree."""
+    next(s for s in doc["samples"] if s["sample"] == k)[fig] = v
+    values = {s["sample"]: s[fig] for s in doc["samples"]}
+    top = max(values, key=values.get)
+    f = doc["figures"][fig]
+    f["worst"] = {"sample": top, "value": values[top]}
+    f["spread"].update(least=min(values.values()), greatest=max(values.values()))
+
+
+@pytest.mark.parametrize("fig", ["penalty", "sleep_fraction"])
+@pytest.mark.parametrize("end", ["least", "greatest"])
+def test_mismatch_worst_or_spread_not_of_its_samples_fails(tmp_path, fig, end):
+    """The worst sample must be the one with the greatest value and the spread's ends the samples'
+    least and greatest: a file that gives the least as the worst, or swaps the ends, fails."""
+    doc = mismatch_doc()
+    f = doc["figures"][fig]
+    values = {s["sample"]: s[fig] for s in doc["samples"]}
+    if end == "least":
+        low = min(values, key=values.get)
+        f["worst"] = {"sample": low, "value": values[low]}
+    else:
+        f["spread"]["least"], f["spread"]["greatest"] = f["spread"]["greatest"], f["spread"]["least"]
     folder = copy_committed_then(tmp_path, committed())
-    folder_with(folder, {}, mismatch_doc([3, 41]))
+    folder_with(folder, {}, doc)
+    with pytest.raises(ReportError, match="worst sample or the spread"):
+        pgreport.build(folder)
+
+
+@pytest.mark.parametrize("fig", ["penalty", "sleep_fraction"])
+def test_mismatch_sample_outside_a_limit_must_be_listed(tmp_path, fig):
+    """One sample pushed just past its limit and left off the list fails; listed, it passes and is
+    printed by number. A listed sample within the limit fails too."""
+    doc = mismatch_doc()
+    lim = doc["figures"][fig]["limit"]
+    k = next(s["sample"] for s in doc["samples"] if s["sample"] not in doc["figures"][fig]["outside"])
+    set_sample(doc, fig, k, lim * (1 + 1e-6))
+    folder = copy_committed_then(tmp_path, committed())
+    folder_with(folder, {}, doc)
+    with pytest.raises(ReportError, match="outside lists"):
+        pgreport.build(folder)
+    doc["figures"][fig]["outside"] = sorted(doc["figures"][fig]["outside"] + [k])
+    folder_with(folder, {}, doc)
     text = pgreport.build(folder)[paths.ROOT / pgdata.data()["files"]["report"]].decode()
-    assert "commit 0123456789ab, 2026-12-17 18:00 UTC" in text
-    assert "| penalty | 0.1 | 0.3 | 0.2 | 0.05 | sample 7: 0.3 |" in text
-    assert "Samples outside a limit of values.toml [switch] at tt: 3, 41." in text
+    row = next(l for l in text.splitlines() if l.startswith(f"| {fig} | "))
+    assert row.endswith(" | " + ", ".join(str(x) for x in doc["figures"][fig]["outside"]) + " |")
+    set_sample(doc, fig, k, lim * (1 - 1e-6))
+    folder_with(folder, {}, doc)
+    with pytest.raises(ReportError, match="outside lists"):
+        pgreport.build(folder)
+
+
+def test_mismatch_judged_on_another_limit_fails(tmp_path):
+    doc = mismatch_doc()
+    doc["figures"]["penalty"]["limit"] *= 2
+    folder = copy_committed_then(tmp_path, committed())
+    folder_with(folder, {}, doc)
+    with pytest.raises(ReportError, match="stale"):
+        pgreport.build(folder)
+
+
+def test_mismatch_shown_with_its_spread_worst_and_outside_samples():
+    text = report_text()
+    doc = mismatch_doc()
+    assert f"commit {doc['run']['commit']}, {doc['run']['date']}" in text
+    for fig, f in doc["figures"].items():
+        s, w = f["spread"], f["worst"]
+        row = next(l for l in text.splitlines() if l.startswith(f"| {fig} | "))
+        assert f"| {s['least']:.4g} | {s['greatest']:.4g} |" in row
+        assert f"sample {w['sample']}: {w['value']:.4g}" in row
+        assert row.endswith(" | " + (", ".join(str(x) for x in f["outside"]) or "none") + " |")
 
 
 # ---------------------------------------------------------------- worst and least

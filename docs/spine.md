@@ -148,4 +148,4 @@ in the Liberty file. All three cells are 3 sites (1.38 x 2.72 um). Gethra's benc
 capacitance only (no wire resistance) and no LOD parameters.
 
 Not measured here: the speed penalty against an unswitched row and sleep current (Gethra
-specification, section 6.3); they stay on the unmet list.
+specification, section 6.3): the switched-row benches give them in `docs/power_gating.md`.

@@ -64,5 +64,14 @@ Every header and footer with its switch off, from the same runs (the footer, `nf
 | gethra_mt__ftr_5 | footer | 5 | 0.005584 | 0.0475 | 0.009358 | 0.01726 | 0.004931 | 0.1698 | 5.594 | 0.007288 | 1.467 | 0.02217 |
 | gethra_mt__ftr_10 | footer | 10 | 0.007111 | 0.08966 | 0.009429 | 0.03046 | 0.005129 | 0.1697 | 5.432 | 0.00729 | 1.467 | 0.02209 |
 
-Not measured here: the sleep current of a switched row, its speed penalty and wake-up (Gethra specification, section 6.3.1); they stay on the unmet list.
+## In a switched row
+
+From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbench.py): a row of 8 INV slices with this cell at a row end, against the same row between rail ties. Speed penalty: the chain's delay over the unswitched row's, less one, at the input edge whose switched delay is the slower. Sleep fraction: the sleeping row's current over the unswitched row's leakage; the sleep-current reduction is its inverse. Every configuration of gethra/rowbench.toml [configs] with this cell at a row end, at every corner whose bench file `docs/power_gating/rowbench__<corner>.json` is committed; more in `docs/power_gating.md`.
+
+| configuration | row ends | corner | speed penalty (%) | sleep fraction | sleep-current reduction | run |
+|---|---|---|---|---|---|---|
+| footer | ftr_5 + ftr_10 | tt | 0.54 (fall) | 5.652e-04 | 1769 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| footer | ftr_5 + ftr_10 | ss | 0.72 (fall) | 2.354e-03 | 424.7 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| ftr_5 | ftr_5 + ftr_5 | tt | 0.80 (fall) | 5.060e-04 | 1976 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| ftr_5 | ftr_5 + ftr_5 | ss | 1.07 (fall) | 1.818e-03 | 550.1 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
 

@@ -63,5 +63,14 @@ Every header and footer with its switch off, from the same runs (the footer, `nf
 | gethra_mt__ftr_5 | footer | 5 | 0.005584 | 0.0475 | 0.009358 | 0.01726 | 0.004931 | 0.1698 | 5.594 | 0.007288 | 1.467 | 0.02217 |
 | gethra_mt__ftr_10 | footer | 10 | 0.007111 | 0.08966 | 0.009429 | 0.03046 | 0.005129 | 0.1697 | 5.432 | 0.00729 | 1.467 | 0.02209 |
 
-Not measured here: the sleep current of a switched row, its speed penalty and wake-up (Gethra specification, section 6.3.1); they stay on the unmet list.
+## In a switched row
+
+From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbench.py): a row of 8 INV slices with this cell at a row end, against the same row between rail ties. Speed penalty: the chain's delay over the unswitched row's, less one, at the input edge whose switched delay is the slower. Sleep fraction: the sleeping row's current over the unswitched row's leakage; the sleep-current reduction is its inverse. Every configuration of gethra/rowbench.toml [configs] with this cell at a row end, at every corner whose bench file `docs/power_gating/rowbench__<corner>.json` is committed; more in `docs/power_gating.md`.
+
+| configuration | row ends | corner | speed penalty (%) | sleep fraction | sleep-current reduction | run |
+|---|---|---|---|---|---|---|
+| header | hdr_7 + hdr_14 | tt | 2.45 (fall) | 4.896e-05 | 2.043e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| header | hdr_7 + hdr_14 | ss | 2.85 (fall) | 2.875e-04 | 3478 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| hdr_7 | hdr_7 + hdr_7 | tt | 3.64 (fall) | 3.675e-05 | 2.721e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
+| hdr_7 | hdr_7 + hdr_7 | ss | 4.24 (fall) | 2.912e-04 | 3435 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
 

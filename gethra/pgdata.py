@@ -4,7 +4,9 @@ specification, sections 6.1 to 6.3.1; what is read is listed in gethra/pgreport.
 `rowbench(corner)` reads docs/power_gating/rowbench__<corner>.json (gethra.rowbench) and checks it:
 a missing file at a CI corner, a garbled file, a missing figure, or a verdict whose ratios are not
 those of today's values.toml [switch] limits raises ReportError; nothing is skipped or read as zero.
-`value(doc, config, key)` gives one figure of a configuration (None where the configuration has none,
+`mismatch()` reads docs/power_gating/mismatch__tt_mm.json (gethra.mismatch), None when it was not
+run, and checks its limits, its list of samples outside them, its worst sample and its spread's
+ends against its samples. `value(doc, config, key)` gives one figure of a configuration (None where the configuration has none,
 as the unswitched row has no penalty); `worst_corner` names the worst corner of a figure.
 """
 import json
@@ -97,7 +99,7 @@ def rowbench(corner: str, where: Path | None = None) -> dict | None:
 
 
 # Rows that only a switched configuration has (besides every "compare." row).
-SWITCHED_ONLY = ("derived.reduction", "derived.veff_drop", "derived.rail_V", "derived.rail_settled_ms",
+SWITCHED_ONLY = ("derived.together_rise", "derived.together_fall", "derived.reduction", "derived.veff_drop", "derived.rail_V", "derived.rail_settled_ms",
                  "derived.overshoot_mV", "figures.sleep.wake_s", "figures.sleep.inrush_A", "figures.area_fraction")
 
 
@@ -170,6 +172,58 @@ def every_rowbench(where: Path | None = None) -> dict[str, dict | None]:
     return {c: rowbench(c, where) for c in corners()}
 
 
+# ---------------------------------------------------------------- the mismatch file
+
+def mismatch(where: Path | None = None) -> dict | None:
+    """The mismatch file of gethra.mismatch, checked; None when it was not run. Its limits must be
+    today's values.toml [switch] limits at its corner, and every sample outside a limit must be
+    listed by number (and none inside)."""
+    m = data()["mismatch"]
+    p = Path(where or folder()) / m["file"]
+    if not p.is_file():
+        return None
+    doc = load_json(p)
+    name = paths.relative(p)
+    need(doc, m["keys"], name)
+    need(doc["run"], ("commit", "date"), f"{name} run")
+    if doc["configs"].get("gated") != rb.data()["roles"]["gated"]:
+        raise ReportError(f"{name}: samples of {doc['configs'].get('gated')!r}, not of the gated configuration")
+    if not isinstance(doc["samples"], list) or len(doc["samples"]) != doc["samples_count"]:
+        raise ReportError(f"{name}: samples_count {doc['samples_count']} is not the count of its samples")
+    for fig in m["figures"]:
+        f = doc["figures"].get(fig)
+        need(f, m["figure_keys"], f"{name} figures {fig}")
+        need(f["spread"], m["stats"], f"{name} {fig} spread")
+        need(f["worst"], m["worst_keys"], f"{name} {fig} worst")
+        if not all(is_number(f["spread"][k]) for k in m["stats"]) or not is_number(doc["nominal"].get(fig)):
+            raise ReportError(f"{name} {fig}: not every figure is a number")
+        check_mismatch_limit(doc, fig, name)
+    return doc
+
+
+def check_mismatch_limit(doc: dict, fig: str, name: str) -> None:
+    f = doc["figures"][fig]
+    lim = limit(f["limit_key"], doc["corner"])
+    if lim is None or not math.isclose(lim, f["limit"], rel_tol=1e-9):
+        raise ReportError(f"{name} {fig}: limit {f['limit']} is not values.toml [switch] {f['limit_key']} at "
+                          f"{doc['corner']} ({lim}): the file is stale (run `python3 -m gethra.mismatch`)")
+    values = {}
+    for s in doc["samples"]:
+        if not isinstance(s, dict) or not is_number(s.get(fig)) or not isinstance(s.get("sample"), int):
+            raise ReportError(f"{name}: a sample has no number {fig}")
+        values[s["sample"]] = s[fig]
+    past = sorted(k for k, v in values.items() if v > lim)
+    if sorted(f["outside"]) != past:
+        raise ReportError(f"{name} {fig}: outside lists {f['outside']}, the samples past {lim:g} are {past}")
+    how = data()["mismatch"]["worst"]
+    worst = worst_corner(values, how)
+    ends = {"least": min(values.values()), "greatest": max(values.values())}
+    if (worst is not None and not math.isclose(f["worst"]["value"], values[worst], rel_tol=1e-6)) \
+            or f["worst"]["value"] != values.get(f["worst"]["sample"]) \
+            or any(not math.isclose(f["spread"][k], v, rel_tol=1e-6) for k, v in ends.items()):
+        raise ReportError(f"{name} {fig}: the worst sample or the spread's ends are not those of its samples")
+
+
 # ---------------------------------------------------------------- figures
 
 def dig(tree: dict, path: str):
@@ -216,6 +270,12 @@ def derived(doc: dict, config: str, name: str) -> float | None:
     f, vdd = doc["figures"]["configs"][config], doc["figures"]["vdd"]
     cmp_ = doc["compare"].get(config)
     rail = f.get("sleep", {}).get("rails", {}).get(f.get("switched"), {}) if f.get("switched") else {}
+    if name in ("together_rise", "together_fall"):
+        if not cmp_:
+            return None
+        ref = doc["figures"]["configs"][rb.data()["roles"]["unswitched"]]["together"]
+        edge = name.split("_")[1]
+        return f["together"][f"{edge}_s"] / ref[f"{edge}_s"] - 1
     if name == "ring_ghz":
         return 1e-9 / f["ring"]["period_s"]
     if name == "reduction":

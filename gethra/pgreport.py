@@ -8,7 +8,6 @@ simulated on-currents say of it, the paper's sweep, process spread and mismatch.
 the run that made it. A file whose text or bytes are unchanged is not written again, so a second run
 rewrites nothing. What the report reads and how it lays the rows out is in gethra/pgreport.toml.
 """
-import math
 import re
 import sys
 from pathlib import Path
@@ -283,7 +282,7 @@ def why(row: dict, config: str, worst: str, docs: dict[str, dict]) -> str:
     ms = pd.measures(docs, cause["measure"], rail)
     if not ms:
         c = tech.values()["corners"][worst]
-        return f"{cause['text']}; {worst} runs at {c['temperature']:g} C and {c['vdd']:.2f} V."
+        return f"{cause['text']}; {worst} runs models {c['models']} at {c['temperature']:g} C and {c['vdd']:.2f} V."
     found = []
     for name, vals in ms.items():
         at = pd.worst_corner(vals, cause["expect"])
@@ -431,56 +430,6 @@ def spread_lines(docs: dict[str, dict | None]) -> list[str]:
     return lines + [""]
 
 
-def mismatch(where: Path | None = None) -> dict | None:
-    """The mismatch file of gethra.mismatch, checked; None when it was not run. Its limits must be
-    today's values.toml [switch] limits at its corner, and every sample outside a limit must be
-    listed by number (and none inside)."""
-    m = data()["mismatch"]
-    p = Path(where or pd.folder()) / m["file"]
-    if not p.is_file():
-        return None
-    doc = pd.load_json(p)
-    name = paths.relative(p)
-    pd.need(doc, m["keys"], name)
-    pd.need(doc["run"], ("commit", "date"), f"{name} run")
-    if doc["configs"].get("gated") != rb.data()["roles"]["gated"]:
-        raise ReportError(f"{name}: samples of {doc['configs'].get('gated')!r}, not of the gated configuration")
-    if not isinstance(doc["samples"], list) or len(doc["samples"]) != doc["samples_count"]:
-        raise ReportError(f"{name}: samples_count {doc['samples_count']} is not the count of its samples")
-    for fig in m["figures"]:
-        f = doc["figures"].get(fig)
-        pd.need(f, m["figure_keys"], f"{name} figures {fig}")
-        pd.need(f["spread"], m["stats"], f"{name} {fig} spread")
-        pd.need(f["worst"], m["worst_keys"], f"{name} {fig} worst")
-        if not all(pd.is_number(f["spread"][k]) for k in m["stats"]) or not pd.is_number(doc["nominal"].get(fig)):
-            raise ReportError(f"{name} {fig}: not every figure is a number")
-        check_mismatch_limit(doc, fig, name)
-    return doc
-
-
-def check_mismatch_limit(doc: dict, fig: str, name: str) -> None:
-    f = doc["figures"][fig]
-    lim = pd.limit(f["limit_key"], doc["corner"])
-    if lim is None or not math.isclose(lim, f["limit"], rel_tol=1e-9):
-        raise ReportError(f"{name} {fig}: limit {f['limit']} is not values.toml [switch] {f['limit_key']} at "
-                          f"{doc['corner']} ({lim}): the file is stale (run `python3 -m gethra.mismatch`)")
-    values = {}
-    for s in doc["samples"]:
-        if not isinstance(s, dict) or not pd.is_number(s.get(fig)) or not isinstance(s.get("sample"), int):
-            raise ReportError(f"{name}: a sample has no number {fig}")
-        values[s["sample"]] = s[fig]
-    past = sorted(k for k, v in values.items() if v > lim)
-    if sorted(f["outside"]) != past:
-        raise ReportError(f"{name} {fig}: outside lists {f['outside']}, the samples past {lim:g} are {past}")
-    how = data()["mismatch"]["worst"]
-    worst = pd.worst_corner(values, how)
-    ends = {"least": min(values.values()), "greatest": max(values.values())}
-    if (worst is not None and not math.isclose(f["worst"]["value"], values[worst], rel_tol=1e-6)) \
-            or f["worst"]["value"] != values.get(f["worst"]["sample"]) \
-            or any(not math.isclose(f["spread"][k], v, rel_tol=1e-6) for k, v in ends.items()):
-        raise ReportError(f"{name} {fig}: the worst sample or the spread's ends are not those of its samples")
-
-
 def mismatch_lines(mm: dict | None) -> list[str]:
     mc = tech.values()["monte_carlo"]
     m = data()["mismatch"]
@@ -542,7 +491,7 @@ def build(where: Path | None = None) -> dict[Path, bytes]:
     """Every file of the report, by path: the Markdown and the plots."""
     from gethra import gatesweep, pgplot
     docs = pd.every_rowbench(where)
-    mm = mismatch(where)
+    mm = pd.mismatch(where)
     ci = {c: docs[c] for c in pd.ci_corners()}
     f = data()["files"]
     folder = paths.ROOT / f["folder"]

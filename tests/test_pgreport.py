@@ -462,3 +462,16 @@ def test_switch_datasheet_fails_without_a_ci_bench_file(tmp_path, monkeypatch):
     monkeypatch.setattr(pgdata, "folder", lambda: tmp_path)
     with pytest.raises(ReportError, match="missing"):
         datasheet.switched_row_lines(SWITCHES[0])
+
+
+@pytest.mark.parametrize("edge,other", [("rise", "fall"), ("fall", "rise")])
+def test_together_penalty_per_edge_is_against_the_unswitched_row_at_that_edge(edge, other):
+    """Each edge's together penalty is read against the unswitched row at the same edge, whichever
+    edge is the slower (a swapped edge fails one of the two cases)."""
+    doc = committed()["tt"]
+    ref = doc["figures"]["configs"][rb.data()["roles"]["unswitched"]]["together"]
+    tog = doc["figures"]["configs"]["footer"]["together"]
+    tog[f"{edge}_s"] = 2 * ref[f"{edge}_s"]
+    tog[f"{other}_s"] = 1.25 * ref[f"{other}_s"]
+    assert pgdata.value(doc, "footer", f"derived.together_{edge}") == pytest.approx(1.0)
+    assert pgdata.value(doc, "footer", f"derived.together_{other}") == pytest.approx(0.25)

@@ -4,9 +4,9 @@ Written by `python3 -m gethra.pgreport` from the committed bench files in `docs/
 
 - tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit cc264c62d002, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 30f18e1c8b7b.
 - ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit cc264c62d002, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 65425bdd9332.
-- ff: not run (no `docs/power_gating/rowbench__ff.json`; `make corners` runs it).
-- sf: not run (no `docs/power_gating/rowbench__sf.json`; `make corners` runs it).
-- fs: not run (no `docs/power_gating/rowbench__fs.json`; `make corners` runs it).
+- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit cc264c62d002, 2026-12-17 18:34 UTC, ngspice-45, Magic 8.3.629, inputs sha256 925d0d2f8ff3.
+- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit cc264c62d002, 2026-12-17 18:34 UTC, ngspice-45, Magic 8.3.629, inputs sha256 88e6423900b6.
+- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit 77749e31ce65, 2026-12-17 18:38 UTC, ngspice-45, Magic 8.3.629, inputs sha256 c58e979fb8bf.
 - mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit 15ea5f685bcc, 2026-12-17 18:15 UTC.
 
 ## The configurations
@@ -45,7 +45,9 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 | ring frequency drop (%) | 2.53 | 0.49 | 3.77 | 1.91 | 0.74 | 0.37 | — |
 | together delay, inputs rising, latest output (ps) | 49.1 | 53.1 | 49.6 | 48.8 | 55.9 | 51.7 | 47.5 |
 | together delay, inputs falling, latest output (ps) | 98.1 | 70.6 | 114.7 | 90.4 | 70.9 | 70.5 | 70.0 |
-| together delay penalty, the slower edge (%) | 40.10 | 0.87 | 63.81 | 29.05 | 1.22 | 0.68 | — |
+| together delay penalty, inputs rising (%) | 3.28 | 11.78 | 4.33 | 2.63 | 17.72 | 8.83 | — |
+| together delay penalty, inputs falling (%) | 40.10 | 0.87 | 63.81 | 29.05 | 1.22 | 0.68 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 40.10 | 0.87 | 63.81 | 29.05 | 1.22 | 0.68 | — |
 | Veff: the least VDDV - GNDV while switching (V) | 1.5287 | 1.6848 | 1.4319 | 1.5857 | 1.6334 | 1.7120 | 1.8000 |
 | Veff drop: 1 - Veff / VDD (%) | 15.07 | 6.40 | 20.45 | 11.91 | 9.25 | 4.89 | — |
 | awake leakage of the row, DC (nA) | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 |
@@ -77,7 +79,9 @@ Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12
 | ring frequency drop (%) | 2.92 | 0.70 | 4.33 | 2.20 | 1.05 | 0.52 | — |
 | together delay, inputs rising, latest output (ps) | 80.8 | 88.8 | 81.6 | 80.4 | 93.9 | 86.2 | 78.5 |
 | together delay, inputs falling, latest output (ps) | 146.4 | 103.0 | 171.8 | 134.4 | 103.3 | 102.8 | 102.2 |
-| together delay penalty, the slower edge (%) | 43.26 | 0.77 | 68.13 | 31.57 | 1.05 | 0.61 | — |
+| together delay penalty, inputs rising (%) | 3.03 | 13.13 | 3.98 | 2.44 | 19.74 | 9.85 | — |
+| together delay penalty, inputs falling (%) | 43.26 | 0.77 | 68.13 | 31.57 | 1.05 | 0.61 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 43.26 | 0.77 | 68.13 | 31.57 | 1.05 | 0.61 | — |
 | Veff: the least VDDV - GNDV while switching (V) | 1.3608 | 1.4929 | 1.2775 | 1.4102 | 1.4470 | 1.5177 | 1.6000 |
 | Veff drop: 1 - Veff / VDD (%) | 14.95 | 6.69 | 20.16 | 11.86 | 9.56 | 5.15 | — |
 | awake leakage of the row, DC (nA) | 39.42 | 39.44 | 39.42 | 39.43 | 39.44 | 39.44 | 39.44 |
@@ -92,6 +96,108 @@ Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12
 | area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
 
 Footer beside header (section 1.2) at ss: sleep fraction 2.354e-03 against 2.875e-04, 8.19 times the header's; sleep current 92.86 pA against 11.34 pA.
+
+### ff (models ff, -40 C, VDD 1.95 V)
+
+Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC.
+
+| figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
+|---|---|---|---|---|---|---|---|
+| chain delay, input rising (ps) | 371.7 | 364.0 | 376.0 | 369.5 | 364.6 | 363.7 | 362.9 |
+| chain delay, input falling (ps) | 372.1 | 365.9 | 375.8 | 370.2 | 366.7 | 365.6 | 364.5 |
+| chain speed penalty, input rising (%) | 2.43 | 0.31 | 3.62 | 1.84 | 0.47 | 0.23 | — |
+| chain speed penalty, input falling (%) | 2.08 | 0.40 | 3.09 | 1.56 | 0.60 | 0.30 | — |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.08 (fall) | 0.40 (fall) | 3.62 (rise) | 1.56 (fall) | 0.60 (fall) | 0.30 (fall) | — |
+| ring period (ps) | 847.2 | 831.5 | 856.6 | 842.5 | 833.0 | 830.8 | 828.7 |
+| ring frequency (GHz) | 1.18 | 1.203 | 1.167 | 1.187 | 1.201 | 1.204 | 1.207 |
+| ring frequency drop (%) | 2.18 | 0.33 | 3.26 | 1.64 | 0.51 | 0.25 | — |
+| together delay, inputs rising, latest output (ps) | 33.2 | 35.5 | 33.6 | 32.9 | 37.2 | 34.6 | 32.0 |
+| together delay, inputs falling, latest output (ps) | 70.9 | 52.3 | 82.8 | 65.5 | 52.5 | 52.2 | 51.9 |
+| together delay penalty, inputs rising (%) | 3.51 | 10.70 | 4.72 | 2.81 | 16.11 | 8.01 | — |
+| together delay penalty, inputs falling (%) | 36.74 | 0.80 | 59.56 | 26.37 | 1.15 | 0.62 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 36.74 | 0.80 | 59.56 | 26.37 | 1.15 | 0.62 | — |
+| Veff: the least VDDV - GNDV while switching (V) | 1.6461 | 1.8347 | 1.5353 | 1.7109 | 1.7814 | 1.8622 | 1.9500 |
+| Veff drop: 1 - Veff / VDD (%) | 15.58 | 5.91 | 21.27 | 12.26 | 8.64 | 4.50 | — |
+| awake leakage of the row, DC (nA) | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 |
+| sleep current at the read (pA) | 0.07735 | 9.651 | 0.07233 | 0.07856 | 9.619 | 9.681 | 3517 |
+| sleep fraction: sleep current / the unswitched row's leakage | 2.199e-05 | 2.744e-03 | 2.056e-05 | 2.233e-05 | 2.735e-03 | 2.753e-03 | — |
+| sleep-current reduction: 1 / sleep fraction | 4.547e+04 | 364.5 | 4.863e+04 | 4.477e+04 | 365.6 | 363.3 | — |
+| settled sleeping rail, extrapolated final voltage (V) | 0.5816 | 1.7937 | 0.5402 | 0.6145 | 1.8038 | 1.7865 | — |
+| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 600 | 100 | 600 | 600 | 100 | 100 | — |
+| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 338.2 | 90.8 | 284.5 | 376.8 | 138.0 | 165.5 | — |
+| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | 77.1 | 185.1 | 89.3 | 70.8 | 162.3 | 248.6 | — |
+| peak inrush current from VDD after SL falls (mA) | 1.71 | 0.2754 | 1.21 | 2.209 | 0.2985 | 0.2651 | — |
+| area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
+
+Footer beside header (section 1.2) at ff: sleep fraction 2.744e-03 against 2.199e-05, 125 times the header's; sleep current 9.651 pA against 0.07735 pA.
+
+### sf (models sf, 25 C, VDD 1.80 V)
+
+Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC.
+
+| figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
+|---|---|---|---|---|---|---|---|
+| chain delay, input rising (ps) | 570.9 | 556.9 | 578.6 | 567.0 | 557.7 | 556.4 | 555.2 |
+| chain delay, input falling (ps) | 568.4 | 557.0 | 575.0 | 565.1 | 558.1 | 556.5 | 554.8 |
+| chain speed penalty, input rising (%) | 2.83 | 0.30 | 4.21 | 2.14 | 0.46 | 0.22 | — |
+| chain speed penalty, input falling (%) | 2.45 | 0.39 | 3.63 | 1.84 | 0.59 | 0.30 | — |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.83 (rise) | 0.39 (fall) | 4.21 (rise) | 2.14 (rise) | 0.59 (fall) | 0.30 (fall) | — |
+| ring period (ps) | 1298.3 | 1269.0 | 1315.3 | 1289.9 | 1271.2 | 1267.9 | 1264.8 |
+| ring frequency (GHz) | 0.7703 | 0.788 | 0.7603 | 0.7753 | 0.7866 | 0.7887 | 0.7907 |
+| ring frequency drop (%) | 2.58 | 0.34 | 3.84 | 1.95 | 0.51 | 0.25 | — |
+| together delay, inputs rising, latest output (ps) | 42.2 | 45.7 | 42.7 | 41.9 | 48.1 | 44.4 | 40.7 |
+| together delay, inputs falling, latest output (ps) | 120.0 | 88.5 | 138.6 | 111.2 | 88.8 | 88.3 | 87.7 |
+| together delay penalty, inputs rising (%) | 3.55 | 12.13 | 4.84 | 2.83 | 18.16 | 9.12 | — |
+| together delay penalty, inputs falling (%) | 36.79 | 0.86 | 58.03 | 26.83 | 1.21 | 0.67 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 36.79 | 0.86 | 58.03 | 26.83 | 1.21 | 0.67 | — |
+| Veff: the least VDDV - GNDV while switching (V) | 1.5623 | 1.6894 | 1.4757 | 1.6128 | 1.6398 | 1.7156 | 1.8000 |
+| Veff drop: 1 - Veff / VDD (%) | 13.20 | 6.14 | 18.02 | 10.40 | 8.90 | 4.69 | — |
+| awake leakage of the row, DC (nA) | 0.1537 | 0.155 | 0.1537 | 0.1537 | 0.155 | 0.155 | 0.1537 |
+| sleep current at the read (pA) | 0.2734 | 22.92 | 0.2009 | 0.3405 | 17.24 | 27.49 | 153.7 |
+| sleep fraction: sleep current / the unswitched row's leakage | 1.779e-03 | 1.491e-01 | 1.307e-03 | 2.216e-03 | 1.122e-01 | 1.789e-01 | — |
+| sleep-current reduction: 1 / sleep fraction | 562.1 | 6.706 | 764.8 | 451.3 | 8.914 | 5.591 | — |
+| settled sleeping rail, extrapolated final voltage (V) | 0.1759 | 1.5921 | 0.1680 | 0.1817 | 1.6324 | 1.5199 | — |
+| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 25 | 5 | 25 | 10 | 5 | 5 | — |
+| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 326.5 | 52.5 | 270.0 | 366.7 | 124.2 | 88.6 | — |
+| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | 115.6 | 307.3 | 136.7 | 104.3 | 272.4 | 415.3 | — |
+| peak inrush current from VDD after SL falls (mA) | 1.125 | 0.1454 | 0.7649 | 1.48 | 0.1626 | 0.1252 | — |
+| area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
+
+Footer beside header (section 1.2) at sf: sleep fraction 1.491e-01 against 1.779e-03, 83.8 times the header's; sleep current 22.92 pA against 0.2734 pA.
+
+### fs (models fs, 25 C, VDD 1.80 V)
+
+Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
+
+| figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
+|---|---|---|---|---|---|---|---|
+| chain delay, input rising (ps) | 526.8 | 516.6 | 533.3 | 523.5 | 518.3 | 515.8 | 513.3 |
+| chain delay, input falling (ps) | 529.8 | 520.5 | 536.1 | 526.6 | 522.4 | 519.6 | 516.9 |
+| chain speed penalty, input rising (%) | 2.63 | 0.65 | 3.89 | 1.98 | 0.96 | 0.49 | — |
+| chain speed penalty, input falling (%) | 2.49 | 0.71 | 3.71 | 1.88 | 1.06 | 0.53 | — |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.49 (fall) | 0.71 (fall) | 3.71 (fall) | 1.88 (fall) | 1.06 (fall) | 0.53 (fall) | — |
+| ring period (ps) | 1210.5 | 1187.7 | 1226.1 | 1202.7 | 1191.7 | 1185.6 | 1179.6 |
+| ring frequency (GHz) | 0.8261 | 0.842 | 0.8156 | 0.8314 | 0.8391 | 0.8434 | 0.8477 |
+| ring frequency drop (%) | 2.55 | 0.67 | 3.79 | 1.92 | 1.01 | 0.50 | — |
+| together delay, inputs rising, latest output (ps) | 56.3 | 61.3 | 56.9 | 56.0 | 64.7 | 59.6 | 54.6 |
+| together delay, inputs falling, latest output (ps) | 84.3 | 59.9 | 99.0 | 77.5 | 60.1 | 59.8 | 59.4 |
+| together delay penalty, inputs rising (%) | 3.16 | 12.26 | 4.17 | 2.53 | 18.54 | 9.18 | — |
+| together delay penalty, inputs falling (%) | 41.95 | 0.85 | 66.76 | 30.48 | 1.19 | 0.66 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 41.95 | 12.26 | 66.76 | 30.48 | 18.54 | 0.66 | — |
+| Veff: the least VDDV - GNDV while switching (V) | 1.5076 | 1.6828 | 1.4046 | 1.5686 | 1.6309 | 1.7104 | 1.8000 |
+| Veff drop: 1 - Veff / VDD (%) | 16.24 | 6.51 | 21.96 | 12.85 | 9.39 | 4.98 | — |
+| awake leakage of the row, DC (nA) | 634.5 | 636.7 | 633.4 | 635 | 636.7 | 636.7 | 636.7 |
+| sleep current at the read (pA) | 0.1267 | 5.578 | 0.1177 | 0.1296 | 5.487 | 5.667 | 6.367e+05 |
+| sleep fraction: sleep current / the unswitched row's leakage | 1.990e-07 | 8.762e-06 | 1.849e-07 | 2.036e-07 | 8.619e-06 | 8.901e-06 | — |
+| sleep-current reduction: 1 / sleep fraction | 5.025e+06 | 1.141e+05 | 5.409e+06 | 4.911e+06 | 1.16e+05 | 1.124e+05 | — |
+| settled sleeping rail, extrapolated final voltage (V) | 0.3010 | 1.6108 | 0.2590 | 0.3324 | 1.6237 | 1.6016 | — |
+| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 300 | 0.0005 | 250 | 300 | 10 | 0.005 | — |
+| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 322.6 | 63.8 | 267.9 | 361.7 | 103.0 | 126.6 | — |
+| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | 94.8 | 244.3 | 111.7 | 85.7 | 208.8 | 312.4 | — |
+| peak inrush current from VDD after SL falls (mA) | 1.485 | 0.2169 | 1.033 | 1.923 | 0.23 | 0.2149 | — |
+| area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
+
+Footer beside header (section 1.2) at fs: sleep fraction 8.762e-06 against 1.990e-07, 44 times the header's; sleep current 5.578 pA against 0.1267 pA.
 
 ## The gated configuration against the limits
 
@@ -109,90 +215,94 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 
 ## Wake-up and inrush per switch size
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
 
-| configuration | row ends | switch W, both ends (um) | wake-up tt (ps) | wake-up ss (ps) | peak inrush tt (mA) | peak inrush ss (mA) |
-|---|---|---|---|---|---|---|
-| header | hdr_7 + hdr_14 | 21 | 107.5 | 158.5 | 1.231 | 0.9342 |
-| footer | ftr_5 + ftr_10 | 15 | 270.9 | 473.5 | 0.193 | 0.1119 |
-| hdr_7 | hdr_7 + hdr_7 | 14 | 126.8 | 190.2 | 0.829 | 0.6307 |
-| hdr_14 | hdr_14 + hdr_14 | 28 | 97.1 | 141.6 | 1.648 | 1.236 |
-| ftr_5 | ftr_5 + ftr_5 | 10 | 235.7 | 411.4 | 0.2084 | 0.12 |
-| ftr_10 | ftr_10 + ftr_10 | 20 | 359.2 | 630.9 | 0.1842 | 0.105 |
+| configuration | row ends | switch W, both ends (um) | wake-up tt (ps) | wake-up ss (ps) | wake-up ff (ps) | wake-up sf (ps) | wake-up fs (ps) | peak inrush tt (mA) | peak inrush ss (mA) | peak inrush ff (mA) | peak inrush sf (mA) | peak inrush fs (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| header | hdr_7 + hdr_14 | 21 | 107.5 | 158.5 | 77.1 | 115.6 | 94.8 | 1.231 | 0.9342 | 1.71 | 1.125 | 1.485 |
+| footer | ftr_5 + ftr_10 | 15 | 270.9 | 473.5 | 185.1 | 307.3 | 244.3 | 0.193 | 0.1119 | 0.2754 | 0.1454 | 0.2169 |
+| hdr_7 | hdr_7 + hdr_7 | 14 | 126.8 | 190.2 | 89.3 | 136.7 | 111.7 | 0.829 | 0.6307 | 1.21 | 0.7649 | 1.033 |
+| hdr_14 | hdr_14 + hdr_14 | 28 | 97.1 | 141.6 | 70.8 | 104.3 | 85.7 | 1.648 | 1.236 | 2.209 | 1.48 | 1.923 |
+| ftr_5 | ftr_5 + ftr_5 | 10 | 235.7 | 411.4 | 162.3 | 272.4 | 208.8 | 0.2084 | 0.12 | 0.2985 | 0.1626 | 0.23 |
+| ftr_10 | ftr_10 + ftr_10 | 20 | 359.2 | 630.9 | 248.6 | 415.3 | 312.4 | 0.1842 | 0.105 | 0.2651 | 0.1252 | 0.2149 |
 
 ## The worst corner of each figure, and why
 
-Over the corners run (tt, ss; not run: ff, sf, fs). The worst is the greatest or the least value, as each row of gethra/pgreport.toml says. Why: what sets the figure (gethra/pgreport.toml [causes]), and where the simulated on-currents that would set it are least (or greatest): where that is the figure's worst corner, the on-currents agree with it.
+Over the corners run (tt, ss, ff, sf, fs). The worst is the greatest or the least value, as each row of gethra/pgreport.toml says. Why: what sets the figure (gethra/pgreport.toml [causes]), and where the simulated on-currents that would set it are least (or greatest): where that is the figure's worst corner, the on-currents agree with it.
 
 ### The devices' on-currents
 
 On-current per um of width of each device type of the benches at the corner's VDD and temperature (|Vgs| = |Vds| = VDD, W = 1 um; gethra.rowbench.device_lines), from the same runs:
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
 
-| device | tt (uA/um) | ss (uA/um) |
-|---|---|---|
-| nfet_01v8 L 0.15 | 476.9 | 281.9 (0.59x tt) |
-| nfet_01v8_lvt L 0.15 | 544.6 | 333.2 (0.61x tt) |
-| pfet_01v8_hvt L 0.15 | 133.7 | 85.2 (0.64x tt) |
-| pfet_01v8_hvt L 0.25 | 79.2 | 46.1 (0.58x tt) |
-| pfet_01v8_lvt L 0.35 | 161.9 | 102.9 (0.64x tt) |
+| device | tt (uA/um) | ss (uA/um) | ff (uA/um) | sf (uA/um) | fs (uA/um) |
+|---|---|---|---|---|---|
+| nfet_01v8 L 0.15 | 476.9 | 281.9 (0.59x tt) | 700.8 (1.47x tt) | 515.2 (1.08x tt) | 438.9 (0.92x tt) |
+| nfet_01v8_lvt L 0.15 | 544.6 | 333.2 (0.61x tt) | 788.7 (1.45x tt) | 588.1 (1.08x tt) | 501.0 (0.92x tt) |
+| pfet_01v8_hvt L 0.15 | 133.7 | 85.2 (0.64x tt) | 159.8 (1.19x tt) | 111.3 (0.83x tt) | 160.3 (1.20x tt) |
+| pfet_01v8_hvt L 0.25 | 79.2 | 46.1 (0.58x tt) | 123.3 (1.56x tt) | 67.2 (0.85x tt) | 94.2 (1.19x tt) |
+| pfet_01v8_lvt L 0.35 | 161.9 | 102.9 (0.64x tt) | 234.6 (1.45x tt) | 127.0 (0.78x tt) | 196.1 (1.21x tt) |
 
-- sf: not run; the kit names it fast nMOS, slow pMOS.
-- fs: not run; the kit names it slow nMOS, fast pMOS.
+- sf: the simulated on-currents against tt show fast nMOS, slow pMOS, as the kit names it: nfet_01v8 L 0.15 1.08x, nfet_01v8_lvt L 0.15 1.08x, pfet_01v8_hvt L 0.15 0.83x, pfet_01v8_hvt L 0.25 0.85x, pfet_01v8_lvt L 0.35 0.78x.
+- fs: the simulated on-currents against tt show slow nMOS, fast pMOS, as the kit names it: nfet_01v8 L 0.15 0.92x, nfet_01v8_lvt L 0.15 0.92x, pfet_01v8_hvt L 0.15 1.20x, pfet_01v8_hvt L 0.25 1.19x, pfet_01v8_lvt L 0.35 1.21x.
 
 ### Worst corners
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
 
 | figure | configuration | worst corner | at each corner | why |
 |---|---|---|---|---|
-| chain delay, input rising (ps) | header | ss (greatest) | tt 534.2, ss 841.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| chain delay, input rising (ps) | footer | ss (greatest) | tt 522.6, ss 822.4 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| chain delay, input falling (ps) | header | ss (greatest) | tt 535.1, ss 845.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| chain delay, input falling (ps) | footer | ss (greatest) | tt 525.1, ss 827.8 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| chain speed penalty, input rising (%) | header | ss (greatest) | tt 2.71, ss 2.99 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| chain speed penalty, input rising (%) | footer | ss (greatest) | tt 0.46, ss 0.67 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| chain speed penalty, input falling (%) | header | ss (greatest) | tt 2.45, ss 2.85 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| chain speed penalty, input falling (%) | footer | ss (greatest) | tt 0.54, ss 0.72 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| chain speed penalty judged: the edge whose switched delay is the slower (%) | header | ss (greatest) | tt 2.45, ss 2.85 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| chain speed penalty judged: the edge whose switched delay is the slower (%) | footer | ss (greatest) | tt 0.54, ss 0.72 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| ring period (ps) | header | ss (greatest) | tt 1222.1, ss 1934.2 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring period (ps) | footer | ss (greatest) | tt 1197.0, ss 1891.0 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring frequency (GHz) | header | ss (least) | tt 0.8183, ss 0.517 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring frequency (GHz) | footer | ss (least) | tt 0.8355, ss 0.5288 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring frequency drop (%) | header | ss (greatest) | tt 2.53, ss 2.92 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| ring frequency drop (%) | footer | ss (greatest) | tt 0.49, ss 0.70 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| together delay, inputs rising, latest output (ps) | header | ss (greatest) | tt 49.1, ss 80.8 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| together delay, inputs rising, latest output (ps) | footer | ss (greatest) | tt 53.1, ss 88.8 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| together delay, inputs falling, latest output (ps) | header | ss (greatest) | tt 98.1, ss 146.4 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| together delay, inputs falling, latest output (ps) | footer | ss (greatest) | tt 70.6, ss 103.0 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| together delay penalty, the slower edge (%) | header | ss (greatest) | tt 40.10, ss 43.26 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| together delay penalty, the slower edge (%) | footer | tt (greatest) | tt 0.87, ss 0.77 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which does not agree: the on-currents alone do not explain it. |
-| Veff: the least VDDV - GNDV while switching (V) | header | ss (least) | tt 1.5287, ss 1.3608 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| Veff: the least VDDV - GNDV while switching (V) | footer | ss (least) | tt 1.6848, ss 1.4929 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| Veff drop: 1 - Veff / VDD (%) | header | tt (greatest) | tt 15.07, ss 14.95 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which does not agree: the on-currents alone do not explain it. |
-| Veff drop: 1 - Veff / VDD (%) | footer | ss (greatest) | tt 6.40, ss 6.69 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
-| awake leakage of the row, DC (nA) | header | ss (greatest) | tt 11.87, ss 39.42 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| awake leakage of the row, DC (nA) | footer | ss (greatest) | tt 11.87, ss 39.44 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep current at the read (pA) | header | ss (greatest) | tt 0.5813, ss 11.34 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep current at the read (pA) | footer | ss (greatest) | tt 6.712, ss 92.86 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep fraction: sleep current / the unswitched row's leakage | header | ss (greatest) | tt 4.896e-05, ss 2.875e-04 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep fraction: sleep current / the unswitched row's leakage | footer | ss (greatest) | tt 5.652e-04, ss 2.354e-03 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep-current reduction: 1 / sleep fraction | header | ss (least) | tt 2.043e+04, ss 3478 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| sleep-current reduction: 1 / sleep fraction | footer | ss (least) | tt 1769, ss 424.7 | off-state leakage, which the on-currents do not measure; it grows with temperature; ss runs at 100 C and 1.60 V. |
-| settled sleeping rail, extrapolated final voltage (V) | header | none judged | tt 0.0728, ss 0.0648 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
-| settled sleeping rail, extrapolated final voltage (V) | footer | none judged | tt 1.6227, ss 1.3600 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
-| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | header | tt (greatest) | tt 40, ss 10 | the leakage currents that move the sleeping rail to its final voltage: the smaller they are (the cooler the corner), the later it settles; the on-currents do not measure them; tt runs at 25 C and 1.80 V. |
-| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | footer | tt (greatest) | tt 5, ss 0.1 | the leakage currents that move the sleeping rail to its final voltage: the smaller they are (the cooler the corner), the later it settles; the on-currents do not measure them; tt runs at 25 C and 1.80 V. |
-| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | header | tt (greatest) | tt 330.0, ss 304.3 | SL's edge coupled through the switch's gate capacitance into the rail that is being cut off; tt runs at 25 C and 1.80 V. |
-| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | footer | tt (greatest) | tt 57.7, ss 54.8 | SL's edge coupled through the switch's gate capacitance into the rail that is being cut off; tt runs at 25 C and 1.80 V. |
-| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | header | ss (greatest) | tt 107.5, ss 158.5 | the switch's drive, which recharges the sleeping rail; pfet_01v8_hvt L 0.25 is least at ss (46.1 uA/um), which agrees. |
-| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | footer | ss (greatest) | tt 270.9, ss 473.5 | the switch's drive, which recharges the sleeping rail; nfet_01v8 L 0.15 is least at ss (281.9 uA/um), which agrees. |
-| peak inrush current from VDD after SL falls (mA) | header | tt (greatest) | tt 1.231, ss 0.9342 | the switch's drive, which sets the current that recharges the sleeping rail; pfet_01v8_hvt L 0.25 is greatest at tt (79.2 uA/um), which agrees. |
-| peak inrush current from VDD after SL falls (mA) | footer | tt (greatest) | tt 0.193, ss 0.1119 | the switch's drive, which sets the current that recharges the sleeping rail; nfet_01v8 L 0.15 is greatest at tt (476.9 uA/um), which agrees. |
-| area fraction: switch cells / the row's logic slices | header | the same at every corner | tt 1, ss 1 | the cells' widths, the same at every corner. |
-| area fraction: switch cells / the row's logic slices | footer | the same at every corner | tt 1.375, ss 1.375 | the cells' widths, the same at every corner. |
+| chain delay, input rising (ps) | header | ss (greatest) | tt 534.2, ss 841.3, ff 371.7, sf 570.9, fs 526.8 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| chain delay, input rising (ps) | footer | ss (greatest) | tt 522.6, ss 822.4, ff 364.0, sf 556.9, fs 516.6 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| chain delay, input falling (ps) | header | ss (greatest) | tt 535.1, ss 845.3, ff 372.1, sf 568.4, fs 529.8 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| chain delay, input falling (ps) | footer | ss (greatest) | tt 525.1, ss 827.8, ff 365.9, sf 557.0, fs 520.5 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| chain speed penalty, input rising (%) | header | ss (greatest) | tt 2.71, ss 2.99, ff 2.43, sf 2.83, fs 2.63 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| chain speed penalty, input rising (%) | footer | ss (greatest) | tt 0.46, ss 0.67, ff 0.31, sf 0.30, fs 0.65 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| chain speed penalty, input falling (%) | header | ss (greatest) | tt 2.45, ss 2.85, ff 2.08, sf 2.45, fs 2.49 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| chain speed penalty, input falling (%) | footer | ss (greatest) | tt 0.54, ss 0.72, ff 0.40, sf 0.39, fs 0.71 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | header | ss (greatest) | tt 2.45, ss 2.85, ff 2.08, sf 2.83, fs 2.49 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | footer | ss (greatest) | tt 0.54, ss 0.72, ff 0.40, sf 0.39, fs 0.71 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| ring period (ps) | header | ss (greatest) | tt 1222.1, ss 1934.2, ff 847.2, sf 1298.3, fs 1210.5 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring period (ps) | footer | ss (greatest) | tt 1197.0, ss 1891.0, ff 831.5, sf 1269.0, fs 1187.7 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring frequency (GHz) | header | ss (least) | tt 0.8183, ss 0.517, ff 1.18, sf 0.7703, fs 0.8261 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring frequency (GHz) | footer | ss (least) | tt 0.8355, ss 0.5288, ff 1.203, sf 0.788, fs 0.842 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring frequency drop (%) | header | ss (greatest) | tt 2.53, ss 2.92, ff 2.18, sf 2.58, fs 2.55 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| ring frequency drop (%) | footer | ss (greatest) | tt 0.49, ss 0.70, ff 0.33, sf 0.34, fs 0.67 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| together delay, inputs rising, latest output (ps) | header | ss (greatest) | tt 49.1, ss 80.8, ff 33.2, sf 42.2, fs 56.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| together delay, inputs rising, latest output (ps) | footer | ss (greatest) | tt 53.1, ss 88.8, ff 35.5, sf 45.7, fs 61.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| together delay, inputs falling, latest output (ps) | header | ss (greatest) | tt 98.1, ss 146.4, ff 70.9, sf 120.0, fs 84.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| together delay, inputs falling, latest output (ps) | footer | ss (greatest) | tt 70.6, ss 103.0, ff 52.3, sf 88.5, fs 59.9 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| together delay penalty, inputs rising (%) | header | sf (greatest) | tt 3.28, ss 3.03, ff 3.51, sf 3.55, fs 3.16 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which does not agree: the on-currents alone do not explain it. |
+| together delay penalty, inputs rising (%) | footer | ss (greatest) | tt 11.78, ss 13.13, ff 10.70, sf 12.13, fs 12.26 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| together delay penalty, inputs falling (%) | header | ss (greatest) | tt 40.10, ss 43.26, ff 36.74, sf 36.79, fs 41.95 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| together delay penalty, inputs falling (%) | footer | tt (greatest) | tt 0.87, ss 0.77, ff 0.80, sf 0.86, fs 0.85 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which does not agree: the on-currents alone do not explain it. |
+| together delay penalty at the edge whose switched delay is the slower (%) | header | ss (greatest) | tt 40.10, ss 43.26, ff 36.74, sf 36.79, fs 41.95 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| together delay penalty at the edge whose switched delay is the slower (%) | footer | fs (greatest) | tt 0.87, ss 0.77, ff 0.80, sf 0.86, fs 12.26 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which does not agree: the on-currents alone do not explain it. |
+| Veff: the least VDDV - GNDV while switching (V) | header | ss (least) | tt 1.5287, ss 1.3608, ff 1.6461, sf 1.5623, fs 1.5076 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
+| Veff: the least VDDV - GNDV while switching (V) | footer | ss (least) | tt 1.6848, ss 1.4929, ff 1.8347, sf 1.6894, fs 1.6828 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| Veff drop: 1 - Veff / VDD (%) | header | fs (greatest) | tt 15.07, ss 14.95, ff 15.58, sf 13.20, fs 16.24 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which does not agree: the on-currents alone do not explain it. |
+| Veff drop: 1 - Veff / VDD (%) | footer | ss (greatest) | tt 6.40, ss 6.69, ff 5.91, sf 6.14, fs 6.51 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| awake leakage of the row, DC (nA) | header | fs (greatest) | tt 11.87, ss 39.42, ff 3.517, sf 0.1537, fs 634.5 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; fs runs models fs at 25 C and 1.80 V. |
+| awake leakage of the row, DC (nA) | footer | fs (greatest) | tt 11.87, ss 39.44, ff 3.517, sf 0.155, fs 636.7 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; fs runs models fs at 25 C and 1.80 V. |
+| sleep current at the read (pA) | header | ss (greatest) | tt 0.5813, ss 11.34, ff 0.07735, sf 0.2734, fs 0.1267 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; ss runs models ss at 100 C and 1.60 V. |
+| sleep current at the read (pA) | footer | ss (greatest) | tt 6.712, ss 92.86, ff 9.651, sf 22.92, fs 5.578 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; ss runs models ss at 100 C and 1.60 V. |
+| sleep fraction: sleep current / the unswitched row's leakage | header | sf (greatest) | tt 4.896e-05, ss 2.875e-04, ff 2.199e-05, sf 1.779e-03, fs 1.990e-07 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| sleep fraction: sleep current / the unswitched row's leakage | footer | sf (greatest) | tt 5.652e-04, ss 2.354e-03, ff 2.744e-03, sf 1.491e-01, fs 8.762e-06 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| sleep-current reduction: 1 / sleep fraction | header | sf (least) | tt 2.043e+04, ss 3478, ff 4.547e+04, sf 562.1, fs 5.025e+06 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| sleep-current reduction: 1 / sleep fraction | footer | sf (least) | tt 1769, ss 424.7, ff 364.5, sf 6.706, fs 1.141e+05 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| settled sleeping rail, extrapolated final voltage (V) | header | none judged | tt 0.0728, ss 0.0648, ff 0.5816, sf 0.1759, fs 0.3010 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
+| settled sleeping rail, extrapolated final voltage (V) | footer | none judged | tt 1.6227, ss 1.3600, ff 1.7937, sf 1.5921, fs 1.6108 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
+| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | header | ff (greatest) | tt 40, ss 10, ff 600, sf 25, fs 300 | the leakage currents that move the sleeping rail to its final voltage: the smaller they are (the cooler the corner), the later it settles; the on-currents do not measure them; ff runs models ff at -40 C and 1.95 V. |
+| sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | footer | ff (greatest) | tt 5, ss 0.1, ff 100, sf 5, fs 0.0005 | the leakage currents that move the sleeping rail to its final voltage: the smaller they are (the cooler the corner), the later it settles; the on-currents do not measure them; ff runs models ff at -40 C and 1.95 V. |
+| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | header | ff (greatest) | tt 330.0, ss 304.3, ff 338.2, sf 326.5, fs 322.6 | SL's edge coupled through the switch's gate capacitance into the rail that is being cut off; ff runs models ff at -40 C and 1.95 V. |
+| SL-edge overshoot of the sleeping rail beyond its true rail (mV) | footer | ff (greatest) | tt 57.7, ss 54.8, ff 90.8, sf 52.5, fs 63.8 | SL's edge coupled through the switch's gate capacitance into the rail that is being cut off; ff runs models ff at -40 C and 1.95 V. |
+| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | header | ss (greatest) | tt 107.5, ss 158.5, ff 77.1, sf 115.6, fs 94.8 | the switch's drive, which recharges the sleeping rail; pfet_01v8_hvt L 0.25 is least at ss (46.1 uA/um), which agrees. |
+| wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | footer | ss (greatest) | tt 270.9, ss 473.5, ff 185.1, sf 307.3, fs 244.3 | the switch's drive, which recharges the sleeping rail; nfet_01v8 L 0.15 is least at ss (281.9 uA/um), which agrees. |
+| peak inrush current from VDD after SL falls (mA) | header | ff (greatest) | tt 1.231, ss 0.9342, ff 1.71, sf 1.125, fs 1.485 | the switch's drive, which sets the current that recharges the sleeping rail; pfet_01v8_hvt L 0.25 is greatest at ff (123.3 uA/um), which agrees. |
+| peak inrush current from VDD after SL falls (mA) | footer | ff (greatest) | tt 0.193, ss 0.1119, ff 0.2754, sf 0.1454, fs 0.2169 | the switch's drive, which sets the current that recharges the sleeping rail; nfet_01v8 L 0.15 is greatest at ff (700.8 uA/um), which agrees. |
+| area fraction: switch cells / the row's logic slices | header | the same at every corner | tt 1, ss 1, ff 1, sf 1, fs 1 | the cells' widths, the same at every corner. |
+| area fraction: switch cells / the row's logic slices | footer | the same at every corner | tt 1.375, ss 1.375, ff 1.375, sf 1.375, fs 1.375 | the cells' widths, the same at every corner. |
 
 ## The paper's sweep
 
@@ -267,12 +377,12 @@ Section 6.2. The gated configuration `header` at the five corners of values.toml
 |---|---|---|---|
 | tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
 | ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
-| ff | not run | not run | — |
-| sf | not run | not run | — |
-| fs | not run | not run | — |
+| ff | 2.08 | 2.199e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC |
+| sf | 2.83 | 1.779e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC |
+| fs | 2.49 | 1.990e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC |
 
-- chain speed penalty (%): from 2.45 (tt) to 2.85 (ss) over the 2 corners run.
-- sleep fraction: from 4.896e-05 (tt) to 2.875e-04 (ss) over the 2 corners run.
+- chain speed penalty (%): from 2.08 (ff) to 2.85 (ss) over the 5 corners run.
+- sleep fraction: from 1.990e-07 (fs) to 1.779e-03 (sf) over the 5 corners run.
 
 ### Mismatch
 

@@ -2,12 +2,12 @@
 
 Written by `python3 -m gethra.pgreport` from the committed bench files in `docs/power_gating/` (no simulation; gethra/pgreport.toml). Gethra specification, sections 6.1, 6.2, 6.3 and 6.3.1; limits in values.toml [switch]. `make gating` runs the benches at the CI corners and the mismatch samples, `make corners` the benches at the other corners. The runs:
 
-- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit cc264c62d002, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 30f18e1c8b7b.
-- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit cc264c62d002, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 65425bdd9332.
-- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit cc264c62d002, 2026-12-17 18:34 UTC, ngspice-45, Magic 8.3.629, inputs sha256 925d0d2f8ff3.
-- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit cc264c62d002, 2026-12-17 18:34 UTC, ngspice-45, Magic 8.3.629, inputs sha256 88e6423900b6.
-- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit 77749e31ce65, 2026-12-17 18:38 UTC, ngspice-45, Magic 8.3.629, inputs sha256 c58e979fb8bf.
-- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit 15ea5f685bcc, 2026-12-17 18:15 UTC.
+- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 96f71aae4e05.
+- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 191abe433402.
+- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit d719e1fecf32, 2026-12-17 18:44 UTC, ngspice-45, Magic 8.3.629, inputs sha256 60a3792c530a.
+- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit d719e1fecf32, 2026-12-17 18:44 UTC, ngspice-45, Magic 8.3.629, inputs sha256 fcb69036b2c7.
+- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit d719e1fecf32, 2026-12-17 18:47 UTC, ngspice-45, Magic 8.3.629, inputs sha256 a54e5631f648.
+- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit ffda83b3f307, 2026-12-17 18:29 UTC.
 
 ## The configurations
 
@@ -31,15 +31,15 @@ Figures of gethra/rowbench.py (section 6.3.1). Chain: the delay from the first i
 
 ### tt (models tt, 25 C, VDD 1.80 V)
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
 | chain delay, input rising (ps) | 534.2 | 522.6 | 541.0 | 530.7 | 523.8 | 521.9 | 520.2 |
 | chain delay, input falling (ps) | 535.1 | 525.1 | 541.3 | 531.9 | 526.5 | 524.4 | 522.3 |
 | chain speed penalty, input rising (%) | 2.71 | 0.46 | 4.01 | 2.03 | 0.70 | 0.34 | — |
-| chain speed penalty, input falling (%) | 2.45 | 0.54 | 3.64 | 1.84 | 0.80 | 0.40 | — |
-| chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.45 (fall) | 0.54 (fall) | 3.64 (fall) | 1.84 (fall) | 0.80 (fall) | 0.40 (fall) | — |
+| chain speed penalty, input falling (%) | 2.45 | 0.54 | 3.64 | 1.85 | 0.80 | 0.40 | — |
+| chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.45 (fall) | 0.54 (fall) | 3.64 (fall) | 1.85 (fall) | 0.80 (fall) | 0.40 (fall) | — |
 | ring period (ps) | 1222.1 | 1197.0 | 1237.8 | 1214.3 | 1200.0 | 1195.5 | 1191.1 |
 | ring frequency (GHz) | 0.8183 | 0.8355 | 0.8079 | 0.8235 | 0.8334 | 0.8365 | 0.8396 |
 | ring frequency drop (%) | 2.53 | 0.49 | 3.77 | 1.91 | 0.74 | 0.37 | — |
@@ -52,7 +52,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 | Veff drop: 1 - Veff / VDD (%) | 15.07 | 6.40 | 20.45 | 11.91 | 9.25 | 4.89 | — |
 | awake leakage of the row, DC (nA) | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 | 11.87 |
 | sleep current at the read (pA) | 0.5813 | 6.712 | 0.4364 | 0.6757 | 6.009 | 7.405 | 1.187e+04 |
-| sleep fraction: sleep current / the unswitched row's leakage | 4.896e-05 | 5.652e-04 | 3.675e-05 | 5.691e-05 | 5.060e-04 | 6.236e-04 | — |
+| sleep fraction: sleep current / the unswitched row's leakage | 4.896e-05 | 5.652e-04 | 3.675e-05 | 5.691e-05 | 5.060e-04 | 6.237e-04 | — |
 | sleep-current reduction: 1 / sleep fraction | 2.043e+04 | 1769 | 2.721e+04 | 1.757e+04 | 1976 | 1603 | — |
 | settled sleeping rail, extrapolated final voltage (V) | 0.0728 | 1.6227 | 0.0594 | 0.0891 | 1.6365 | 1.6130 | — |
 | sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 40 | 5 | 30 | 50 | 5 | 2 | — |
@@ -65,7 +65,7 @@ Footer beside header (section 1.2) at tt: sleep fraction 5.652e-04 against 4.896
 
 ### ss (models ss, 100 C, VDD 1.60 V)
 
-Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12
 | awake leakage of the row, DC (nA) | 39.42 | 39.44 | 39.42 | 39.43 | 39.44 | 39.44 | 39.44 |
 | sleep current at the read (pA) | 11.34 | 92.86 | 11.48 | 11.2 | 71.69 | 113.8 | 3.944e+04 |
 | sleep fraction: sleep current / the unswitched row's leakage | 2.875e-04 | 2.354e-03 | 2.912e-04 | 2.840e-04 | 1.818e-03 | 2.885e-03 | — |
-| sleep-current reduction: 1 / sleep fraction | 3478 | 424.7 | 3435 | 3522 | 550.1 | 346.6 | — |
+| sleep-current reduction: 1 / sleep fraction | 3478 | 424.7 | 3434 | 3521 | 550.1 | 346.6 | — |
 | settled sleeping rail, extrapolated final voltage (V) | 0.0648 | 1.3600 | 0.0655 | 0.0641 | 1.3730 | 1.3502 | — |
 | sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 10 | 0.1 | 5 | 10 | 0.1 | 0.1 | — |
 | SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 304.3 | 54.8 | 250.8 | 342.1 | 93.3 | 82.1 | — |
@@ -99,7 +99,7 @@ Footer beside header (section 1.2) at ss: sleep fraction 2.354e-03 against 2.875
 
 ### ff (models ff, -40 C, VDD 1.95 V)
 
-Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC.
+Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -110,12 +110,12 @@ Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12
 | chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.08 (fall) | 0.40 (fall) | 3.62 (rise) | 1.56 (fall) | 0.60 (fall) | 0.30 (fall) | — |
 | ring period (ps) | 847.2 | 831.5 | 856.6 | 842.5 | 833.0 | 830.8 | 828.7 |
 | ring frequency (GHz) | 1.18 | 1.203 | 1.167 | 1.187 | 1.201 | 1.204 | 1.207 |
-| ring frequency drop (%) | 2.18 | 0.33 | 3.26 | 1.64 | 0.51 | 0.25 | — |
+| ring frequency drop (%) | 2.18 | 0.34 | 3.25 | 1.64 | 0.51 | 0.25 | — |
 | together delay, inputs rising, latest output (ps) | 33.2 | 35.5 | 33.6 | 32.9 | 37.2 | 34.6 | 32.0 |
 | together delay, inputs falling, latest output (ps) | 70.9 | 52.3 | 82.8 | 65.5 | 52.5 | 52.2 | 51.9 |
 | together delay penalty, inputs rising (%) | 3.51 | 10.70 | 4.72 | 2.81 | 16.11 | 8.01 | — |
-| together delay penalty, inputs falling (%) | 36.74 | 0.80 | 59.56 | 26.37 | 1.15 | 0.62 | — |
-| together delay penalty at the edge whose switched delay is the slower (%) | 36.74 | 0.80 | 59.56 | 26.37 | 1.15 | 0.62 | — |
+| together delay penalty, inputs falling (%) | 36.74 | 0.80 | 59.57 | 26.37 | 1.15 | 0.62 | — |
+| together delay penalty at the edge whose switched delay is the slower (%) | 36.74 | 0.80 | 59.57 | 26.37 | 1.15 | 0.62 | — |
 | Veff: the least VDDV - GNDV while switching (V) | 1.6461 | 1.8347 | 1.5353 | 1.7109 | 1.7814 | 1.8622 | 1.9500 |
 | Veff drop: 1 - Veff / VDD (%) | 15.58 | 5.91 | 21.27 | 12.26 | 8.64 | 4.50 | — |
 | awake leakage of the row, DC (nA) | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 |
@@ -133,7 +133,7 @@ Footer beside header (section 1.2) at ff: sleep fraction 2.744e-03 against 2.199
 
 ### sf (models sf, 25 C, VDD 1.80 V)
 
-Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC.
+Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -142,8 +142,8 @@ Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12
 | chain speed penalty, input rising (%) | 2.83 | 0.30 | 4.21 | 2.14 | 0.46 | 0.22 | — |
 | chain speed penalty, input falling (%) | 2.45 | 0.39 | 3.63 | 1.84 | 0.59 | 0.30 | — |
 | chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.83 (rise) | 0.39 (fall) | 4.21 (rise) | 2.14 (rise) | 0.59 (fall) | 0.30 (fall) | — |
-| ring period (ps) | 1298.3 | 1269.0 | 1315.3 | 1289.9 | 1271.2 | 1267.9 | 1264.8 |
-| ring frequency (GHz) | 0.7703 | 0.788 | 0.7603 | 0.7753 | 0.7866 | 0.7887 | 0.7907 |
+| ring period (ps) | 1298.3 | 1269.0 | 1315.3 | 1289.8 | 1271.2 | 1267.9 | 1264.8 |
+| ring frequency (GHz) | 0.7702 | 0.788 | 0.7603 | 0.7753 | 0.7866 | 0.7887 | 0.7907 |
 | ring frequency drop (%) | 2.58 | 0.34 | 3.84 | 1.95 | 0.51 | 0.25 | — |
 | together delay, inputs rising, latest output (ps) | 42.2 | 45.7 | 42.7 | 41.9 | 48.1 | 44.4 | 40.7 |
 | together delay, inputs falling, latest output (ps) | 120.0 | 88.5 | 138.6 | 111.2 | 88.8 | 88.3 | 87.7 |
@@ -167,7 +167,7 @@ Footer beside header (section 1.2) at sf: sleep fraction 1.491e-01 against 1.779
 
 ### fs (models fs, 25 C, VDD 1.80 V)
 
-Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
+Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -176,9 +176,9 @@ Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12
 | chain speed penalty, input rising (%) | 2.63 | 0.65 | 3.89 | 1.98 | 0.96 | 0.49 | — |
 | chain speed penalty, input falling (%) | 2.49 | 0.71 | 3.71 | 1.88 | 1.06 | 0.53 | — |
 | chain speed penalty judged: the edge whose switched delay is the slower (%) | 2.49 (fall) | 0.71 (fall) | 3.71 (fall) | 1.88 (fall) | 1.06 (fall) | 0.53 (fall) | — |
-| ring period (ps) | 1210.5 | 1187.7 | 1226.1 | 1202.7 | 1191.7 | 1185.6 | 1179.6 |
+| ring period (ps) | 1210.5 | 1187.6 | 1226.0 | 1202.7 | 1191.7 | 1185.6 | 1179.7 |
 | ring frequency (GHz) | 0.8261 | 0.842 | 0.8156 | 0.8314 | 0.8391 | 0.8434 | 0.8477 |
-| ring frequency drop (%) | 2.55 | 0.67 | 3.79 | 1.92 | 1.01 | 0.50 | — |
+| ring frequency drop (%) | 2.55 | 0.67 | 3.78 | 1.92 | 1.01 | 0.50 | — |
 | together delay, inputs rising, latest output (ps) | 56.3 | 61.3 | 56.9 | 56.0 | 64.7 | 59.6 | 54.6 |
 | together delay, inputs falling, latest output (ps) | 84.3 | 59.9 | 99.0 | 77.5 | 60.1 | 59.8 | 59.4 |
 | together delay penalty, inputs rising (%) | 3.16 | 12.26 | 4.17 | 2.53 | 18.54 | 9.18 | — |
@@ -203,11 +203,11 @@ Footer beside header (section 1.2) at fs: sleep fraction 8.762e-06 against 1.990
 
 The gated configuration `header` against the three limits of values.toml [switch] at once, at each corner that gives them (section 6.3.1): each figure, its limit and the ratio of the two. The limit that binds is the one with the greatest ratio, as the bench file's verdict names it (gethra.rowbench.judge).
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
 
 | corner | chain speed penalty (values.toml [switch] speed_penalty_max) | sleep fraction (values.toml [switch] sleep_fraction_max) | area fraction (values.toml [switch] switch_area_fraction_max) | binds | verdict |
 |---|---|---|---|---|---|
-| tt | 0.0245 against 0.05: 0.49 of it | 4.896e-05 against 0.0001: 0.49 of it | 1 against 0.3: 3.33 of it | area_fraction | FAIL: area_fraction 1 above values.toml [switch] switch_area_fraction_max 0.3 |
+| tt | 0.02451 against 0.05: 0.49 of it | 4.896e-05 against 0.0001: 0.49 of it | 1 against 0.3: 3.33 of it | area_fraction | FAIL: area_fraction 1 above values.toml [switch] switch_area_fraction_max 0.3 |
 | ss | 0.02854 against 0.05: 0.571 of it | 0.0002875 against 0.0003: 0.958 of it | 1 against 0.3: 3.33 of it | area_fraction | FAIL: area_fraction 1 above values.toml [switch] switch_area_fraction_max 0.3 |
 
 - tt: binds: area_fraction (3.33 of its limit).
@@ -215,7 +215,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 
 ## Wake-up and inrush per switch size
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
 
 | configuration | row ends | switch W, both ends (um) | wake-up tt (ps) | wake-up ss (ps) | wake-up ff (ps) | wake-up sf (ps) | wake-up fs (ps) | peak inrush tt (mA) | peak inrush ss (mA) | peak inrush ff (mA) | peak inrush sf (mA) | peak inrush fs (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Over the corners run (tt, ss, ff, sf, fs). The worst is the greatest or the leas
 
 On-current per um of width of each device type of the benches at the corner's VDD and temperature (|Vgs| = |Vds| = VDD, W = 1 um; gethra.rowbench.device_lines), from the same runs:
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
 
 | device | tt (uA/um) | ss (uA/um) | ff (uA/um) | sf (uA/um) | fs (uA/um) |
 |---|---|---|---|---|---|
@@ -249,7 +249,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 
 ### Worst corners
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
 
 | figure | configuration | worst corner | at each corner | why |
 |---|---|---|---|---|
@@ -264,11 +264,11 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12
 | chain speed penalty judged: the edge whose switched delay is the slower (%) | header | ss (greatest) | tt 2.45, ss 2.85, ff 2.08, sf 2.83, fs 2.49 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
 | chain speed penalty judged: the edge whose switched delay is the slower (%) | footer | ss (greatest) | tt 0.54, ss 0.72, ff 0.40, sf 0.39, fs 0.71 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
 | ring period (ps) | header | ss (greatest) | tt 1222.1, ss 1934.2, ff 847.2, sf 1298.3, fs 1210.5 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring period (ps) | footer | ss (greatest) | tt 1197.0, ss 1891.0, ff 831.5, sf 1269.0, fs 1187.7 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
-| ring frequency (GHz) | header | ss (least) | tt 0.8183, ss 0.517, ff 1.18, sf 0.7703, fs 0.8261 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring period (ps) | footer | ss (greatest) | tt 1197.0, ss 1891.0, ff 831.5, sf 1269.0, fs 1187.6 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
+| ring frequency (GHz) | header | ss (least) | tt 0.8183, ss 0.517, ff 1.18, sf 0.7702, fs 0.8261 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
 | ring frequency (GHz) | footer | ss (least) | tt 0.8355, ss 0.5288, ff 1.203, sf 0.788, fs 0.842 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
 | ring frequency drop (%) | header | ss (greatest) | tt 2.53, ss 2.92, ff 2.18, sf 2.58, fs 2.55 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; pfet_01v8_hvt L 0.25 / pfet_01v8_lvt L 0.35 is least at ss (0.448), which agrees. |
-| ring frequency drop (%) | footer | ss (greatest) | tt 0.49, ss 0.70, ff 0.33, sf 0.34, fs 0.67 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
+| ring frequency drop (%) | footer | ss (greatest) | tt 0.49, ss 0.70, ff 0.34, sf 0.34, fs 0.67 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
 | together delay, inputs rising, latest output (ps) | header | ss (greatest) | tt 49.1, ss 80.8, ff 33.2, sf 42.2, fs 56.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
 | together delay, inputs rising, latest output (ps) | footer | ss (greatest) | tt 53.1, ss 88.8, ff 35.5, sf 45.7, fs 61.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
 | together delay, inputs falling, latest output (ps) | header | ss (greatest) | tt 98.1, ss 146.4, ff 70.9, sf 120.0, fs 84.3 | the logic's drive: the on-currents of the low-Vt nMOS and pMOS of the INV slice; nfet_01v8_lvt L 0.15 is least at ss (333.2 uA/um); pfet_01v8_lvt L 0.35 is least at ss (102.9 uA/um), which agrees. |
@@ -337,7 +337,7 @@ The `header` row at each CI corner: WL, the drawn switch width of its end cells,
 
 ![delay degradation and Veff drop against WH/WL](power_gating/sweep_header_wh_over_wl.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | WH / WL | WH tt (um) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | WH ss (um) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -354,7 +354,7 @@ Beside it, for comparison only (values.toml [reference_figures]; not limits): pa
 
 ![delay degradation and Veff drop against CV/CO](power_gating/sweep_header_cv_over_co.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | CV / CO | CV tt (pF) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | CV ss (pF) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -375,23 +375,23 @@ Section 6.2. The gated configuration `header` at the five corners of values.toml
 
 | corner | chain speed penalty (%) | sleep fraction | run |
 |---|---|---|---|
-| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit cc264c62d002, 2026-12-17 18:24 UTC |
-| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit cc264c62d002, 2026-12-17 18:24 UTC |
-| ff | 2.08 | 2.199e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit cc264c62d002, 2026-12-17 18:34 UTC |
-| sf | 2.83 | 1.779e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit cc264c62d002, 2026-12-17 18:34 UTC |
-| fs | 2.49 | 1.990e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit 77749e31ce65, 2026-12-17 18:38 UTC |
+| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
+| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
+| ff | 2.08 | 2.199e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
+| sf | 2.83 | 1.779e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
+| fs | 2.49 | 1.990e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC |
 
 - chain speed penalty (%): from 2.08 (ff) to 2.85 (ss) over the 5 corners run.
 - sleep fraction: from 1.990e-07 (fs) to 1.779e-03 (sf) over the 5 corners run.
 
 ### Mismatch
 
-The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit 15ea5f685bcc, 2026-12-17 18:15 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
+The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit ffda83b3f307, 2026-12-17 18:29 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
 
 | figure | nominal | least | greatest | mean | median | std | worst sample | limit at tt (values.toml [switch]) | samples outside the limit, by number |
 |---|---|---|---|---|---|---|---|---|---|
-| penalty | 0.02552 | 0.009591 | 0.06683 | 0.02828 | 0.02745 | 0.01145 | sample 24: 0.06683 | 0.05 (speed_penalty_max) | 24, 46 |
-| sleep_fraction | 4.833e-05 | 2.28e-05 | 6.966e-05 | 4.606e-05 | 4.552e-05 | 9.581e-06 | sample 45: 6.966e-05 | 0.0001 (sleep_fraction_max) | none |
+| penalty | 0.0245 | 0.01106 | 0.06308 | 0.03065 | 0.03126 | 0.01085 | sample 24: 0.06308 | 0.05 (speed_penalty_max) | 3, 24, 46 |
+| sleep_fraction | 4.864e-05 | 2.279e-05 | 6.928e-05 | 4.611e-05 | 4.53e-05 | 9.619e-06 | sample 45: 6.928e-05 | 0.0001 (sleep_fraction_max) | none |
 
 Samples are numbered from 0 (sample k ran `setseed <seed + k>`); a sample outside a limit is listed, never dropped.
 

@@ -2,12 +2,12 @@
 
 Written by `python3 -m gethra.pgreport` from the committed bench files in `docs/power_gating/` (no simulation; gethra/pgreport.toml). Gethra specification, sections 6.1, 6.2, 6.3 and 6.3.1; limits in values.toml [switch]. `make gating` runs the benches at the CI corners and the mismatch samples, `make corners` the benches at the other corners. The runs:
 
-- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 96f71aae4e05.
-- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC, ngspice-45, Magic 8.3.629, inputs sha256 191abe433402.
-- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit d719e1fecf32, 2026-12-17 18:44 UTC, ngspice-45, Magic 8.3.629, inputs sha256 60a3792c530a.
-- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit d719e1fecf32, 2026-12-17 18:44 UTC, ngspice-45, Magic 8.3.629, inputs sha256 fcb69036b2c7.
-- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit d719e1fecf32, 2026-12-17 18:47 UTC, ngspice-45, Magic 8.3.629, inputs sha256 a54e5631f648.
-- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit ffda83b3f307, 2026-12-17 18:29 UTC.
+- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit 96c1926e6319, 2026-12-17 19:16 UTC, ngspice-45, Magic 8.3.629, inputs sha256 7bc07158952c.
+- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit 96c1926e6319, 2026-12-17 19:16 UTC, ngspice-45, Magic 8.3.629, inputs sha256 467ccaea1fda.
+- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit 96c1926e6319, 2026-12-17 19:16 UTC, ngspice-45, Magic 8.3.629, inputs sha256 60a3792c530a.
+- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit 96c1926e6319, 2026-12-17 19:16 UTC, ngspice-45, Magic 8.3.629, inputs sha256 fcb69036b2c7.
+- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit 96c1926e6319, 2026-12-17 19:19 UTC, ngspice-45, Magic 8.3.629, inputs sha256 a54e5631f648.
+- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 ## The configurations
 
@@ -31,7 +31,7 @@ Figures of gethra/rowbench.py (section 6.3.1). Chain: the delay from the first i
 
 ### tt (models tt, 25 C, VDD 1.80 V)
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Footer beside header (section 1.2) at tt: sleep fraction 5.652e-04 against 4.896
 
 ### ss (models ss, 100 C, VDD 1.60 V)
 
-Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
+Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Footer beside header (section 1.2) at ss: sleep fraction 2.354e-03 against 2.875
 
 ### ff (models ff, -40 C, VDD 1.95 V)
 
-Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC.
+Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -119,21 +119,21 @@ Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12
 | Veff: the least VDDV - GNDV while switching (V) | 1.6461 | 1.8347 | 1.5353 | 1.7109 | 1.7814 | 1.8622 | 1.9500 |
 | Veff drop: 1 - Veff / VDD (%) | 15.58 | 5.91 | 21.27 | 12.26 | 8.64 | 4.50 | — |
 | awake leakage of the row, DC (nA) | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 | 3.517 |
-| sleep current at the read (pA) | 0.07735 | 9.651 | 0.07233 | 0.07856 | 9.619 | 9.681 | 3517 |
-| sleep fraction: sleep current / the unswitched row's leakage | 2.199e-05 | 2.744e-03 | 2.056e-05 | 2.233e-05 | 2.735e-03 | 2.753e-03 | — |
-| sleep-current reduction: 1 / sleep fraction | 4.547e+04 | 364.5 | 4.863e+04 | 4.477e+04 | 365.6 | 363.3 | — |
-| settled sleeping rail, extrapolated final voltage (V) | 0.5816 | 1.7937 | 0.5402 | 0.6145 | 1.8038 | 1.7865 | — |
+| sleep current at the read (pA) | 0.07537 | 9.651 | 0.07098 | 0.07565 | 9.619 | 9.682 | 3517 |
+| sleep fraction: sleep current / the unswitched row's leakage | 2.143e-05 | 2.744e-03 | 2.018e-05 | 2.151e-05 | 2.735e-03 | 2.753e-03 | — |
+| sleep-current reduction: 1 / sleep fraction | 4.667e+04 | 364.5 | 4.955e+04 | 4.649e+04 | 365.7 | 363.3 | — |
+| settled sleeping rail, extrapolated final voltage (V) | 0.5816 | 1.7937 | 0.5402 | 0.6145 | 1.8038 | 1.7866 | — |
 | sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 600 | 100 | 600 | 600 | 100 | 100 | — |
 | SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 338.2 | 90.8 | 284.5 | 376.8 | 138.0 | 165.5 | — |
 | wake-up time, SL falling to VDDV - GNDV at wake_fraction of VDD (ps) | 77.1 | 185.1 | 89.3 | 70.8 | 162.3 | 248.6 | — |
 | peak inrush current from VDD after SL falls (mA) | 1.71 | 0.2754 | 1.21 | 2.209 | 0.2985 | 0.2651 | — |
 | area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
 
-Footer beside header (section 1.2) at ff: sleep fraction 2.744e-03 against 2.199e-05, 125 times the header's; sleep current 9.651 pA against 0.07735 pA.
+Footer beside header (section 1.2) at ff: sleep fraction 2.744e-03 against 2.143e-05, 128 times the header's; sleep current 9.651 pA against 0.07537 pA.
 
 ### sf (models sf, 25 C, VDD 1.80 V)
 
-Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC.
+Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -153,9 +153,9 @@ Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12
 | Veff: the least VDDV - GNDV while switching (V) | 1.5623 | 1.6894 | 1.4757 | 1.6128 | 1.6398 | 1.7156 | 1.8000 |
 | Veff drop: 1 - Veff / VDD (%) | 13.20 | 6.14 | 18.02 | 10.40 | 8.90 | 4.69 | — |
 | awake leakage of the row, DC (nA) | 0.1537 | 0.155 | 0.1537 | 0.1537 | 0.155 | 0.155 | 0.1537 |
-| sleep current at the read (pA) | 0.2734 | 22.92 | 0.2009 | 0.3405 | 17.24 | 27.49 | 153.7 |
-| sleep fraction: sleep current / the unswitched row's leakage | 1.779e-03 | 1.491e-01 | 1.307e-03 | 2.216e-03 | 1.122e-01 | 1.789e-01 | — |
-| sleep-current reduction: 1 / sleep fraction | 562.1 | 6.706 | 764.8 | 451.3 | 8.914 | 5.591 | — |
+| sleep current at the read (pA) | 0.2735 | 22.92 | 0.2009 | 0.3405 | 17.24 | 27.49 | 153.7 |
+| sleep fraction: sleep current / the unswitched row's leakage | 1.780e-03 | 1.491e-01 | 1.307e-03 | 2.216e-03 | 1.122e-01 | 1.789e-01 | — |
+| sleep-current reduction: 1 / sleep fraction | 561.8 | 6.706 | 765.1 | 451.3 | 8.913 | 5.591 | — |
 | settled sleeping rail, extrapolated final voltage (V) | 0.1759 | 1.5921 | 0.1680 | 0.1817 | 1.6324 | 1.5199 | — |
 | sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 25 | 5 | 25 | 10 | 5 | 5 | — |
 | SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 326.5 | 52.5 | 270.0 | 366.7 | 124.2 | 88.6 | — |
@@ -163,11 +163,11 @@ Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12
 | peak inrush current from VDD after SL falls (mA) | 1.125 | 0.1454 | 0.7649 | 1.48 | 0.1626 | 0.1252 | — |
 | area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
 
-Footer beside header (section 1.2) at sf: sleep fraction 1.491e-01 against 1.779e-03, 83.8 times the header's; sleep current 22.92 pA against 0.2734 pA.
+Footer beside header (section 1.2) at sf: sleep fraction 1.491e-01 against 1.780e-03, 83.8 times the header's; sleep current 22.92 pA against 0.2735 pA.
 
 ### fs (models fs, 25 C, VDD 1.80 V)
 
-Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
+Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -187,9 +187,9 @@ Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12
 | Veff: the least VDDV - GNDV while switching (V) | 1.5076 | 1.6828 | 1.4046 | 1.5686 | 1.6309 | 1.7104 | 1.8000 |
 | Veff drop: 1 - Veff / VDD (%) | 16.24 | 6.51 | 21.96 | 12.85 | 9.39 | 4.98 | — |
 | awake leakage of the row, DC (nA) | 634.5 | 636.7 | 633.4 | 635 | 636.7 | 636.7 | 636.7 |
-| sleep current at the read (pA) | 0.1267 | 5.578 | 0.1177 | 0.1296 | 5.487 | 5.667 | 6.367e+05 |
-| sleep fraction: sleep current / the unswitched row's leakage | 1.990e-07 | 8.762e-06 | 1.849e-07 | 2.036e-07 | 8.619e-06 | 8.901e-06 | — |
-| sleep-current reduction: 1 / sleep fraction | 5.025e+06 | 1.141e+05 | 5.409e+06 | 4.911e+06 | 1.16e+05 | 1.124e+05 | — |
+| sleep current at the read (pA) | 0.1267 | 5.578 | 0.1177 | 0.1294 | 5.487 | 5.667 | 6.367e+05 |
+| sleep fraction: sleep current / the unswitched row's leakage | 1.991e-07 | 8.762e-06 | 1.849e-07 | 2.032e-07 | 8.619e-06 | 8.901e-06 | — |
+| sleep-current reduction: 1 / sleep fraction | 5.023e+06 | 1.141e+05 | 5.409e+06 | 4.921e+06 | 1.16e+05 | 1.124e+05 | — |
 | settled sleeping rail, extrapolated final voltage (V) | 0.3010 | 1.6108 | 0.2590 | 0.3324 | 1.6237 | 1.6016 | — |
 | sleeping rail within rail_settle_fraction of its final voltage from (ms after SL rose) | 300 | 0.0005 | 250 | 300 | 10 | 0.005 | — |
 | SL-edge overshoot of the sleeping rail beyond its true rail (mV) | 322.6 | 63.8 | 267.9 | 361.7 | 103.0 | 126.6 | — |
@@ -197,13 +197,13 @@ Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12
 | peak inrush current from VDD after SL falls (mA) | 1.485 | 0.2169 | 1.033 | 1.923 | 0.23 | 0.2149 | — |
 | area fraction: switch cells / the row's logic slices | 1 | 1.375 | 0.75 | 1.25 | 1.083 | 1.667 | — |
 
-Footer beside header (section 1.2) at fs: sleep fraction 8.762e-06 against 1.990e-07, 44 times the header's; sleep current 5.578 pA against 0.1267 pA.
+Footer beside header (section 1.2) at fs: sleep fraction 8.762e-06 against 1.991e-07, 44 times the header's; sleep current 5.578 pA against 0.1267 pA.
 
 ## The gated configuration against the limits
 
 The gated configuration `header` against the three limits of values.toml [switch] at once, at each corner that gives them (section 6.3.1): each figure, its limit and the ratio of the two. The limit that binds is the one with the greatest ratio, as the bench file's verdict names it (gethra.rowbench.judge).
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC.
 
 | corner | chain speed penalty (values.toml [switch] speed_penalty_max) | sleep fraction (values.toml [switch] sleep_fraction_max) | area fraction (values.toml [switch] switch_area_fraction_max) | binds | verdict |
 |---|---|---|---|---|---|
@@ -215,7 +215,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with unc
 
 ## Wake-up and inrush per switch size
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC.
 
 | configuration | row ends | switch W, both ends (um) | wake-up tt (ps) | wake-up ss (ps) | wake-up ff (ps) | wake-up sf (ps) | wake-up fs (ps) | peak inrush tt (mA) | peak inrush ss (mA) | peak inrush ff (mA) | peak inrush sf (mA) | peak inrush fs (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Over the corners run (tt, ss, ff, sf, fs). The worst is the greatest or the leas
 
 On-current per um of width of each device type of the benches at the corner's VDD and temperature (|Vgs| = |Vds| = VDD, W = 1 um; gethra.rowbench.device_lines), from the same runs:
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC.
 
 | device | tt (uA/um) | ss (uA/um) | ff (uA/um) | sf (uA/um) | fs (uA/um) |
 |---|---|---|---|---|---|
@@ -249,7 +249,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with unc
 
 ### Worst corners
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC.
 
 | figure | configuration | worst corner | at each corner | why |
 |---|---|---|---|---|
@@ -285,11 +285,11 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with unc
 | Veff drop: 1 - Veff / VDD (%) | footer | ss (greatest) | tt 6.40, ss 6.69, ff 5.91, sf 6.14, fs 6.51 | the switch's drive against the logic's: the switch's on-current over that of the low-Vt logic device on the switched rail; nfet_01v8 L 0.15 / nfet_01v8_lvt L 0.15 is least at ss (0.846), which agrees. |
 | awake leakage of the row, DC (nA) | header | fs (greatest) | tt 11.87, ss 39.42, ff 3.517, sf 0.1537, fs 634.5 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; fs runs models fs at 25 C and 1.80 V. |
 | awake leakage of the row, DC (nA) | footer | fs (greatest) | tt 11.87, ss 39.44, ff 3.517, sf 0.155, fs 636.7 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; fs runs models fs at 25 C and 1.80 V. |
-| sleep current at the read (pA) | header | ss (greatest) | tt 0.5813, ss 11.34, ff 0.07735, sf 0.2734, fs 0.1267 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; ss runs models ss at 100 C and 1.60 V. |
+| sleep current at the read (pA) | header | ss (greatest) | tt 0.5813, ss 11.34, ff 0.07537, sf 0.2735, fs 0.1267 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; ss runs models ss at 100 C and 1.60 V. |
 | sleep current at the read (pA) | footer | ss (greatest) | tt 6.712, ss 92.86, ff 9.651, sf 22.92, fs 5.578 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; ss runs models ss at 100 C and 1.60 V. |
-| sleep fraction: sleep current / the unswitched row's leakage | header | sf (greatest) | tt 4.896e-05, ss 2.875e-04, ff 2.199e-05, sf 1.779e-03, fs 1.990e-07 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| sleep fraction: sleep current / the unswitched row's leakage | header | sf (greatest) | tt 4.896e-05, ss 2.875e-04, ff 2.143e-05, sf 1.780e-03, fs 1.991e-07 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
 | sleep fraction: sleep current / the unswitched row's leakage | footer | sf (greatest) | tt 5.652e-04, ss 2.354e-03, ff 2.744e-03, sf 1.491e-01, fs 8.762e-06 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
-| sleep-current reduction: 1 / sleep fraction | header | sf (least) | tt 2.043e+04, ss 3478, ff 4.547e+04, sf 562.1, fs 5.025e+06 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
+| sleep-current reduction: 1 / sleep fraction | header | sf (least) | tt 2.043e+04, ss 3478, ff 4.667e+04, sf 561.8, fs 5.023e+06 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
 | sleep-current reduction: 1 / sleep fraction | footer | sf (least) | tt 1769, ss 424.7, ff 364.5, sf 6.706, fs 1.141e+05 | off-state leakage, which the on-currents do not measure: it grows as a device's threshold falls (the kit's fast models of that device) and with temperature; sf runs models sf at 25 C and 1.80 V. |
 | settled sleeping rail, extrapolated final voltage (V) | header | none judged | tt 0.0728, ss 0.0648, ff 0.5816, sf 0.1759, fs 0.3010 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
 | settled sleeping rail, extrapolated final voltage (V) | footer | none judged | tt 1.6227, ss 1.3600, ff 1.7937, sf 1.5921, fs 1.6108 | where the switch's leakage balances the logic's on the sleeping rail; neither a higher nor a lower rail is worse by itself. |
@@ -337,7 +337,7 @@ The `header` row at each CI corner: WL, the drawn switch width of its end cells,
 
 ![delay degradation and Veff drop against WH/WL](power_gating/sweep_header_wh_over_wl.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | WH / WL | WH tt (um) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | WH ss (um) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -354,7 +354,7 @@ Beside it, for comparison only (values.toml [reference_figures]; not limits): pa
 
 ![delay degradation and Veff drop against CV/CO](power_gating/sweep_header_cv_over_co.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | CV / CO | CV tt (pF) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | CV ss (pF) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -375,18 +375,18 @@ Section 6.2. The gated configuration `header` at the five corners of values.toml
 
 | corner | chain speed penalty (%) | sleep fraction | run |
 |---|---|---|---|
-| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| ff | 2.08 | 2.199e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| sf | 2.83 | 1.779e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| fs | 2.49 | 1.990e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC |
+| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| ff | 2.08 | 2.143e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| sf | 2.83 | 1.780e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| fs | 2.49 | 1.991e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC |
 
 - chain speed penalty (%): from 2.08 (ff) to 2.85 (ss) over the 5 corners run.
-- sleep fraction: from 1.990e-07 (fs) to 1.779e-03 (sf) over the 5 corners run.
+- sleep fraction: from 1.991e-07 (fs) to 1.780e-03 (sf) over the 5 corners run.
 
 ### Mismatch
 
-The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit ffda83b3f307, 2026-12-17 18:29 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
+The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit 96c1926e6319, 2026-12-17 19:16 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
 
 | figure | nominal | least | greatest | mean | median | std | worst sample | limit at tt (values.toml [switch]) | samples outside the limit, by number |
 |---|---|---|---|---|---|---|---|---|---|

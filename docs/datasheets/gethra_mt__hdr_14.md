@@ -69,14 +69,14 @@ From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbe
 
 | configuration | row ends | corner | speed penalty (%) | sleep fraction | sleep-current reduction | run |
 |---|---|---|---|---|---|---|
-| header | hdr_7 + hdr_14 | tt | 2.45 (fall) | 4.896e-05 | 2.043e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| header | hdr_7 + hdr_14 | ss | 2.85 (fall) | 2.875e-04 | 3478 | ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| header | hdr_7 + hdr_14 | ff | 2.08 (fall) | 2.199e-05 | 4.547e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| header | hdr_7 + hdr_14 | sf | 2.83 (rise) | 1.779e-03 | 562.1 | sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| header | hdr_7 + hdr_14 | fs | 2.49 (fall) | 1.990e-07 | 5.025e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC |
-| hdr_14 | hdr_14 + hdr_14 | tt | 1.85 (fall) | 5.691e-05 | 1.757e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| hdr_14 | hdr_14 + hdr_14 | ss | 2.15 (fall) | 2.840e-04 | 3521 | ss: `python3 -m gethra.rowbench --corner ss`, commit 19d144e67a54 with uncommitted changes to its sources, 2026-12-17 18:24 UTC |
-| hdr_14 | hdr_14 + hdr_14 | ff | 1.56 (fall) | 2.233e-05 | 4.477e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| hdr_14 | hdr_14 + hdr_14 | sf | 2.14 (rise) | 2.216e-03 | 451.3 | sf: `python3 -m gethra.rowbench --corner sf`, commit d719e1fecf32, 2026-12-17 18:44 UTC |
-| hdr_14 | hdr_14 + hdr_14 | fs | 1.88 (fall) | 2.036e-07 | 4.911e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit d719e1fecf32, 2026-12-17 18:47 UTC |
+| header | hdr_7 + hdr_14 | tt | 2.45 (fall) | 4.896e-05 | 2.043e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| header | hdr_7 + hdr_14 | ss | 2.85 (fall) | 2.875e-04 | 3478 | ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| header | hdr_7 + hdr_14 | ff | 2.08 (fall) | 2.143e-05 | 4.667e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| header | hdr_7 + hdr_14 | sf | 2.83 (rise) | 1.780e-03 | 561.8 | sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| header | hdr_7 + hdr_14 | fs | 2.49 (fall) | 1.991e-07 | 5.023e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC |
+| hdr_14 | hdr_14 + hdr_14 | tt | 1.85 (fall) | 5.691e-05 | 1.757e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| hdr_14 | hdr_14 + hdr_14 | ss | 2.15 (fall) | 2.840e-04 | 3521 | ss: `python3 -m gethra.rowbench --corner ss`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| hdr_14 | hdr_14 + hdr_14 | ff | 1.56 (fall) | 2.151e-05 | 4.649e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| hdr_14 | hdr_14 + hdr_14 | sf | 2.14 (rise) | 2.216e-03 | 451.3 | sf: `python3 -m gethra.rowbench --corner sf`, commit 96c1926e6319, 2026-12-17 19:16 UTC |
+| hdr_14 | hdr_14 + hdr_14 | fs | 1.88 (fall) | 2.032e-07 | 4.921e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit 96c1926e6319, 2026-12-17 19:19 UTC |
 

@@ -34,7 +34,7 @@ all: cells views lib verilog datasheets report
 # Python packages the project imports (pyproject.toml); the EDA tools are checked, not installed.
 $(SETUP): pyproject.toml
 	@mkdir -p build
-	$(PY) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy pytest matplotlib
+	$(PY) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy pytest matplotlib==3.11.2
 	$(PY) -m gethra.tools
 	@touch $@
 

@@ -17,7 +17,8 @@ make test     # runs the tests (pytest) and prints the unmet list at the end
 ```
 
 Both install the Python packages the project imports (gdstk, numpy, scipy, pytest, and
-matplotlib, which draws the plots of `docs/power_gating.md` with its Agg canvas) with pip on
+matplotlib, which draws the plots of `docs/power_gating.md` with its Agg canvas; pinned to 3.11.2, since a
+test compares the committed plots byte for byte with a regeneration) with pip on
 first use and stop with a clear message when a reference tool is missing (`python3 -m gethra.tools`).
 `.ci/run` is CI's entry: it calls `make test` pinned (taskset) to the `ci_cores` cores of
 values.toml, prints the count, and judges the run's time with `gethra/citime.py` (Gethra

@@ -1,6 +1,6 @@
 """The paper's sweep (Gethra specification, section 6.1): the together bench's delay and Veff against
 WH/WL and against CV/CO on extracted slices, at the CI corners; how the paper's quantities map onto
-the slices is written in gethra/gatesweep.toml. The sweep's rows run in the transient of the
+the slices is written in gethra/gatesweep.toml. The sweep's rows run in the short transient of the
 switched-row benches (gethra.rowbench.measure), one ngspice session per corner.
 """
 import re

@@ -16,12 +16,14 @@ footer row, one per switch size, and the unswitched row between rail ties) gets 
   true rails from one ramp and loaded as in the chain; the latest output's delay for each input
   edge, and Veff, the least VDDV - GNDV while they switch;
 - sleep and wake: row_slices INV slices, half of the inputs at 0 and half at VDD, SL rising, a sleep
-  of rowbench.toml [sleep] sleep_s, then SL falling: the current drawn from VDD at the end of the
-  sleep, the virtual rails along it, the wake-up time from SL's fall (at delay_threshold) until
-  VDDV - GNDV reaches values.toml wake_fraction of VDD, and the peak current from VDD after it.
+  of rowbench.toml [sleep] sleep_s: the current drawn from VDD at the end of the sleep and the
+  virtual rails along it (read only once they have settled); then, from the sleep state, SL falling:
+  the wake-up time from SL's fall (at delay_threshold) until VDDV - GNDV reaches values.toml
+  wake_fraction of VDD, and the peak current from VDD after it.
 
 One ngspice session per corner loads the models once and runs one DC operating point (the leakage of
-every sleep row awake, at values.toml gmin_leakage) and one transient that holds every bench.
+every sleep row awake at values.toml gmin_leakage, and the on-current of each device type) and three
+transients (see "the benches" below): the short benches at a bounded step, the sleep, the wake.
 """
 import re
 import sys
@@ -33,7 +35,6 @@ from pathlib import Path
 from gethra import ngspice, tech
 
 HERE = Path(__file__).resolve().parent
-BENCHES = ("chain", "ring", "together", "sleep")
 
 
 class BenchError(RuntimeError):
@@ -545,8 +546,7 @@ def area_fraction(cfg: Config) -> float:
     return sum(lef_width(c) for c in cfg.ends) / (switch()["row_slices"] * lef_width(data()["row"]["inv"]))
 
 
-def figures(corner: str, op: dict[str, float], raw: dict[str, float], configs_: list[Config],
-            lib: dict[str, Slice] | None = None) -> dict:
+def figures(corner: str, raw: dict[str, float], configs_: list[Config], lib: dict[str, Slice] | None = None) -> dict:
     """The figures of every configuration from the printed results of one corner's run."""
     vdd, t, n = ngspice.corner(corner)["vdd"], data()["timeline"], switch()["row_slices"]
     tm = sleep_times(corner)
@@ -554,7 +554,7 @@ def figures(corner: str, op: dict[str, float], raw: dict[str, float], configs_: 
     out = {}
     for cfg in configs_:
         c = cfg.name
-        f = {"ends": cfg.ends, "switched": cfg.switched, "leak_A": op[f"{c}_leak"],
+        f = {"ends": cfg.ends, "switched": cfg.switched, "leak_A": raw[f"{c}_leak"],
              "chain": {"rise_s": raw[f"{c}_chain_rise"], "fall_s": raw[f"{c}_chain_fall"]},
              "ring": {"period_s": (raw[f"{c}_ring_t{t['ring_to']}"] - raw[f"{c}_ring_t{t['ring_from']}"])
                       / (t["ring_to"] - t["ring_from"])},
@@ -565,7 +565,7 @@ def figures(corner: str, op: dict[str, float], raw: dict[str, float], configs_: 
             f["area_fraction"] = area_fraction(cfg)
             f["sleep"].update(sleep_figures(c, raw, times, vdd))
         out[c] = f
-    ion = {f"{m} L {l_um:g}": op[f"dev{i}_ion"] for i, (m, l_um) in enumerate(devices(lib))} if lib else {}
+    ion = {f"{m} L {l_um:g}": raw[f"dev{i}_ion"] for i, (m, l_um) in enumerate(devices(lib))} if lib else {}
     return {"corner": corner, "vdd": vdd, "configs": out, "ion_A_per_um": ion}
 
 
@@ -700,7 +700,7 @@ def run_corner(corner: str, run_dir: Path, source=None, configs_: list[Config] |
     lib = netlists(corner, source)
     text, names = deck(corner, lib, configs_, extra)
     raw = ngspice.run(text, Path(run_dir), names)
-    return figures(corner, raw, raw, configs_, lib), raw
+    return figures(corner, raw, configs_, lib), raw
 
 
 def sources() -> list[Path]:

@@ -194,17 +194,17 @@ def test_together_takes_the_latest_output_and_least_veff(rowbench_ci):
     orders."""
     run = rowbench_ci["tt"]
     cfg = rb.configs()[rb.data()["roles"]["gated"]]
-    base = rb.figures("tt", run["raw"], run["raw"], [cfg], run["lib"])["configs"][cfg.name]["together"]
+    base = rb.figures("tt", run["raw"], [cfg], run["lib"])["configs"][cfg.name]["together"]
     for k, factor in ((3, 2.0), (6, 2.0), (3, 0.5)):
         raw = dict(run["raw"])
         raw[f"{cfg.name}_together_rise{k}"] *= factor
-        got = rb.figures("tt", raw, raw, [cfg], run["lib"])["configs"][cfg.name]["together"]
+        got = rb.figures("tt", raw, [cfg], run["lib"])["configs"][cfg.name]["together"]
         want = max(base["rise_s"], run["raw"][f"{cfg.name}_together_rise{k}"] * factor)
         assert math.isclose(got["rise_s"], want), (k, factor)
     for i in (1, 2):
         raw = dict(run["raw"])
         raw[f"{cfg.name}_together_veff{i}"] = 0.5
-        assert rb.figures("tt", raw, raw, [cfg], run["lib"])["configs"][cfg.name]["together"]["veff_V"] == 0.5
+        assert rb.figures("tt", raw, [cfg], run["lib"])["configs"][cfg.name]["together"]["veff_V"] == 0.5
 
 
 # ---------------------------------------------------------------- the settling of a sleeping rail

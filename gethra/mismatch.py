@@ -28,11 +28,12 @@ source), `sleep_bench` (that row asleep from t = 0, its rails from a .ic) and `p
 (rowbench.compare's chain penalty on two chain figures).
 
 Time per sample, from the time stamps that the session prints between its runs (`shell date`), after
-the models' load: 0.53 s on average, 0.72 s at most; each nominal run 0.40-0.43 s; 27 s for the runs
-and 35 s for the whole session of 50 samples (`python3 -m gethra.mismatch`, tt_mm at tt, commit
-15ea5f685bcc, 2026-12-17, one ngspice thread on a machine busy with other runs; an earlier run of
-the same deck alone took 0.26 s a sample). The sleep from a .ic saves little here: a sleep of 0.1 s
-at the long steps of rowbench.toml [timeline] max_step costs few steps.
+the models' load: 1.85 s on average, 2.62 s at most; each nominal run 2.4-2.6 s; 97 s for the runs and
+103 s for the whole session of 50 samples (`python3 -m gethra.mismatch`, tt_mm at tt, commit
+de3b709a63cf, 2026-12-17 20:07 UTC, one ngspice thread on a machine busy with other runs). Most of a
+run is the chains' transient at the bounded step of rowbench.toml [timeline] (an earlier version at
+ngspice's own steps took 0.26-0.53 s a sample, with chain delays 3 % long); the sleep of 0.1 s at
+the long steps of [timeline] max_step costs few steps, so starting it from a .ic saves little.
 """
 import statistics
 import sys

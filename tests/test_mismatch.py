@@ -6,9 +6,9 @@
 - The real run: one session of values.toml [switch] mc_samples samples at [monte_carlo] models
   (module fixture `real`), beside rowbench's nominal run of the gated and unswitched rows at the
   same corner (fixture `nominal`), each within the bands of tests/cases/mismatch/sanity.toml. In
-  the run of the committed bench file (commit 15ea5f685bcc, 2026-12-17) the session's nominal run
-  lay 0.34 % off rowbench's unswitched chain rise delay and 0.14 points off its penalty (2.55 %
-  against 2.70 %, rowbench's run of the same day).
+  the run of the committed bench file (commit de3b709a63cf, 2026-12-17) the session's nominal run
+  lay within 0.002 % of rowbench's chain delays at tt and its penalty 2.4503 % against rowbench's
+  2.4515 %.
 - A missing, garbled or unsettled sample fails the run (planted in one sample while the others
   read); a rail just inside its settling band reads, one just outside fails.
 - The committed bench file equals a fresh run within the Liberty regeneration tolerance.

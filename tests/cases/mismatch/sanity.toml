@@ -3,10 +3,11 @@
 
 [nominal]
 # The session's nominal run (mismatch off: the tt_mm section then gives the tt section's currents)
-# against rowbench's run. The benches are the same, the transient is not: rowbench's holds the rings
-# and the together benches too, and its time steps differ, which moved the chain delays by 0.3 %
-# and the penalty by 0.14 points in the run that the test's docstring names. Each band lies far
-# inside a factor of 2.
+# against rowbench's run. The benches are the same and both run the chains at the bounded step of
+# rowbench.toml [timeline]; rowbench's transient holds the rings and the together benches too. In
+# the run that the test's docstring names the chain delays agreed within 0.002 % and the penalty
+# within 0.0012 points (an earlier version at ngspice's own steps differed by 0.3 % and 0.14
+# points). Each band lies far inside a factor of 2.
 delay_rel = 0.01
 penalty_abs = 0.005
 # The leakage is a DC operating point of the same row at the same gmin: no time step enters it.

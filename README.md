@@ -23,10 +23,12 @@ first use and stop with a clear message when a reference tool is missing (`pytho
 `.ci/run` is CI's entry: it calls `make test` pinned (taskset) to the `ci_cores` cores of
 values.toml, prints the count, and judges the run's time with `gethra/citime.py` (Gethra
 specification, section 7.8); `make test` runs pytest under coreutils `timeout` with the time left
-of that limit. `.ci/run` took 707 s on 2 cores (1776 passed, 4 listed misses; fresh clone of
-commit 5145bdd, 2026-12-17); `make` on a fresh clone of the same commit took 30 s on this 8-core
-machine (it draws, extracts, finds the recorded inputs unchanged and characterises nothing; no
-committed file changed), and a second `make` ran nothing. No package named by the specification is missing
+of that limit. `.ci/run` took 1559 s on 2 cores (1978 passed, 4 listed misses; fresh clone of
+commit 4b6d8ac, 2026-12-17; the switched-row benches, their independent bench and the mismatch run
+take about half of it); `make` on a fresh clone of the same commit took 40 s on this 8-core
+machine (it draws, extracts, finds the recorded inputs unchanged and characterises nothing, and
+writes the power-gating report only where it changed; no committed file changed), and a second
+`make` ran nothing. No package named by the specification is missing
 from the registries here, so none is replaced.
 
 ## The flow

@@ -24,7 +24,9 @@ def data() -> dict:
 
 
 def corners() -> list[str]:
-    return [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    """The corners swept: those of values.toml with in_ci = true."""
+    from gethra import charz
+    return charz.corners_in_ci()
 
 
 def sources() -> list[Path]:

@@ -23,9 +23,8 @@ rail samples); a run whose rails do not settle, or whose result is missing or ga
 whole run: it is never a reading and never dropped. A sample outside a limit of values.toml [switch]
 at the corner is listed by number.
 
-Hooks written here, not in gethra/rowbench.py: `held_row` (the sleep bench's row with a given SL
-source), `sleep_bench` (that row asleep from t = 0, its rails from a .ic) and `penalty`
-(rowbench.compare's chain penalty on two chain figures).
+The rows and the penalty are gethra.rowbench's (sleep_row, chain, penalty); `sleep_bench` here
+holds the sleep row asleep from t = 0, its rails from a .ic.
 
 Time per sample, from the time stamps that the session prints between its runs (`shell date`), after
 the models' load: 1.85 s on average, 2.62 s at most; each nominal run 2.4-2.6 s; 97 s for the runs and
@@ -94,17 +93,6 @@ def ic_param(rail: str) -> str:
     return f"mm_ic_{rail.lower()}"
 
 
-def held_row(cfg: rb.Config, lib: dict, vdd: float, sl: str) -> list[str]:
-    """The row of gethra.rowbench's sleep bench (inputs held by rowbench.sleep_level) with SL driven
-    by the source `sl`."""
-    tag, n = sleep_tag(cfg), rb.switch()["row_slices"]
-    nets = rb.row_nets(cfg, tag)
-    a = [f"{tag}_a{k}" for k in range(1, n + 1)]
-    lines = rb.supply(tag, nets, vdd, sl)
-    lines += [f"v_{tag}_a{k} {a[k - 1]} 0 DC {g(rb.sleep_level(k, vdd))}" for k in range(1, n + 1)]
-    return lines + rb.row_lines(cfg, tag, n, [(a[k], f"{tag}_y{k + 1}") for k in range(n)], lib)
-
-
 def sleep_ns() -> float:
     """The sleep of rowbench.toml [sleep] at the corner (checked against sleep_settle_s)."""
     return rb.sleep_times(corner())["sleep"]
@@ -121,7 +109,7 @@ def sleep_bench(cfg: rb.Config, lib: dict, vdd: float) -> tuple[list[str], list[
     tag, rails, t = sleep_tag(cfg), sleeping(cfg), sleep_ns()
     if not rails:
         raise BenchError(f"{cfg.name}: no sleeping rail to start from a .ic")
-    lines = held_row(cfg, lib, vdd, f"DC {g(vdd)}")
+    lines = rb.sleep_row(cfg, lib, vdd, f"DC {g(vdd)}")
     lines += [f".param {ic_param(r)}={g(awake(r, vdd))}" for r in rails]
     lines.append(".ic " + " ".join(f"v({node})={{{ic_param(r)}}}" for r, node in rails.items()))
     meas = [f"let {tag}_idd = -i(v_{tag}_vdd)", f"meas tran {tag}_i find {tag}_idd at={g(t)}n"]
@@ -167,7 +155,7 @@ def deck(lib: dict, n: int) -> tuple[str, list[str]]:
              [a for c in chains for a in c.alters["sleep"]] + ["alter v_drv dc=0"])
     circuit += [line for c in chains for line in c.circuit]
     lines, meas, names = sleep_bench(gated, lib, vdd)
-    circuit += lines + held_row(ref, lib, vdd, "DC 0")
+    circuit += lines + rb.sleep_row(ref, lib, vdd, "DC 0")
     asleep = (meas, names)
     leak = f"-i(v_{sleep_tag(ref)}_vdd)"
     param, last = data()["switch_param"], len(rb.data()["sleep"]["samples"]) - 1
@@ -202,14 +190,6 @@ def tech_lib() -> Path:
 
 # ---------------------------------------------------------------- figures
 
-def penalty(chain_: dict, ref: dict) -> dict:
-    """The chain's speed penalty against the unswitched row's chain, as gethra.rowbench.compare
-    defines it: at the input edge whose switched delay is the slower."""
-    per = {e: chain_[f"{e}_s"] / ref[f"{e}_s"] - 1 for e in ("rise", "fall")}
-    edge = rb.slower_edge(chain_)
-    return {"penalty": per[edge], "penalty_edge": edge, "penalty_rise": per["rise"], "penalty_fall": per["fall"]}
-
-
 def chain_of(raw: dict, p: str, cfg: rb.Config) -> dict:
     return {f"{e}_s": raw[f"{p}_{cfg.name}_chain_{e}"] for e in ("rise", "fall")}
 
@@ -226,7 +206,7 @@ def run_figures(p: str, raw: dict) -> dict:
         st = rb.settle(times, volts)
         rails[r] = {"samples_V": volts, "final_V": st.final, "settled": st.ok, "settled_at_s": st.settled_at,
                     "why": st.why}
-    out = penalty(chains[gated.name], chains[ref.name])
+    out = rb.penalty(chains[gated.name], chains[ref.name])
     out.update(sleep_fraction=i / leak if leak > 0 else float("nan"), sleep_i_A=i, leak_A=leak,
                chain=chains, rails=rails)
     return out

@@ -2,8 +2,10 @@
 specification, sections 6.1 to 6.3.1; what is read is listed in gethra/pgreport.toml).
 
 `rowbench(corner)` reads docs/power_gating/rowbench__<corner>.json (gethra.rowbench) and checks it:
-a missing file at a CI corner, a garbled file, a missing figure, or a verdict whose ratios are not
-those of today's values.toml [switch] limits raises ReportError; nothing is skipped or read as zero.
+a missing file at a CI corner, a garbled file, a missing figure, or a verdict that gethra.rowbench.judge
+does not give again from the file's figures and today's values.toml [switch] limits raises
+ReportError. A missing file at a corner outside CI is reported as not run, a wake-up that a row
+does not have and the sleep figures of a rail that did not settle as no reading; none is read as zero.
 `mismatch()` reads docs/power_gating/mismatch__tt_mm.json (gethra.mismatch), None when it was not
 run, and checks its limits, its list of samples outside them, its worst sample and its spread's
 ends against its samples. `value(doc, config, key)` gives one figure of a configuration (None where the configuration has none,
@@ -47,7 +49,8 @@ def corners() -> list[str]:
 
 
 def ci_corners() -> list[str]:
-    return [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    from gethra import charz
+    return charz.corners_in_ci()
 
 
 def rowbench_path(corner: str, where: Path | None = None) -> Path:
@@ -123,24 +126,19 @@ def check_configs(doc: dict, name: str) -> None:
                 raise ReportError(f"{name}: {c} has no number {k}")
 
 
-def limit(key: str, corner: str) -> float | None:
-    return rb.limit(key, corner)
-
-
 def check_verdict(doc: dict, name: str) -> None:
-    """The verdict's ratios are the gated figures over today's values.toml [switch] limits."""
-    v, corner = doc["verdict"], doc["corner"]
+    """The verdict is the one gethra.rowbench.judge gives again from the file's figures and today's
+    values.toml [switch] limits: its configuration, its ratios and the limit that binds."""
+    v = doc["verdict"]
     if v["config"] != rb.data()["roles"]["gated"]:
         raise ReportError(f"{name}: verdict of {v['config']}, not of the gated configuration "
                           f"{rb.data()['roles']['gated']}")
-    got = doc["compare"].get(v["config"], {})
-    want = {}
-    for fig, key in rb.LIMITS:
-        lim = limit(key, corner)
-        if lim is not None:
-            if not is_number(got.get(fig)):
-                raise ReportError(f"{name}: the gated configuration has no number {fig}")
-            want[fig] = got[fig] / lim
+    try:
+        want = rb.judge(doc["figures"]).ratios
+    except (KeyError, TypeError, ZeroDivisionError) as e:
+        raise ReportError(f"{name}: the gated configuration's figures cannot be judged: {e!r}") from None
+    if any(not is_number(x) for x in want.values()):
+        raise ReportError(f"{name}: the gated configuration has no number among {want}")
     if set(want) != set(v["ratios"]) or any(not math.isclose(want[k], v["ratios"][k], rel_tol=1e-5)
                                             for k in want):
         raise ReportError(f"{name}: the verdict's ratios {v['ratios']} are not the figures over today's "
@@ -203,7 +201,7 @@ def mismatch(where: Path | None = None) -> dict | None:
 
 def check_mismatch_limit(doc: dict, fig: str, name: str) -> None:
     f = doc["figures"][fig]
-    lim = limit(f["limit_key"], doc["corner"])
+    lim = rb.limit(f["limit_key"], doc["corner"])
     if lim is None or not math.isclose(lim, f["limit"], rel_tol=1e-9):
         raise ReportError(f"{name} {fig}: limit {f['limit']} is not values.toml [switch] {f['limit_key']} at "
                           f"{doc['corner']} ({lim}): the file is stale (run `python3 -m gethra.mismatch`)")

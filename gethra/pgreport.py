@@ -188,7 +188,7 @@ def limit_rows(docs: dict[str, dict]) -> list[list[str]]:
         v = d["verdict"]
         row = [c]
         for fig, key in rb.LIMITS:
-            lim = pd.limit(key, c)
+            lim = rb.limit(key, c)
             got = d["compare"][v["config"]][fig]
             row.append("no limit" if lim is None else f"{got:.4g} against {lim:g}: {v['ratios'][fig]:.3g} of it")
         state = "PASS" if not v["problems"] and not v["misses"] else "FAIL: " + "; ".join(v["problems"] + v["misses"])

@@ -374,16 +374,22 @@ def sleep_level(k: int, vdd: float) -> float:
     return vdd * (k % 2 == 0)
 
 
+def sleep_row(cfg: Config, lib: dict, vdd: float, sl: str) -> list[str]:
+    """The sleep bench's row (tag <config>_sleep): its supply, SL driven by the source `sl`, the
+    inputs held at sleep_level, the outputs unloaded (gethra.mismatch builds the same row)."""
+    tag, n = f"{cfg.name}_sleep", switch()["row_slices"]
+    a = [f"{tag}_a{k}" for k in range(1, n + 1)]
+    lines = supply(tag, row_nets(cfg, tag), vdd, sl)
+    lines += [f"v_{tag}_a{k} {a[k - 1]} 0 DC {g(sleep_level(k, vdd))}" for k in range(1, n + 1)]
+    return lines + row_lines(cfg, tag, n, [(a[k], f"{tag}_y{k + 1}") for k in range(n)], lib)
+
+
 def sleep(cfg: Config, lib: dict, vdd: float, corner: str) -> Piece:
     """The sleep bench and, for a switched row, the wake bench."""
-    tag, n, r = f"{cfg.name}_sleep", switch()["row_slices"], ramp_ns()
+    tag, r = f"{cfg.name}_sleep", ramp_ns()
     tm, sl = sleep_times(corner), data()["sleep"]
     nets = row_nets(cfg, tag)
-    a = [f"{tag}_a{k}" for k in range(1, n + 1)]
-    lines = supply(tag, nets, vdd, "PULSE(0 0 0 1n 1n 1n 1e3)")
-    lines += [f"v_{tag}_a{k} {a[k - 1]} 0 DC {g(sleep_level(k, vdd))}" for k in range(1, n + 1)]
-    lines += row_lines(cfg, tag, n, [(a[k], f"{tag}_y{k + 1}") for k in range(n)], lib)
-    out = Piece(lines)
+    out = Piece(sleep_row(cfg, lib, vdd, "PULSE(0 0 0 1n 1n 1n 1e3)"))
     idd = [f"let {tag}_idd = -i(v_{tag}_vdd)"]
     out.meas["sleep"] = idd + [f"meas tran {tag}_i find {tag}_idd at={g(tm['read'])}n"]
     out.names["sleep"] = [f"{tag}_i"]
@@ -589,6 +595,14 @@ def slower_edge(chain_: dict) -> str:
     return "rise" if chain_["rise_s"] >= chain_["fall_s"] else "fall"
 
 
+def penalty(chain_: dict, ref: dict) -> dict:
+    """The chain's speed penalty against the unswitched row's chain, per input edge and at the edge
+    whose switched delay is the slower (the judged one)."""
+    per = {e: chain_[f"{e}_s"] / ref[f"{e}_s"] - 1 for e in ("rise", "fall")}
+    edge = slower_edge(chain_)
+    return {"penalty": per[edge], "penalty_edge": edge, "penalty_rise": per["rise"], "penalty_fall": per["fall"]}
+
+
 def compare(fig: dict) -> dict:
     """Each switched configuration against the unswitched row: the chain's speed penalty (per edge,
     and at the edge whose switched delay is the slower), the ring's frequency drop, the together
@@ -598,10 +612,8 @@ def compare(fig: dict) -> dict:
     for c, f in fig["configs"].items():
         if not f["switched"]:
             continue
-        pen = {e: f["chain"][f"{e}_s"] / ref["chain"][f"{e}_s"] - 1 for e in ("rise", "fall")}
-        edge = slower_edge(f["chain"])
         tog = {e: f["together"][f"{e}_s"] / ref["together"][f"{e}_s"] - 1 for e in ("rise", "fall")}
-        out[c] = {"penalty": pen[edge], "penalty_edge": edge, "penalty_rise": pen["rise"], "penalty_fall": pen["fall"],
+        out[c] = {**penalty(f["chain"], ref["chain"]),
                   "ring_drop": 1 - ref["ring"]["period_s"] / f["ring"]["period_s"],
                   "together_penalty": tog[slower_edge(f["together"])],
                   "veff_fraction": f["together"]["veff_V"] / fig["vdd"],
@@ -685,7 +697,8 @@ def judge(fig: dict, config: str | None = None) -> Verdict:
 
 def verdict(verdicts: list[Verdict]) -> list[str]:
     """Every CI corner judged; the problems and misses of each."""
-    corners = [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    from gethra import charz
+    corners = charz.corners_in_ci()
     seen = {v.corner for v in verdicts}
     return ([f"switched-row benches: corner {c} was not run" for c in corners if c not in seen]
             + [f"{v.corner}: {p}" for v in verdicts for p in v.problems + v.misses])
@@ -694,10 +707,11 @@ def verdict(verdicts: list[Verdict]) -> list[str]:
 # ---------------------------------------------------------------- running
 
 def run_corner(corner: str, run_dir: Path, source=None, configs_: list[Config] | None = None,
-               extra: list[Piece] = ()) -> tuple[dict, dict]:
-    """One ngspice session at `corner`: (figures, every printed result)."""
+               extra: list[Piece] = (), lib: dict[str, Slice] | None = None) -> tuple[dict, dict]:
+    """One ngspice session at `corner`: (figures, every printed result). `lib`: the slices' netlists
+    when the caller has read them already (else read through `source`)."""
     configs_ = configs_ if configs_ is not None else list(configs().values())
-    lib = netlists(corner, source)
+    lib = lib or netlists(corner, source)
     text, names = deck(corner, lib, configs_, extra)
     raw = ngspice.run(text, Path(run_dir), names)
     return figures(corner, raw, configs_, lib), raw
@@ -730,11 +744,11 @@ def write(corner: str, fig: dict, run: dict, out_dir: Path | None = None, more: 
 def measure(corner: str, run_root: Path, out_dir: Path | None = None) -> Verdict:
     """Run one corner (with the paper's sweep where gethra.gatesweep runs it) and write its file."""
     from gethra import charz, gatesweep, runid
-    lib = netlists(corner)
     nets = {c: charz.netlist_for(c, corner) for c in cells()}
+    lib = netlists(corner, lambda cell, _: nets[cell])
     run = runid.identify(corner, sources() + gatesweep.sources(), nets)
     extra, sweep_read = gatesweep.pieces(corner, lib)
-    fig, raw = run_corner(corner, Path(run_root) / corner, None, None, extra)
+    fig, raw = run_corner(corner, Path(run_root) / corner, None, None, extra, lib)
     more = {"sweep": sweep_read(raw, fig)} if extra else {}
     write(corner, fig, run, out_dir, more)
     return judge(fig)
@@ -743,12 +757,12 @@ def measure(corner: str, run_root: Path, out_dir: Path | None = None) -> Verdict
 def main(argv: list[str]) -> int:
     import argparse
     from concurrent.futures import ThreadPoolExecutor
-    from gethra import paths
+    from gethra import charz, paths
     ap = argparse.ArgumentParser(prog="python3 -m gethra.rowbench", description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", action="append", help="corner of values.toml (default: those with in_ci)")
     ap.add_argument("--out", type=Path, help="folder of the bench files (default docs/power_gating)")
     args = ap.parse_args(argv)
-    corners = args.corner or [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+    corners = args.corner or charz.corners_in_ci()
     workers = min(len(corners), tech.values()["gates"]["ci_cores"])
     with ThreadPoolExecutor(max_workers=workers) as pool:
         verdicts = list(pool.map(lambda c: measure(c, paths.BUILD / "rowbench", args.out), corners))

@@ -3,10 +3,10 @@
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from gethra import gatesweep, paths, tech
+from gethra import charz, gatesweep, paths, tech
 from gethra import rowbench as rb
 
-CI = [c for c, v in tech.values()["corners"].items() if v["in_ci"]]
+CI = charz.corners_in_ci()
 
 
 def run_corner(corner: str) -> dict:
@@ -15,7 +15,7 @@ def run_corner(corner: str) -> dict:
     start = time.monotonic()
     lib = rb.netlists(corner)
     extra, read = gatesweep.pieces(corner, lib)
-    fig, raw = rb.run_corner(corner, paths.BUILD / "rowbench_test" / corner, None, None, extra)
+    fig, raw = rb.run_corner(corner, paths.BUILD / "rowbench_test" / corner, None, None, extra, lib)
     print(f"[rowbench test] {corner}: {time.monotonic() - start:.1f} s")
     return {"fig": fig, "raw": raw, "sweep": read(raw, fig) if read else None, "lib": lib}
 

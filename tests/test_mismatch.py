@@ -70,7 +70,7 @@ def test_worst_is_the_greatest_in_both_orders(values, want):
 @pytest.mark.parametrize("rise,fall,edge", [(2.0, 1.0, "rise"), (1.0, 2.0, "fall")])
 def test_penalty_takes_the_slower_switched_edge_in_both_orders(rise, fall, edge):
     ref = {"rise_s": 1.8, "fall_s": 0.9}
-    p = mm.penalty({"rise_s": rise, "fall_s": fall}, ref)
+    p = rb.penalty({"rise_s": rise, "fall_s": fall}, ref)
     assert p["penalty_edge"] == edge
     assert p["penalty"] == pytest.approx({"rise": rise / 1.8 - 1, "fall": fall / 0.9 - 1}[edge])
 

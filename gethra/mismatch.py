@@ -27,9 +27,9 @@ The rows and the penalty are gethra.rowbench's (sleep_row, chain, penalty); `sle
 holds the sleep row asleep from t = 0, its rails from a .ic.
 
 Time per sample, from the time stamps that the session prints between its runs (`shell date`), after
-the models' load: 1.85 s on average, 2.62 s at most; each nominal run 2.4-2.6 s; 97 s for the runs and
-103 s for the whole session of 50 samples (`python3 -m gethra.mismatch`, tt_mm at tt, commit
-de3b709a63cf, 2026-12-17 20:07 UTC, one ngspice thread on a machine busy with other runs). Most of a
+the models' load: 2.0 s on average, 2.9 s at most; each nominal run 2.2-2.3 s; 105 s for the runs and
+110 s for the whole session of 50 samples (`python3 -m gethra.mismatch`, tt_mm at tt, commit
+e096f5642b55, 2026-12-17 21:14 UTC, one ngspice thread on a machine busy with other runs). Most of a
 run is the chains' transient at the bounded step of rowbench.toml [timeline] (an earlier version at
 ngspice's own steps took 0.26-0.53 s a sample, with chain delays 3 % long); the sleep of 0.1 s at
 the long steps of [timeline] max_step costs few steps, so starting it from a .ic saves little.

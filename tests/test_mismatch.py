@@ -6,7 +6,7 @@
 - The real run: one session of values.toml [switch] mc_samples samples at [monte_carlo] models
   (module fixture `real`), beside rowbench's nominal run of the gated and unswitched rows at the
   same corner (fixture `nominal`), each within the bands of tests/cases/mismatch/sanity.toml. In
-  the run of the committed bench file (commit de3b709a63cf, 2026-12-17) the session's nominal run
+  the run of the committed bench file (commit e096f5642b55, 2026-12-17) the session's nominal run
   lay within 0.002 % of rowbench's chain delays at tt and its penalty 2.4503 % against rowbench's
   2.4515 %.
 - A missing, garbled or unsettled sample fails the run (planted in one sample while the others

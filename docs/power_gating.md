@@ -2,12 +2,12 @@
 
 Written by `python3 -m gethra.pgreport` from the committed bench files in `docs/power_gating/` (no simulation; gethra/pgreport.toml). Gethra specification, sections 6.1, 6.2, 6.3 and 6.3.1; limits in values.toml [switch]. `make gating` runs the benches at the CI corners and the mismatch samples, `make corners` the benches at the other corners. The runs:
 
-- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit de3b709a63cf, 2026-12-17 20:07 UTC, ngspice-45, Magic 8.3.629, inputs sha256 21c7f4789d41.
-- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit de3b709a63cf, 2026-12-17 20:07 UTC, ngspice-45, Magic 8.3.629, inputs sha256 54e7f54aeec9.
-- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit de3b709a63cf, 2026-12-17 20:07 UTC, ngspice-45, Magic 8.3.629, inputs sha256 734366e6b9d0.
-- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit de3b709a63cf, 2026-12-17 20:07 UTC, ngspice-45, Magic 8.3.629, inputs sha256 70deed69ee3e.
-- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit de3b709a63cf, 2026-12-17 20:09 UTC, ngspice-45, Magic 8.3.629, inputs sha256 4926f71509dc.
-- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit de3b709a63cf, 2026-12-17 20:07 UTC.
+- tt: `docs/power_gating/rowbench__tt.json`, from the run of `python3 -m gethra.rowbench --corner tt`: commit e096f5642b55, 2026-12-17 21:14 UTC, ngspice-45, Magic 8.3.629, inputs sha256 68bd2a8fc0a4.
+- ss: `docs/power_gating/rowbench__ss.json`, from the run of `python3 -m gethra.rowbench --corner ss`: commit e096f5642b55, 2026-12-17 21:14 UTC, ngspice-45, Magic 8.3.629, inputs sha256 95ff93b62f7c.
+- ff: `docs/power_gating/rowbench__ff.json`, from the run of `python3 -m gethra.rowbench --corner ff`: commit e096f5642b55, 2026-12-17 21:14 UTC, ngspice-45, Magic 8.3.629, inputs sha256 cc4b47758e65.
+- sf: `docs/power_gating/rowbench__sf.json`, from the run of `python3 -m gethra.rowbench --corner sf`: commit e096f5642b55, 2026-12-17 21:14 UTC, ngspice-45, Magic 8.3.629, inputs sha256 693957a8a1a1.
+- fs: `docs/power_gating/rowbench__fs.json`, from the run of `python3 -m gethra.rowbench --corner fs`: commit e096f5642b55, 2026-12-17 21:16 UTC, ngspice-45, Magic 8.3.629, inputs sha256 2ff2661c4709.
+- mismatch (tt_mm): `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`: commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 ## The configurations
 
@@ -31,7 +31,7 @@ Figures of gethra/rowbench.py (section 6.3.1). Chain: the delay from the first i
 
 ### tt (models tt, 25 C, VDD 1.80 V)
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Footer beside header (section 1.2) at tt: sleep fraction 5.652e-04 against 4.896
 
 ### ss (models ss, 100 C, VDD 1.60 V)
 
-Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC.
+Runs: ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Footer beside header (section 1.2) at ss: sleep fraction 2.354e-03 against 2.875
 
 ### ff (models ff, -40 C, VDD 1.95 V)
 
-Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC.
+Runs: ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ Footer beside header (section 1.2) at ff: sleep fraction 2.744e-03 against 2.143
 
 ### sf (models sf, 25 C, VDD 1.80 V)
 
-Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC.
+Runs: sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ Footer beside header (section 1.2) at sf: sleep fraction 1.491e-01 against 1.780
 
 ### fs (models fs, 25 C, VDD 1.80 V)
 
-Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC.
+Runs: fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC.
 
 | figure | header (hdr_7 + hdr_14) | footer (ftr_5 + ftr_10) | hdr_7 (hdr_7 + hdr_7) | hdr_14 (hdr_14 + hdr_14) | ftr_5 (ftr_5 + ftr_5) | ftr_10 (ftr_10 + ftr_10) | unswitched (railtie_1 + railtie_1) |
 |---|---|---|---|---|---|---|---|
@@ -203,7 +203,7 @@ Footer beside header (section 1.2) at fs: sleep fraction 8.762e-06 against 1.991
 
 The gated configuration `header` against the three limits of values.toml [switch] at once, at each corner that gives them (section 6.3.1): each figure, its limit and the ratio of the two. The limit that binds is the one with the greatest ratio, as the bench file's verdict names it (gethra.rowbench.judge).
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC.
 
 | corner | chain speed penalty (values.toml [switch] speed_penalty_max) | sleep fraction (values.toml [switch] sleep_fraction_max) | area fraction (values.toml [switch] switch_area_fraction_max) | binds | verdict |
 |---|---|---|---|---|---|
@@ -215,7 +215,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12
 
 ## Wake-up and inrush per switch size
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC.
 
 | configuration | row ends | switch W, both ends (um) | wake-up tt (ps) | wake-up ss (ps) | wake-up ff (ps) | wake-up sf (ps) | wake-up fs (ps) | peak inrush tt (mA) | peak inrush ss (mA) | peak inrush ff (mA) | peak inrush sf (mA) | peak inrush fs (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Over the corners run (tt, ss, ff, sf, fs). The worst is the greatest or the leas
 
 On-current per um of width of each device type of the benches at the corner's VDD and temperature (|Vgs| = |Vds| = VDD, W = 1 um; gethra.rowbench.device_lines), from the same runs:
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC.
 
 | device | tt (uA/um) | ss (uA/um) | ff (uA/um) | sf (uA/um) | fs (uA/um) |
 |---|---|---|---|---|---|
@@ -249,7 +249,7 @@ Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12
 
 ### Worst corners
 
-Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC.
+Runs: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC; ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC; sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC; fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC.
 
 | figure | configuration | worst corner | at each corner | why |
 |---|---|---|---|---|
@@ -337,7 +337,7 @@ The `header` row at each CI corner: WL, the drawn switch width of its end cells,
 
 ![delay degradation and Veff drop against WH/WL](power_gating/sweep_header_wh_over_wl.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | WH / WL | WH tt (um) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | WH ss (um) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -354,7 +354,7 @@ Beside it, for comparison only (values.toml [reference_figures]; not limits): pa
 
 ![delay degradation and Veff drop against CV/CO](power_gating/sweep_header_cv_over_co.png)
 
-Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
+Plot and table: tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC; ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC. Degradation at the slower input edge (rise or fall, in brackets) against the unswitched row at that edge.
 
 | CV / CO | CV tt (pF) | degradation tt (%) | Veff tt (V) | Veff drop tt (%) | CV ss (pF) | degradation ss (%) | Veff ss (V) | Veff drop ss (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -375,18 +375,18 @@ Section 6.2. The gated configuration `header` at the five corners of values.toml
 
 | corner | chain speed penalty (%) | sleep fraction | run |
 |---|---|---|---|
-| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ff | 2.08 | 2.143e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| sf | 2.83 | 1.780e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| fs | 2.49 | 1.991e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC |
+| tt | 2.45 | 4.896e-05 | tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ss | 2.85 | 2.875e-04 | ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ff | 2.08 | 2.143e-05 | ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| sf | 2.83 | 1.780e-03 | sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| fs | 2.49 | 1.991e-07 | fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC |
 
 - chain speed penalty (%): from 2.08 (ff) to 2.85 (ss) over the 5 corners run.
 - sleep fraction: from 1.991e-07 (fs) to 1.780e-03 (sf) over the 5 corners run.
 
 ### Mismatch
 
-The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit de3b709a63cf, 2026-12-17 20:07 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
+The gated configuration `header` over 50 mismatch samples at models tt_mm, seed 20261217, at the tt corner's temperature, VDD and extraction: `docs/power_gating/mismatch__tt_mm.json`, from the run of `python3 -m gethra.mismatch`, commit e096f5642b55, 2026-12-17 21:14 UTC. How it was run (the file's account): one ngspice session: two nominal runs (MC_MM_SWITCH=0), the first asleep from awake rails, its rail voltage at the read the .ic of every later run; then sample k (from 0) by `setseed 20261217 + k` and `mc_source`; every sleep bench with SL high from t = 0.
 
 | figure | nominal | least | greatest | mean | median | std | worst sample | limit at tt (values.toml [switch]) | samples outside the limit, by number |
 |---|---|---|---|---|---|---|---|---|---|

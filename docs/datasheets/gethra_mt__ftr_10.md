@@ -70,14 +70,14 @@ From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbe
 
 | configuration | row ends | corner | speed penalty (%) | sleep fraction | sleep-current reduction | run |
 |---|---|---|---|---|---|---|
-| footer | ftr_5 + ftr_10 | tt | 0.54 (fall) | 5.652e-04 | 1769 | tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| footer | ftr_5 + ftr_10 | ss | 0.72 (fall) | 2.354e-03 | 424.7 | ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| footer | ftr_5 + ftr_10 | ff | 0.40 (fall) | 2.744e-03 | 364.5 | ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| footer | ftr_5 + ftr_10 | sf | 0.39 (fall) | 1.491e-01 | 6.706 | sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| footer | ftr_5 + ftr_10 | fs | 0.71 (fall) | 8.762e-06 | 1.141e+05 | fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC |
-| ftr_10 | ftr_10 + ftr_10 | tt | 0.40 (fall) | 6.237e-04 | 1603 | tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ftr_10 | ftr_10 + ftr_10 | ss | 0.54 (fall) | 2.885e-03 | 346.6 | ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ftr_10 | ftr_10 + ftr_10 | ff | 0.30 (fall) | 2.753e-03 | 363.3 | ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ftr_10 | ftr_10 + ftr_10 | sf | 0.30 (fall) | 1.789e-01 | 5.591 | sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| ftr_10 | ftr_10 + ftr_10 | fs | 0.53 (fall) | 8.901e-06 | 1.124e+05 | fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC |
+| footer | ftr_5 + ftr_10 | tt | 0.54 (fall) | 5.652e-04 | 1769 | tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| footer | ftr_5 + ftr_10 | ss | 0.72 (fall) | 2.354e-03 | 424.7 | ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| footer | ftr_5 + ftr_10 | ff | 0.40 (fall) | 2.744e-03 | 364.5 | ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| footer | ftr_5 + ftr_10 | sf | 0.39 (fall) | 1.491e-01 | 6.706 | sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| footer | ftr_5 + ftr_10 | fs | 0.71 (fall) | 8.762e-06 | 1.141e+05 | fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC |
+| ftr_10 | ftr_10 + ftr_10 | tt | 0.40 (fall) | 6.237e-04 | 1603 | tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ftr_10 | ftr_10 + ftr_10 | ss | 0.54 (fall) | 2.885e-03 | 346.6 | ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ftr_10 | ftr_10 + ftr_10 | ff | 0.30 (fall) | 2.753e-03 | 363.3 | ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ftr_10 | ftr_10 + ftr_10 | sf | 0.30 (fall) | 1.789e-01 | 5.591 | sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| ftr_10 | ftr_10 + ftr_10 | fs | 0.53 (fall) | 8.901e-06 | 1.124e+05 | fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC |
 

@@ -69,14 +69,14 @@ From the switched-row benches (Gethra specification, section 6.3.1; gethra/rowbe
 
 | configuration | row ends | corner | speed penalty (%) | sleep fraction | sleep-current reduction | run |
 |---|---|---|---|---|---|---|
-| header | hdr_7 + hdr_14 | tt | 2.45 (fall) | 4.896e-05 | 2.043e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| header | hdr_7 + hdr_14 | ss | 2.85 (fall) | 2.875e-04 | 3478 | ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| header | hdr_7 + hdr_14 | ff | 2.08 (fall) | 2.143e-05 | 4.667e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| header | hdr_7 + hdr_14 | sf | 2.83 (rise) | 1.780e-03 | 561.8 | sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| header | hdr_7 + hdr_14 | fs | 2.49 (fall) | 1.991e-07 | 5.023e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC |
-| hdr_14 | hdr_14 + hdr_14 | tt | 1.85 (fall) | 5.691e-05 | 1.757e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| hdr_14 | hdr_14 + hdr_14 | ss | 2.15 (fall) | 2.840e-04 | 3521 | ss: `python3 -m gethra.rowbench --corner ss`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| hdr_14 | hdr_14 + hdr_14 | ff | 1.56 (fall) | 2.151e-05 | 4.649e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| hdr_14 | hdr_14 + hdr_14 | sf | 2.14 (rise) | 2.216e-03 | 451.3 | sf: `python3 -m gethra.rowbench --corner sf`, commit de3b709a63cf, 2026-12-17 20:07 UTC |
-| hdr_14 | hdr_14 + hdr_14 | fs | 1.88 (fall) | 2.032e-07 | 4.921e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit de3b709a63cf, 2026-12-17 20:09 UTC |
+| header | hdr_7 + hdr_14 | tt | 2.45 (fall) | 4.896e-05 | 2.043e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| header | hdr_7 + hdr_14 | ss | 2.85 (fall) | 2.875e-04 | 3478 | ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| header | hdr_7 + hdr_14 | ff | 2.08 (fall) | 2.143e-05 | 4.667e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| header | hdr_7 + hdr_14 | sf | 2.83 (rise) | 1.780e-03 | 561.8 | sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| header | hdr_7 + hdr_14 | fs | 2.49 (fall) | 1.991e-07 | 5.023e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC |
+| hdr_14 | hdr_14 + hdr_14 | tt | 1.85 (fall) | 5.691e-05 | 1.757e+04 | tt: `python3 -m gethra.rowbench --corner tt`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| hdr_14 | hdr_14 + hdr_14 | ss | 2.15 (fall) | 2.840e-04 | 3521 | ss: `python3 -m gethra.rowbench --corner ss`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| hdr_14 | hdr_14 + hdr_14 | ff | 1.56 (fall) | 2.151e-05 | 4.649e+04 | ff: `python3 -m gethra.rowbench --corner ff`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| hdr_14 | hdr_14 + hdr_14 | sf | 2.14 (rise) | 2.216e-03 | 451.3 | sf: `python3 -m gethra.rowbench --corner sf`, commit e096f5642b55, 2026-12-17 21:14 UTC |
+| hdr_14 | hdr_14 + hdr_14 | fs | 1.88 (fall) | 2.032e-07 | 4.921e+06 | fs: `python3 -m gethra.rowbench --corner fs`, commit e096f5642b55, 2026-12-17 21:16 UTC |
 

@@ -1,6 +1,7 @@
 """The power-gating report (docs/power_gating.md, gethra.pgreport) and the switch datasheets' part of
-it: the committed report and plots equal a regeneration from the committed bench files; a missing,
-garbled or stale bench file fails the report (never a skip or a zero); the worst corner of a figure
+it: the committed report and plots equal a regeneration from the committed bench files; a bench file
+missing at a CI corner, or a garbled or stale one, fails the report (a corner outside CI without its
+file is reported as not run; no figure is read as zero); the worst corner of a figure
 is the greatest or the least as its row says, on unequal inputs in both orders; the report quotes
 the verdict's binding limit. No simulation: the bench files are the committed ones, or copies of
 them changed here."""
